@@ -1,0 +1,117 @@
+# ------------------------------------------------------------------
+# netfind.py  find devices in a SPICE netlist by their nets
+# ------------------------------------------------------------------
+"""Devices are renumbered by extraction, so a bench names a device by where it is wired.
+
+A query gives a cell, a device model and the nets of some of its terminals, in the cell's own
+net names (its ports or its inner nets). The answer is the hierarchical path of every matching
+device under that cell, e.g. 'xbmult.xmn1', which a deck turns into '@n.xdut.xcore.xbmult.xmn1.n...'.
+"""
+
+import re
+
+TERMINALS = ("d", "g", "s", "b")
+
+
+class NetlistError(Exception):
+    """The netlist can't answer the query: absent, garbled, or the answer is ambiguous."""
+
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.split("\n"):
+        line = raw.strip()
+        if not line or line[0] in "*$;":
+            continue
+        line = re.split(r"\s[$;]\s|\s[$;]$", line)[0].strip()
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError("a continuation line opens the netlist")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def parse(text):
+    """{subcircuit name (lower case): (ports, [(instance, nodes, model)])} of every .subckt."""
+    cells, inside = {}, None
+    for line in _logical_lines(text):
+        words = [word for word in re.sub(r"\s*=\s*", "=", line).split() if word.lower() != "params:"]
+        first = words[0].lower()
+        if first == ".subckt":
+            if inside is not None:
+                raise NetlistError(f".subckt {words[1] if len(words) > 1 else '?'} opens inside {inside}")
+            if len(words) < 2:
+                raise NetlistError("a .subckt line has no name")
+            inside = words[1].lower()
+            if inside in cells:
+                raise NetlistError(f"{inside} is defined twice")
+            cells[inside] = ([w.lower() for w in words[2:] if "=" not in w], [])
+        elif first == ".ends":
+            if inside is None:
+                raise NetlistError(".ends without .subckt")
+            inside = None
+        elif first.startswith("."):
+            continue
+        elif inside is not None and first[0] in "xmn":
+            plain = [w.lower() for w in words[1:] if "=" not in w]
+            if len(plain) < 2:
+                raise NetlistError(f"instance {words[0]} in {inside} has no model")
+            cells[inside][1].append((words[0].lower(), plain[:-1], plain[-1]))
+    if inside is not None:
+        raise NetlistError(f".subckt {inside} has no .ends")
+    return cells
+
+
+def find(text, cell, model, **nets):
+    """Paths of the devices of this model under cell whose terminals sit on the given nets.
+
+    nets: d, g, s, b as net names of cell. A device instance is one whose model is not a
+    subcircuit of the netlist; its first four nodes are taken as d g s b.
+    """
+    cells = parse(text)
+    if cell.lower() not in cells:
+        raise NetlistError(f"the netlist defines no .subckt {cell}")
+    if unknown := set(nets) - set(TERMINALS):
+        raise NetlistError(f"no terminal {sorted(unknown)}")
+    wanted = {key: value.lower() for key, value in nets.items()}
+    found = []
+
+    def walk(name, mapping, prefix, depth):
+        if depth > 20:
+            raise NetlistError(f"{name} nests too deep")
+        ports, elements = cells[name]
+        for instance, nodes, child in elements:
+            outer = [mapping.get(node, prefix + node) for node in nodes]
+            if child in cells:
+                child_ports = cells[child][0]
+                if len(child_ports) != len(nodes):
+                    raise NetlistError(f"{instance} in {name} gives {child} {len(nodes)} nodes for {len(child_ports)} ports")
+                walk(child, dict(zip(child_ports, outer)), f"{prefix}{instance}.", depth + 1)
+            elif child == model.lower():
+                if len(outer) < 4:
+                    raise NetlistError(f"{instance} in {name} has fewer than four terminals")
+                terminals = dict(zip(TERMINALS, outer))
+                if all(terminals[key] == value for key, value in wanted.items()):
+                    found.append(prefix + instance)
+
+    top_ports = cells[cell.lower()][0]
+    walk(cell.lower(), {port: port for port in top_ports}, "", 0)
+    return found
+
+
+def one(text, cell, model, **nets):
+    """The single device that fits; none or several is an error."""
+    paths = find(text, cell, model, **nets)
+    if len(paths) != 1:
+        raise NetlistError(f"{len(paths)} devices {model} in {cell} with {nets}: {paths}")
+    return paths[0]
+
+
+def some(text, cell, model, **nets):
+    """Every device that fits (the units of one device); none is an error."""
+    paths = find(text, cell, model, **nets)
+    if not paths:
+        raise NetlistError(f"no device {model} in {cell} with {nets}")
+    return paths

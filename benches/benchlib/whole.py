@@ -1,0 +1,127 @@
+# ------------------------------------------------------------------
+# whole.py  deck of the whole bias generator in its board
+# ------------------------------------------------------------------
+"""The calibrate deck: annex_gm from a 10 us supply ramp, with the FSM under d_cosim."""
+
+import os
+from pathlib import Path
+
+from . import netfind
+
+ROOT = Path(__file__).resolve().parents[2]
+RAMP_END = 10e-6
+MN1_W = "3.3u"
+MN1_L = "4u"
+
+
+def signoff_files():
+    """The header (models, corner, seed) and the cells that the sign-off tool hands a command bench."""
+    try:
+        header, netlist, folder = (Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    except KeyError as missing:
+        raise SystemExit(f"{missing} is not set: this bench runs under 'signoff sim' or 'signoff run'")
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SystemExit(f"{path} is missing")
+    return header, netlist, folder
+
+
+def top_level():
+    """top/annex_gm.sp with the project's root filled in (d_cosim loads the FSM library from build/)."""
+    library = ROOT / "build/cosim/annex_fsm_cosim.so"
+    if not library.is_file():
+        raise SystemExit(f"{library} is missing: run 'make cosim' first")
+    return (ROOT / "top/annex_gm.sp").read_text().replace("$ROOT", str(ROOT))
+
+
+def core_devices(netlist_text):
+    """Mn1 (one device) and Mn2 (its units) by their nets in the core."""
+    mn1 = netfind.one(netlist_text, "core", "sg13_lv_nmos", d="g1", g="g1", s="vss")
+    mn2 = netfind.some(netlist_text, "core", "sg13_lv_nmos", g="g2", s="rtop")
+    return mn1, mn2
+
+
+def op_vector(instance, path, model, quantity):
+    """The ngspice name of an op value of a kit MOS under the given instance of core."""
+    return f"@n.{instance}.{path}.n{model}[{quantity}]"
+
+
+def board(r_ext="20k", pin_cap="10p", en="tied", t_stop=64e-6):
+    """Sources and loads of the board around xdut; the DUT supply ramps from 0 to vdd in 10 us."""
+    lines = [
+        "* supplies: bench rail for the drivers, DUT rail ramps through its source resistance",
+        "vbench vbench 0 {vdd}",
+        f"vramp vsrc 0 pwl(0 0 {RAMP_END:g} {{vdd}})",
+        "rsupply vsrc vdd 2",
+        "",
+        "* 1 MHz clock from a kit buffer on the bench rail, 200 Ohm of trace, 1 pF pin",
+        "vclock clock_gen 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)",
+        "xclock clock_drv clock_gen vbench 0 sg13g2_buf_2",
+        "rclock clock_drv clk 200",
+        "cclock clk 0 1p",
+        "",
+    ]
+    if en == "tied":
+        lines += ["* en tied high from t = 0", "ren vdd en 1k", "cen en 0 1p", ""]
+    else:
+        lines += ["* en from a kit buffer on the bench rail", f"ven en_gen 0 {en}", "xen en_drv en_gen vbench 0 sg13g2_buf_2",
+                  "ren en_drv en 200", "cen en 0 1p", ""]
+    if r_ext == "open":
+        lines += ["* R_ext open: pin load only", f"cpin rext 0 {pin_cap}", ""]
+    else:
+        lines += ["* external resistor and pin load", f"rext rext 0 {r_ext}", f"cpin rext 0 {pin_cap}", ""]
+    lines += [
+        "* radio bias inputs: diode-connected NMOS at Mn1's current density (two Mn1 units)",
+        "viout1 iout1 load1 0",
+        f"xload1a load1 load1 0 0 sg13_lv_nmos w={MN1_W} l={MN1_L}",
+        f"xload1b load1 load1 0 0 sg13_lv_nmos w={MN1_W} l={MN1_L}",
+        "viout2 iout2 load2 0",
+        f"xload2a load2 load2 0 0 sg13_lv_nmos w={MN1_W} l={MN1_L}",
+        f"xload2b load2 load2 0 0 sg13_lv_nmos w={MN1_W} l={MN1_L}",
+        "",
+        "* logic pins",
+        *(f"c{pin} {pin} 0 2p" for pin in ("done", "code4", "code3", "code2", "code1", "code0")),
+        "",
+        "xdut vdd 0 clk en rext iout1 iout2 done code4 code3 code2 code1 code0 annex_gm",
+    ]
+    return "\n".join(lines)
+
+
+def deck(title, header, netlist, t_stop=64e-6, window=4e-6, **board_options):
+    """The whole deck; the .control part prints raw_* figures at the end of the run."""
+    text = netlist.read_text()
+    mn1, mn2 = core_devices(text)
+    model = "sg13_lv_nmos"
+    gm1 = op_vector("xdut.xcore", mn1, model, "gm")
+    ids2 = [op_vector("xdut.xcore", unit, model, "ids") for unit in mn2]
+    saved = ["v(vdd)", "v(done)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)", "v(xdut.rtop)",
+             "v(xdut.porn_i)", "i(vramp)", "i(viout1)", "i(viout2)", gm1, *ids2]
+    start = t_stop - window
+    control = [
+        ".control",
+        f"tran 10n {t_stop:g} 0 20n",
+        "let raw_t_done = -1",
+        "meas tran raw_t_done when v(done)=0.5*v(vdd) rise=1",
+        "let porn_over = v(xdut.porn_i) - 0.5*v(vdd)",
+        "let raw_t_release = -1",
+        "meas tran raw_t_release when porn_over=0 rise=last",
+        "let raw_v_release = -1",
+        "meas tran raw_v_release find v(vdd) when porn_over=0 rise=last",
+        *(f"meas tran raw_{bit} find v({bit}) at={t_stop:g}" for bit in ("code4", "code3", "code2", "code1", "code0")),
+        f"meas tran raw_vdd find v(vdd) at={t_stop:g}",
+        f"meas tran raw_gm1 find {gm1} at={t_stop:g}",
+        f"let ids2 = {' + '.join(ids2)}",
+        f"meas tran raw_ids2 find ids2 at={t_stop:g}",
+        f"meas tran raw_v_rtop find v(xdut.rtop) at={t_stop:g}",
+        f"meas tran raw_iout1 avg i(viout1) from={start:g} to={t_stop:g}",
+        f"meas tran raw_iout2 avg i(viout2) from={start:g} to={t_stop:g}",
+        f"meas tran raw_idd avg i(vramp) from={start:g} to={t_stop:g}",
+        *(f'echo "{name} = ${name}"'.replace("$", "$&") for name in RAW),
+        ".endc",
+    ]
+    return "\n".join([f"* {title}", f'.include "{header}"', f'.include "{netlist}"', top_level(), "",
+                      board(t_stop=t_stop, **board_options), "", ".save " + " ".join(saved), *control, ".end", ""])
+
+
+RAW = ["raw_t_done", "raw_t_release", "raw_v_release", "raw_code4", "raw_code3", "raw_code2", "raw_code1", "raw_code0",
+       "raw_vdd", "raw_gm1", "raw_ids2", "raw_v_rtop", "raw_iout1", "raw_iout2", "raw_idd"]

@@ -1,0 +1,235 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# char.py  gm*R characterization of the beta-multiplier core
+# ------------------------------------------------------------------
+"""Run benches/char/beta.sp for every K at the three corners and write
+docs/char_gmr.csv and docs/char_gmr.png.
+
+Usage, from the project root:  python3 benches/char/char.py
+"""
+
+import concurrent.futures
+import csv
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+DECK = ROOT / "benches" / "char" / "beta.sp"
+BUILD = ROOT / "build" / "char"
+CSV_OUT = ROOT / "docs" / "char_gmr.csv"
+PNG_OUT = ROOT / "docs" / "char_gmr.png"
+
+MAX_JOBS = 4
+K_VALUES = (4, 5, 6, 8)
+R_TRIM = 20e3
+OFFSET = 1e-3          # gate offset of the mismatch runs, V
+
+# corner: (MOS, RES, CAP, temperature, vdd)
+CORNERS = {
+    "tt":      ("tt", "typ", "typ", 27, 1.2),
+    "ss_cold": ("ss", "wcs", "wcs", -40, 1.08),
+    "ff_hot":  ("ff", "bcs", "bcs", 85, 1.32),
+}
+
+# Kit mismatch figures, one sigma per device, from the SG13G2 ngspice model
+# library (LV MOS mismatch parameters): threshold in mV um, current factor
+# in % um, both divided by sqrt(W L).
+AVT_N, ABETA_N = 3.9e-3, 0.5e-2
+AVT_P, ABETA_P = 2.2e-3, 0.33e-2
+AREA_P = 8.0 * 4.0     # PMOS mirror unit, um2
+
+# Selection limits
+GMR_BUDGET = 0.04
+HEAD_MIN = 0.050
+AREA_MIN = 13.0
+ITT_RANGE = (4.0, 5.5)
+
+
+def model_lines(corner):
+    mos, res, cap, temp, vdd = CORNERS[corner]
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    return [
+        f".lib {models}/cornerMOSlv.lib mos_{mos}",
+        f".lib {models}/cornerRES.lib res_{res}",
+        f".lib {models}/cornerCAP.lib cap_{cap}",
+        f".temp {temp}",
+    ], vdd
+
+
+def write_deck(corner, k, folder):
+    lines = DECK.read_text().splitlines()
+    models, vdd = model_lines(corner)
+    body = []
+    for line in lines[1:]:
+        for tag in ("*K5 ", "*K6 ", "*K8 "):
+            if line.startswith(tag) and k >= int(tag[2]):
+                line = line[len(tag):]
+        if line.strip().lower() == ".end":
+            continue
+        if line.startswith(".param vdd="):
+            line = f".param vdd={vdd}"
+        body.append(line)
+    folder.mkdir(parents=True, exist_ok=True)
+    init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    shutil.copy(init, folder / ".spiceinit")
+    with open(folder / ".spiceinit", "a") as handle:
+        handle.write("set num_threads=1\n")
+    (folder / "run.sp").write_text("\n".join([lines[0]] + models + body + [".end", ""]))
+
+
+def run_one(job):
+    corner, k = job
+    folder = BUILD / f"{corner}_k{k}"
+    write_deck(corner, k, folder)
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    with open(folder / "run.log", "w") as log:
+        subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                       stderr=subprocess.STDOUT, env=env, check=False)
+    return corner, k, (folder / "run.log").read_text()
+
+
+def parse(corner, k, text):
+    """Join the nom, off_n, off_p and supply lines of each point."""
+    points = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] not in ("nom", "off_n", "off_p", "supply_lo", "supply_hi"):
+            continue
+        key = (words[1], words[2])
+        try:
+            values = [float(v) for v in words[3:]]
+        except ValueError:
+            continue
+        points.setdefault(key, {})[words[0]] = values
+    rows = []
+    for (lval, wval), data in points.items():
+        if len(data) != 5 or len(data["nom"]) != 15:
+            continue
+        (ids1, gm1, gmb1, ids2, gm2, gds2, idsp, gmp, gdsp,
+         hp1, hp2, hc2, hn2, vg1, vtop) = data["nom"]
+        if ids1 < 0.1e-6:
+            continue                      # zero-current solution
+        l_um = float(lval.rstrip("u"))
+        w_um = float(wval.rstrip("u"))
+        gmr = gm1 * R_TRIM
+        sens_n = abs(data["off_n"][0] - gm1) * R_TRIM / OFFSET
+        sens_p = abs(data["off_p"][0] - gm1) * R_TRIM / OFFSET
+        area = w_um * l_um
+        sigma_n = math.sqrt(AVT_N**2 / area * (1 + 1 / k)
+                            + ABETA_N**2 / area * ((ids1 / gm1)**2 + (ids2 / gm2)**2 / k))
+        sigma_p = math.sqrt(2 * AVT_P**2 / AREA_P + 2 * ABETA_P**2 / AREA_P * (idsp / gmp)**2)
+        sigma = math.hypot(sens_n * sigma_n, sens_p * sigma_p) / gmr
+        ilo, ihi = data["supply_lo"][0], data["supply_hi"][0]
+        rows.append({
+            "corner": corner, "K": k, "L_um": l_um, "W_um": w_um,
+            "I_core_uA": ids1 * 1e6, "gm_uS": gm1 * 1e6, "gmR": gmr,
+            "n": 1 + gmb1 / gm1,
+            "gds_id_mp1": gdsp / idsp, "gds_id_mn2": gds2 / ids2,
+            "sigma_gmR_pct": 100 * sigma,
+            "supply_change_pct": 100 * abs(ihi - ilo) / ids1,
+            "head_mp1_mV": 1e3 * hp1, "head_mp2_mV": 1e3 * hp2,
+            "head_mc2_mV": 1e3 * hc2, "head_mn2_mV": 1e3 * hn2,
+            "vg1_V": vg1,
+        })
+    return rows
+
+
+def choose(rows):
+    """Point whose worst |gm*R - 1| over the corners is least, within limits."""
+    table = {}
+    for row in rows:
+        table.setdefault((row["K"], row["L_um"], row["W_um"]), {})[row["corner"]] = row
+    best = None
+    for key, by_corner in sorted(table.items()):
+        if set(by_corner) != set(CORNERS):
+            continue
+        k, l_um, w_um = key
+        itt = by_corner["tt"]["I_core_uA"]
+        cold = by_corner["ss_cold"]
+        heads = [cold[h] for h in ("head_mp1_mV", "head_mp2_mV", "head_mc2_mV", "head_mn2_mV")]
+        if not ITT_RANGE[0] <= itt <= ITT_RANGE[1] or w_um * l_um < AREA_MIN:
+            continue
+        if min(heads) < 1e3 * HEAD_MIN:
+            continue
+        errors = [by_corner[c]["gmR"] - 1 for c in CORNERS]
+        score = (max(abs(e) for e in errors), max(errors) - min(errors))
+        if best is None or score < best[0]:
+            best = (score, key, by_corner)
+    return best
+
+
+def plot(rows, chosen):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    l_um = chosen[1][1] if chosen else 4.0
+    styles = {"tt": "-", "ss_cold": "--", "ff_hot": ":"}
+    colors = {4: "tab:blue", 5: "tab:orange", 6: "tab:green", 8: "tab:red"}
+    fig, axis = plt.subplots(figsize=(6.4, 4.2), dpi=90)
+    axis.axhspan(1 - GMR_BUDGET, 1 + GMR_BUDGET, color="0.9")
+    for k in K_VALUES:
+        for corner in CORNERS:
+            points = sorted((r["I_core_uA"], r["gmR"]) for r in rows
+                            if r["K"] == k and r["corner"] == corner and r["L_um"] == l_um)
+            if points:
+                x, y = zip(*points)
+                axis.plot(x, y, styles[corner], color=colors[k], label=f"K={k} {corner}")
+    if chosen:
+        for corner, row in chosen[2].items():
+            axis.plot(row["I_core_uA"], row["gmR"], "ko", markersize=4)
+    axis.set_xlim(1.5, 10)
+    axis.set_ylim(0.8, 1.3)
+    axis.set_xlabel("I_core (uA)")
+    axis.set_ylabel("gm(Mn1) * R_trim")
+    axis.set_title(f"Beta-multiplier gm*R, L(Mn1) = {l_um:g} um, R_trim = 20 kOhm")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=6, ncol=3, loc="upper right")
+    fig.tight_layout()
+    fig.savefig(PNG_OUT)
+
+
+def main():
+    if "PDK_ROOT" not in os.environ or not DECK.exists():
+        sys.exit("char.py: PDK_ROOT unset or beta.sp missing")
+    jobs = [(corner, k) for corner in CORNERS for k in K_VALUES]
+    rows = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=MAX_JOBS) as pool:
+        for corner, k, text in pool.map(run_one, jobs):
+            found = parse(corner, k, text)
+            if not found:
+                sys.exit(f"char.py: no result from {corner} K={k}, see build/char/{corner}_k{k}/run.log")
+            rows.extend(found)
+    rows.sort(key=lambda r: (r["K"], r["L_um"], r["W_um"], list(CORNERS).index(r["corner"])))
+
+    CSV_OUT.parent.mkdir(parents=True, exist_ok=True)
+    with open(CSV_OUT, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: (f"{value:.5g}" if isinstance(value, float) else value)
+                             for key, value in row.items()})
+
+    chosen = choose(rows)
+    plot(rows, chosen)
+    if chosen is None:
+        print("no point meets the limits")
+        return 1
+    (worst, spread), (k, l_um, w_um), by_corner = chosen
+    print(f"chosen K = {k}, L = {l_um:g} um, W = {w_um:g} um: "
+          f"worst |gm*R - 1| = {100 * worst:.1f}%, spread = {100 * spread:.1f}%")
+    for corner, row in by_corner.items():
+        print(f"  {corner:8s} I = {row['I_core_uA']:.2f} uA  gm*R = {row['gmR']:.3f}  "
+              f"n = {row['n']:.2f}  sigma = {row['sigma_gmR_pct']:.2f}%  "
+              f"supply = {row['supply_change_pct']:.2f}%")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

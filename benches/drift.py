@@ -1,0 +1,44 @@
+# ------------------------------------------------------------------
+# drift.py  gm*R_ext over temperature, code frozen at 27 C
+# ------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from benchlib import blocks, figures, measures, ngspice, whole  # noqa: E402
+
+T_STOP = 64e-6
+TEMPERATURES = (-40, 27, 85)
+T_SETTLED = 30e-6
+
+
+def main():
+    header, netlist, folder = whole.signoff_files()
+    calibration = whole.deck("drift: calibration at 27 C", header, netlist, t_stop=T_STOP)
+    calibration = calibration.replace(".control\n", ".control\noption temp=27\n", 1)
+    found = figures.calibration(ngspice.values(ngspice.run(calibration, folder, "calibrate27", minutes=12), whole.RAW),
+                                whole.RAMP_END, T_STOP)
+    if not found["done_seen"]:
+        raise SystemExit("the calibration at 27 C never raised done")
+    mn1, _ = whole.core_devices(netlist.read_text())
+    gm1 = whole.op_vector("xcore", mn1, "sg13_lv_nmos", "gm")
+    analysis, names = [], []
+    for temp in TEMPERATURES:
+        name = f"raw_gm_{temp + 100}"
+        names.append(name)
+        analysis += [f"option temp={temp}", f"tran 50n {T_SETTLED:g} 0 200n",
+                     f"meas tran {name} find {gm1} at={T_SETTLED - 1e-6:g}", f'echo "{name} = $&{name}"']
+    supply = "vramp vsrc 0 pwl(0 0 10u {vdd})"
+    text = blocks.deck(f"drift: code {found['code']} frozen, -40 to 85 C", header, netlist, supply, analysis,
+                       code=found["code"], saved=[gm1])
+    raw = ngspice.values(ngspice.run(text, folder, "drift"), names)
+    gmr = {temp: raw[f"raw_gm_{temp + 100}"] * figures.R_EXT for temp in TEMPERATURES}
+    print(f"code = {found['code']}")
+    for temp in TEMPERATURES:
+        print(f"gmr_{'m' if temp < 0 else ''}{abs(temp)}c = {gmr[temp]:.6g}")
+    print(f"gmr_drift_pct = {measures.drift_pct(gmr):.6g}")
+
+
+if __name__ == "__main__":
+    main()

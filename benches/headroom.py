@@ -1,0 +1,57 @@
+# ------------------------------------------------------------------
+# headroom.py  least Vds - Vds,sat over the bias devices
+# ------------------------------------------------------------------
+"""Legs on at codes 0 and 31, outputs into the radio's bias inputs, at the corner's supply.
+
+The bias devices are found by their nets: the core's mirror, Mn1 and Mn2, and every device of
+the legs and the output mirror whose gate sits on a bias net (pg, pc, g1).
+"""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from benchlib import blocks, measures, netfind, ngspice, whole  # noqa: E402
+
+T_SETTLED = 30e-6
+NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
+
+
+def bias_devices(text):
+    """(instance path in the deck, model) of every device that must stay saturated."""
+    mn1, mn2 = whole.core_devices(text)
+    found = [(f"xcore.{mn1}", NMOS), *((f"xcore.{unit}", NMOS) for unit in mn2)]
+    found += [(f"xcore.{path}", PMOS) for path in netfind.some(text, "core", PMOS, g="pg", s="vdd")]
+    for cell, instance in (("legs", "xlegs"), ("omirror", "xomirror")):
+        for model in (NMOS, PMOS):
+            for gate in ("pg", "pc", "g1"):
+                found += [(f"{instance}.{path}", model) for path in netfind.find(text, cell, model, g=gate)]
+    return list(dict.fromkeys(found))
+
+
+def main():
+    header, netlist, folder = whole.signoff_files()
+    devices = bias_devices(netlist.read_text())
+    results = []
+    for code in (0, 31):
+        names, analysis, saved = [], [f"tran 50n {T_SETTLED + 1e-6:g} 0 200n"], []
+        for index, (path, model) in enumerate(devices):
+            for quantity in ("vds", "vdss"):
+                vector = whole.op_vector(path.split(".", 1)[0], path.split(".", 1)[1], model, quantity)
+                name = f"raw_{quantity}{index}"
+                saved.append(vector)
+                names.append(name)
+                analysis += [f"meas tran {name} find {vector} at={T_SETTLED:g}", f'echo "{name} = $&{name}"']
+        supply = "vramp vsrc 0 pwl(0 0 10u {vdd})"
+        text = blocks.deck(f"headroom: bias devices at code {code}, legs on", header, netlist, supply, analysis,
+                           code=code, legs_on=True, saved=saved)
+        raw = ngspice.values(ngspice.run(text, folder, f"headroom{code}"), names)
+        results += [(f"{path} (code {code})", raw[f"raw_vds{index}"], raw[f"raw_vdss{index}"]) for index, (path, _) in enumerate(devices)]
+    margin, device = measures.headroom_mv(results)
+    print(f"note: the least margin is at {device}")
+    print(f"devices = {len(devices)}")
+    print(f"margin_mv = {margin:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,207 @@
+// ------------------------------------------------------------------
+// annex_fsm.sv  Start-up SAR calibration of the trim array
+// ------------------------------------------------------------------
+//
+// Cycle n ends at rising clk edge n; edge 0 is the first edge that
+// sees en high with por_n high and the sequencer armed.
+//
+//   edge 0        en_s1 <= 1            synchronizer, first stage
+//   edge 1        en_s2 <= 1            synchronizer, second stage
+//   edge 2        legs_on <= 1, code <= 10000       search starts
+//   edges 3..9    settling, 8 cycles at code 10000 (cycles 2..9)
+//   edge 10+3j    trial bit b = 4-j set (code with bit b = 1)
+//   edge 11+3j    settling, second cycle
+//   edge 12+3j    cmp_clk <= 1 for one cycle: comparator evaluates
+//   edge 13+3j    cmp read: bit b cleared if cmp = 1; next trial set
+//   edge 25       bit 0 decided, final code on the trim array
+//   edge 26       done <= 1, legs off, stored code updated, disarmed;
+//                 the clock gate closes from edge 27 on
+//
+// en is a level. done falls at once with en and its register is
+// cleared. The sequencer sees en low one or two edges after it falls
+// and re-arms: a running search is abandoned and the code returns to
+// the last completed code (10000 after reset); the trim array never
+// keeps a trial code. A search whose done edge (edge 26) comes before
+// en low is seen (en fell in its last cycle) is complete: its code is
+// kept and stored, and done stays low. en high again starts a new
+// search from 10000. en tied high calibrates once.
+// cmp = 1 means the replica drop is above the R_ext drop (R too large).
+//
+// Reset release is safe by construction: after por_n rises the
+// synchronizer holds en_s2 low for at least two edges, so no register
+// but en_s1 changes in the first cycle.
+
+`timescale 1ns/1ps
+
+module annex_fsm (
+  input  logic       clk,      // 1 MHz reference clock
+  input  logic       en,       // calibration enable, a level
+  input  logic       por_n,    // core-alive reset, active low, asynchronous
+  input  logic       cmp,      // 1 = replica drop above R_ext drop
+  output logic [4:0] code,     // trim code, to the trim array and pins
+  output logic       done,     // calibration complete
+  output logic       cmp_clk,  // comparator clock, one pulse per bit
+  output logic       legs_on   // measurement legs enable
+);
+
+  localparam logic [4:0] CODE_MID = 5'b10000;
+
+  typedef enum logic [2:0] {
+    S_IDLE   = 3'd0,   // armed, waiting for en
+    S_SETTLE = 3'd1,   // legs on, 8 settling cycles
+    S_TRIAL  = 3'd2,   // one bit: set, settle, compare
+    S_FINAL  = 3'd3,   // final code settles one cycle
+    S_DONE   = 3'd4    // disarmed, clock gated
+  } state_t;
+
+  // ---------------- en synchronizer (free-running clock) ----------------
+  // The first stage is cleared asynchronously while en is low, so an en
+  // low pulse of any width is seen; its release is synchronized by two
+  // flops (asynchronous assert, synchronous release).
+  logic en_clr_n;
+  logic en_s1;
+  logic en_s2;
+
+  assign en_clr_n = por_n & en;
+
+  always_ff @(posedge clk or negedge en_clr_n) begin
+    if (!en_clr_n) en_s1 <= 1'b0;
+    else           en_s1 <= 1'b1;
+  end
+
+  always_ff @(posedge clk or negedge por_n) begin
+    if (!por_n) en_s2 <= 1'b0;
+    else        en_s2 <= en_s1;
+  end
+
+  // ---------------- clock gate ----------------
+  // Latch transparent while clk is low, so the gated clock never
+  // glitches. It opens at once on por_n low and within one cycle of
+  // en low (en_s2 falls, gate_off falls, next edge passes).
+  logic gate_off;
+  logic gate_off_l;
+  logic gclk;
+  state_t state;
+
+  assign gate_off = (state == S_DONE) & en_s2;
+
+  always_latch begin
+    if (!por_n)    gate_off_l = 1'b0;
+    else if (!clk) gate_off_l = gate_off;
+  end
+
+  assign gclk = clk & ~gate_off_l;
+
+  // ---------------- sequencer ----------------
+  logic [2:0] count;        // settling cycles, 0..7
+  logic [2:0] bit_index;    // bit under trial, 4..0
+  logic [1:0] phase;        // 0 set, 1 settle, 2 compare
+  logic [4:0] stored;       // last completed code
+  logic       done_q;
+
+  state_t     state_d;
+  logic [2:0] count_d;
+  logic [2:0] bit_index_d;
+  logic [1:0] phase_d;
+  logic [4:0] code_d;
+  logic [4:0] stored_d;
+  logic       done_d;
+  logic       cmp_clk_d;
+  logic       legs_on_d;
+
+  always_comb begin
+    state_d     = state;
+    count_d     = count;
+    bit_index_d = bit_index;
+    phase_d     = phase;
+    code_d      = code;
+    stored_d    = stored;
+    done_d      = done_q;
+
+    if (!en_s2) begin
+      // en low: re-arm, restore the last completed code, clear done
+      state_d = S_IDLE;
+      code_d  = stored;
+      done_d  = 1'b0;
+    end else begin
+      case (state)
+        S_IDLE: begin
+          state_d = S_SETTLE;
+          count_d = 3'd0;
+          code_d  = CODE_MID;
+        end
+        S_SETTLE: begin
+          if (count == 3'd7) begin
+            state_d     = S_TRIAL;
+            bit_index_d = 3'd4;
+            phase_d     = 2'd0;
+          end else begin
+            count_d = count + 3'd1;
+          end
+        end
+        S_TRIAL: begin
+          if (phase != 2'd2) begin
+            phase_d = phase + 2'd1;
+          end else begin
+            if (cmp) code_d[bit_index] = 1'b0;
+            if (bit_index == 3'd0) begin
+              state_d = S_FINAL;
+            end else begin
+              bit_index_d             = bit_index - 3'd1;
+              phase_d                 = 2'd0;
+              code_d[bit_index - 3'd1] = 1'b1;
+            end
+          end
+        end
+        S_FINAL: begin
+          state_d  = S_DONE;
+          done_d   = 1'b1;
+          stored_d = code;
+        end
+        default: begin
+          // S_DONE and unused encodings: hold, disarmed
+          state_d = S_DONE;
+        end
+      endcase
+    end
+
+    cmp_clk_d = (state_d == S_TRIAL) && (phase_d == 2'd2);
+    legs_on_d = (state_d == S_SETTLE) || (state_d == S_TRIAL) ||
+                (state_d == S_FINAL);
+  end
+
+  always_ff @(posedge gclk or negedge por_n) begin
+    if (!por_n) begin
+      state     <= S_IDLE;
+      count     <= 3'd0;
+      bit_index <= 3'd4;
+      phase     <= 2'd0;
+      code      <= CODE_MID;
+      stored    <= CODE_MID;
+      cmp_clk   <= 1'b0;
+      legs_on   <= 1'b0;
+    end else begin
+      state     <= state_d;
+      count     <= count_d;
+      bit_index <= bit_index_d;
+      phase     <= phase_d;
+      code      <= code_d;
+      stored    <= stored_d;
+      cmp_clk   <= cmp_clk_d;
+      legs_on   <= legs_on_d;
+    end
+  end
+
+  // done is set only by a completed search. Its register is cleared
+  // asynchronously while en is low, is not set if en went low in the
+  // last cycle (en_s1, cleared by any en low since the last edge), and
+  // the output is gated by en besides, so it drops at once: a short en
+  // low pulse leaves no stale done behind it.
+  always_ff @(posedge gclk or negedge en_clr_n) begin
+    if (!en_clr_n) done_q <= 1'b0;
+    else           done_q <= done_d & en_s1;
+  end
+
+  assign done = done_q & en;
+
+endmodule

@@ -1,0 +1,397 @@
+// ------------------------------------------------------------------
+// annex_tb.sv  Self-checking bench of annex_fsm against annex_ref
+// ------------------------------------------------------------------
+//
+// The comparator answer comes from a model of the two strings:
+//   main string     R(code)     = R_BASE + code x R_LSB
+//   replica string  R_rep(code) = R(code) - R_LSB/2
+//   cmp = 1 when R_rep(code) > R_ext (equal leg currents), latched on
+//   the rising edge of cmp_clk and held (SR latch).
+// The expected code of a search is the closed form
+//   floor((R_ext - R_rep(0)) / R_LSB), clamped to 0..31.
+// Every cycle the outputs of annex_fsm are compared with annex_ref at
+// the falling clock edge. Prints "failures = N".
+
+`timescale 1ns/1ps
+
+module annex_tb;
+
+  localparam real R_BASE = 15960.0;     // code 0 below 16 kOhm
+  localparam real R_LSB  = 260.0;       // 1.3% of 20 kOhm
+  localparam real R_OPEN = 1.0e12;      // pin open
+  localparam real R_SHORT = 0.0;        // pin shorted
+  localparam time T_CLK  = 1000;        // 1 MHz
+  localparam int  N_SEARCH = 26;        // cycles from first en edge to done
+
+  logic       clk = 1'b0;
+  logic       en = 1'b0;
+  logic       por_n = 1'b0;
+  logic       cmp = 1'b0;
+  wire  [4:0] code;
+  wire        done;
+  wire        cmp_clk;
+  wire        legs_on;
+  wire  [4:0] ref_code;
+  wire        ref_done;
+  wire        ref_cmp_clk;
+  wire        ref_legs_on;
+
+  real        r_ext = 20000.0;
+  bit         toggle_cmp = 0;   // cmp toggles freely instead of comparing
+  bit         check_on = 0;
+  int         failures = 0;
+  int         checks = 0;
+  int         reported = 0;
+
+  annex_fsm dut (
+    .clk (clk), .en (en), .por_n (por_n), .cmp (cmp),
+    .code (code), .done (done), .cmp_clk (cmp_clk), .legs_on (legs_on)
+  );
+
+  annex_ref model (
+    .clk (clk), .en (en), .por_n (por_n), .cmp (cmp),
+    .code (ref_code), .done (ref_done), .cmp_clk (ref_cmp_clk),
+    .legs_on (ref_legs_on)
+  );
+
+  always #(T_CLK/2) clk = ~clk;
+
+  // ---------------- comparator and string model ----------------
+  function automatic real r_replica(input logic [4:0] c);
+    return R_BASE - R_LSB / 2.0 + R_LSB * c;
+  endfunction
+
+  function automatic int expected_code(input real r);
+    real x;
+    x = (r - r_replica(5'd0)) / R_LSB;
+    if (x < 0.0) return 0;
+    if (x >= 31.0) return 31;
+    return $rtoi(x);   // truncation toward zero = floor for x >= 0
+  endfunction
+
+  always @(posedge cmp_clk) begin
+    if (!toggle_cmp) cmp <= #50 (r_replica(code) > r_ext);
+  end
+
+  // free toggling, away from the clock edges (edges at 500 + 1000 k)
+  initial begin
+    #125;
+    forever begin
+      #250;
+      if (toggle_cmp) cmp = ~cmp;
+    end
+  end
+
+  // ---------------- checks ----------------
+  task automatic fail(input string what);
+    failures++;
+    if (reported < 20) begin
+      $display("FAIL at %0t: %s (code %b done %b cmp_clk %b legs_on %b; model %b %b %b %b)",
+               $time, what, code, done, cmp_clk, legs_on,
+               ref_code, ref_done, ref_cmp_clk, ref_legs_on);
+      reported++;
+    end
+  endtask
+
+  task automatic check(input bit ok, input string what);
+    checks++;
+    if (!ok) fail(what);
+  endtask
+
+  // cycle by cycle against the reference model
+  always @(negedge clk) begin
+    if (check_on) begin
+      check({code, done, cmp_clk, legs_on} ===
+            {ref_code, ref_done, ref_cmp_clk, ref_legs_on},
+            "outputs differ from the reference model");
+    end
+  end
+
+  // rule: done drops at once when en falls
+  always @(negedge en) begin
+    #1;
+    if (check_on) check(done === 1'b0, "done still high 1 ns after en fell");
+  end
+
+  // gated clock edges, counted in windows
+  int gclk_edges = 0;
+  always @(posedge dut.gclk) gclk_edges++;
+
+  // ---------------- stimulus helpers ----------------
+  // Inputs change a quarter cycle after a rising edge.
+  task automatic to_slot();
+    @(posedge clk);
+    #(T_CLK/4);
+  endtask
+
+  task automatic cycles(input int n);
+    repeat (n) @(posedge clk);
+    #(T_CLK/4);
+  endtask
+
+  // en high, wait for done; check time, code and that done was low before
+  task automatic search(input real r, input string name);
+    time t0;
+    time t_done;
+    int  expect_code;
+    int  k;
+    r_ext = r;
+    expect_code = expected_code(r);
+    to_slot();
+    check(done === 1'b0, {name, ": done high before en rose"});
+    en = 1'b1;
+    @(posedge clk);
+    t0 = $time;
+    k = 0;
+    while (done !== 1'b1 && k < N_SEARCH + 10) begin
+      @(posedge clk or posedge done);
+      if (done !== 1'b1) k++;
+    end
+    t_done = $time;
+    check(done === 1'b1, {name, ": done never rose"});
+    check(t_done - t0 == N_SEARCH * T_CLK,
+          $sformatf("%s: done after %0t, expected %0d cycles", name,
+                    t_done - t0, N_SEARCH));
+    #(T_CLK/4);
+    check(code == expect_code[4:0],
+          $sformatf("%s: R_ext %.1f gave code %0d, expected %0d", name, r,
+                    code, expect_code));
+    check(legs_on === 1'b0 && cmp_clk === 1'b0,
+          {name, ": legs or comparator clock left on"});
+  endtask
+
+  task automatic rearm();
+    to_slot();
+    en = 1'b0;
+    cycles(3);
+  endtask
+
+  // ---------------- the sequence of tests ----------------
+  logic [4:0] held;
+  int         e;
+  time        t0;
+
+  // en dropped this many cycles after it rose (edge 0 = first edge):
+  // synchronizer, settling, each phase of a bit, last compare cycle
+  function automatic int drop_point(input int i);
+    case (i)
+      0: return 1;    1: return 2;    2: return 3;    3: return 5;
+      4: return 10;   5: return 11;   6: return 12;   7: return 13;
+      8: return 17;   9: return 22;  10: return 24;  default: return 25;
+    endcase
+  endfunction
+
+  initial begin
+    $timeformat(-9, 0, " ns", 12);
+    // power-up: por_n low with en low
+    por_n = 1'b0;
+    en    = 1'b0;
+    #(3 * T_CLK + 130);
+    check(code === 5'b10000 && done === 1'b0 && legs_on === 1'b0 &&
+          cmp_clk === 1'b0, "reset values");
+    por_n = 1'b1;
+    check_on = 1;
+    cycles(3);
+
+    // 1. every code, at the centre of its step and near both edges
+    for (int c = 0; c < 32; c++) begin
+      search(R_BASE + R_LSB * c, $sformatf("centre %0d", c));
+      rearm();
+      search(r_replica(c) + 0.05 * R_LSB, $sformatf("low edge %0d", c));
+      rearm();
+      search(r_replica(c) + 0.95 * R_LSB, $sformatf("high edge %0d", c));
+      rearm();
+    end
+
+    // 2. rails: open and shorted pin, and beyond the span
+    search(R_OPEN, "R_ext open");
+    check(code === 5'b11111, "R_ext open: code not at the top rail");
+    rearm();
+    search(R_SHORT, "R_ext shorted");
+    check(code === 5'b00000, "R_ext shorted: code not at the bottom rail");
+    rearm();
+    search(30000.0, "R_ext 30 kOhm");
+    rearm();
+    search(12000.0, "R_ext 12 kOhm");
+    rearm();
+
+    // 3. en tied high after done: one calibration, clock gated, code held
+    search(21000.0, "before gating");
+    held = code;
+    toggle_cmp = 1;
+    cycles(2);
+    gclk_edges = 0;
+    for (int i = 0; i < 200; i++) begin
+      cycles(1);
+      check(code === held && done === 1'b1, "en high after done: code or done moved");
+    end
+    check(gclk_edges == 0,
+          $sformatf("clock not gated after done: %0d edges", gclk_edges));
+    toggle_cmp = 0;
+
+    // 4. en low after done: code held 1000 cycles, cmp toggling, done low
+    to_slot();
+    en = 1'b0;
+    toggle_cmp = 1;
+    r_ext = 17000.0;
+    for (int i = 0; i < 1000; i++) begin
+      cycles(1);
+      check(code === held && done === 1'b0 && legs_on === 1'b0 &&
+            cmp_clk === 1'b0, "en low after done: code not held or outputs on");
+    end
+    toggle_cmp = 0;
+
+    // 5. en high again: a new search
+    search(17000.0, "new search after en low");
+    rearm();
+    search(22500.0, "second new search");
+    held = code;
+
+    // 6. en dropped during a search, at each kind of cycle
+    for (int i = 0; i < 12; i++) begin
+      rearm();
+      r_ext = 18000.0;
+      to_slot();
+      en = 1'b1;
+      cycles(drop_point(i));
+      check(done === 1'b0, "done high during a search");
+      en = 1'b0;
+      cycles(3);
+      check(code === held && done === 1'b0 && legs_on === 1'b0 &&
+            cmp_clk === 1'b0,
+            $sformatf("en dropped after %0d cycles: stored code %0d not restored (code %0d)",
+                      drop_point(i), held, code));
+      cycles(5);
+    end
+    // en falling in the last cycle (after edge 25): the search is
+    // complete, its code is kept, done stays low
+    rearm();
+    r_ext = 18000.0;
+    to_slot();
+    en = 1'b1;
+    cycles(26);
+    en = 1'b0;
+    cycles(3);
+    check(code == expected_code(18000.0) && done === 1'b0,
+          "en dropped in the last cycle: complete code not kept or done high");
+    cycles(5);
+    rearm();
+    search(18000.0, "search after dropped searches");
+    held = code;
+
+    // 7. a short en low pulse after done: a new search, never a stale done
+    r_ext = 23000.0;
+    to_slot();
+    en = 1'b0;
+    #30;
+    en = 1'b1;
+    #1;
+    check(done === 1'b0, "done high right after a short en pulse");
+    e = 0;
+    for (int i = 0; i < N_SEARCH - 2; i++) begin
+      @(posedge clk);
+      #1;
+      if (done !== 1'b0) e++;
+    end
+    check(e == 0, "stale done after a short en low pulse");
+    cycles(3);
+    check(done === 1'b1 && code == expected_code(23000.0),
+          "short en low pulse: no new search");
+
+    // 8. a short en low pulse during a search restarts it
+    rearm();
+    r_ext = 19000.0;
+    to_slot();
+    en = 1'b1;
+    cycles(15);
+    en = 1'b0;
+    #40;
+    en = 1'b1;
+    cycles(N_SEARCH + 2);
+    check(done === 1'b1 && code == expected_code(19000.0),
+          "short en pulse during a search: no complete new search");
+
+    // 8b. a short en low pulse in the last cycle of a search: done
+    // does not rise on the old search; a new search follows
+    rearm();
+    r_ext = 20500.0;
+    to_slot();
+    en = 1'b1;
+    cycles(26);
+    en = 1'b0;
+    #40;
+    en = 1'b1;
+    e = 0;
+    for (int i = 0; i < N_SEARCH - 1; i++) begin
+      @(posedge clk);
+      #1;
+      if (done !== 1'b0) e++;
+    end
+    check(e == 0, "stale done after a short en pulse in the last cycle");
+    cycles(3);
+    check(done === 1'b1 && code == expected_code(20500.0),
+          "short en pulse in the last cycle: no complete new search");
+
+    // 9. por_n low mid-search: reset values at once, then a new search
+    rearm();
+    r_ext = 24000.0;
+    to_slot();
+    en = 1'b1;
+    cycles(17);
+    por_n = 1'b0;
+    #1;
+    check(code === 5'b10000 && done === 1'b0 && legs_on === 1'b0 &&
+          cmp_clk === 1'b0, "por_n low: not reset at once");
+    cycles(4);
+    to_slot();
+    por_n = 1'b1;
+    @(posedge clk);
+    t0 = $time;
+    e = 0;
+    while (done !== 1'b1 && e < N_SEARCH + 10) begin
+      @(posedge clk or posedge done);
+      if (done !== 1'b1) e++;
+    end
+    check(done === 1'b1 && code == expected_code(24000.0),
+          "por_n mid-search: no new search after release");
+    check($time - t0 == N_SEARCH * T_CLK,
+          $sformatf("por_n mid-search: done %0t after the first edge", $time - t0));
+    #(T_CLK/4);
+    // the search after reset is stored: en low holds it
+    held = code;
+    rearm();
+    cycles(10);
+    check(code === held, "code after reset search not held");
+
+    // 10. por_n low then en low: stored code is 10000 again
+    to_slot();
+    por_n = 1'b0;
+    cycles(2);
+    to_slot();
+    por_n = 1'b1;
+    cycles(5);
+    check(code === 5'b10000, "after por_n: code not 10000");
+    r_ext = 16500.0;
+    to_slot();
+    en = 1'b1;
+    cycles(12);
+    en = 1'b0;
+    cycles(3);
+    check(code === 5'b10000, "after por_n: dropped search did not return to 10000");
+
+    cycles(5);
+    check_on = 0;
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+  // watchdog
+  initial begin
+    #(50_000_000);
+    $display("watchdog: bench did not finish");
+    $display("failures = %0d", failures + 1);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,64 @@
+from pathlib import Path
+
+import pytest
+
+from benchlib import netfind, whole
+
+CASES = Path(__file__).parent / "cases"
+
+
+def text(name):
+    return (CASES / name).read_text()
+
+
+def test_hierarchical_core_gives_mn1_and_four_mn2_units():
+    mn1, mn2 = whole.core_devices(text("core_hier.sp"))
+    assert mn1 == "xbmult.xmn1"
+    assert mn2 == ["xbmult.xmn2a", "xbmult.xmn2b", "xbmult.xmn2c", "xbmult.xmn2d"]
+
+
+def test_flat_renumbered_core_gives_the_same_devices():
+    mn1, mn2 = whole.core_devices(text("core_flat.sp"))
+    assert mn1 == "xm3"
+    assert sorted(mn2) == ["xm1", "xm5", "xm7", "xm9"]
+
+
+def test_inner_nets_are_named_by_their_path():
+    found = netfind.find(text("core_hier.sp"), "core", "sg13_lv_nmos", d="xstart.kick")
+    assert found == ["xstart.xms2"]
+
+
+def test_the_model_is_part_of_the_query():
+    assert netfind.find(text("core_hier.sp"), "core", "sg13_lv_pmos", d="g1") == ["xbmult.xmp1"]
+    assert netfind.find(text("core_hier.sp"), "core", "sg13_lv_pmos", d="g1", g="g1") == []
+
+
+def test_op_vector_names_the_kit_device_inside_the_instance():
+    assert whole.op_vector("xdut.xcore", "xbmult.xmn1", "sg13_lv_nmos", "gm") == "@n.xdut.xcore.xbmult.xmn1.nsg13_lv_nmos[gm]"
+
+
+def test_ambiguous_mn1_fails():
+    with pytest.raises(netfind.NetlistError, match="2 devices"):
+        whole.core_devices(text("core_twin_mn1.sp"))
+
+
+def test_absent_core_fails():
+    with pytest.raises(netfind.NetlistError, match="no .subckt core"):
+        whole.core_devices("* empty\n")
+
+
+def test_absent_mn2_fails():
+    netlist = text("core_hier.sp").replace("g2 rtop", "g2 rother")
+    with pytest.raises(netfind.NetlistError, match="no device"):
+        whole.core_devices(netlist)
+
+
+@pytest.mark.parametrize("name, words", [("core_no_ends.sp", "no .ends"), ("core_bad_ports.sp", "5 nodes for 6 ports")])
+def test_garbled_netlist_fails(name, words):
+    with pytest.raises(netfind.NetlistError, match=words):
+        whole.core_devices(text(name))
+
+
+def test_unknown_terminal_fails():
+    with pytest.raises(netfind.NetlistError, match="no terminal"):
+        netfind.find(text("core_hier.sp"), "core", "sg13_lv_nmos", gate="g1")
