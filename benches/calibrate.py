@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # calibrate.py  whole-circuit calibration from a supply ramp
 # ------------------------------------------------------------------
+import resource
 import sys
 from pathlib import Path
 
@@ -21,6 +22,8 @@ def main():
     for name in ("done_us", "code", "gmr", "gmr_err_pct", "gmr_abs_err_pct", "r_trim_kohm", "trim_abs_err_pct",
                  "idd_ua", "iout1_ua", "iout2_ua", "iout_dev_pct", "release_vdd_v"):
         print(f"{name} = {found[name]:.6g}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {used.ru_utime + used.ru_stime:.4g}")
 
 
 if __name__ == "__main__":

@@ -62,3 +62,28 @@ def test_garbled_netlist_fails(name, words):
 def test_unknown_terminal_fails():
     with pytest.raises(netfind.NetlistError, match="no terminal"):
         netfind.find(text("core_hier.sp"), "core", "sg13_lv_nmos", gate="g1")
+
+
+def test_size_of_mn1_as_written():
+    assert netfind.size(text("core_hier.sp"), "core", "sg13_lv_nmos", d="g1", g="g1", s="vss") == ("3.3u", "4u")
+
+
+def test_radio_loads_take_mn1_size():
+    lines = whole.radio_loads(text("core_flat.sp"))
+    assert sum("w=3.3u l=4u" in line for line in lines) == 4
+
+
+def test_size_of_an_ambiguous_device_fails():
+    with pytest.raises(netfind.NetlistError, match="2 devices"):
+        netfind.size(text("core_twin_mn1.sp"), "core", "sg13_lv_nmos", d="g1", g="g1", s="vss")
+
+
+def test_a_cell_defined_twice_alike_is_read_once():
+    twice = text("core_hier.sp") + text("core_hier.sp").split("\n", 1)[1].split(".subckt core")[0]
+    assert whole.core_devices(twice)[0] == "xbmult.xmn1"
+
+
+def test_a_cell_defined_twice_in_different_ways_fails():
+    other = ".subckt startup vdd vss pg g1\nxm1 g1 g1 vss vss sg13_lv_nmos w=1u l=1u\n.ends\n"
+    with pytest.raises(netfind.NetlistError, match="different ways"):
+        whole.core_devices(text("core_hier.sp") + other)

@@ -35,7 +35,7 @@ def _logical_lines(text):
 
 def parse(text):
     """{subcircuit name (lower case): (ports, [(instance, nodes, model)])} of every .subckt."""
-    cells, inside = {}, None
+    cells, inside, again = {}, None, {}
     for line in _logical_lines(text):
         words = [word for word in re.sub(r"\s*=\s*", "=", line).split() if word.lower() != "params:"]
         first = words[0].lower()
@@ -45,12 +45,17 @@ def parse(text):
             if len(words) < 2:
                 raise NetlistError("a .subckt line has no name")
             inside = words[1].lower()
+            body = ([w.lower() for w in words[2:] if "=" not in w], [])
             if inside in cells:
-                raise NetlistError(f"{inside} is defined twice")
-            cells[inside] = ([w.lower() for w in words[2:] if "=" not in w], [])
+                again[inside] = body
+            else:
+                cells[inside] = body
         elif first == ".ends":
             if inside is None:
                 raise NetlistError(".ends without .subckt")
+            # ngspice takes the first definition; a second is harmless only if it is the same
+            if inside in again and again.pop(inside) != cells[inside]:
+                raise NetlistError(f"{inside} is defined twice, in different ways")
             inside = None
         elif first.startswith("."):
             continue
@@ -58,14 +63,20 @@ def parse(text):
             plain = [w.lower() for w in words[1:] if "=" not in w]
             if len(plain) < 2:
                 raise NetlistError(f"instance {words[0]} in {inside} has no model")
-            cells[inside][1].append((words[0].lower(), plain[:-1], plain[-1]))
+            values = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
+            (again.get(inside) or cells[inside])[1].append((words[0].lower(), plain[:-1], plain[-1], values))
     if inside is not None:
         raise NetlistError(f".subckt {inside} has no .ends")
     return cells
 
 
 def find(text, cell, model, **nets):
-    """Paths of the devices of this model under cell whose terminals sit on the given nets.
+    """Paths of the devices of this model under cell whose terminals sit on the given nets."""
+    return list(_search(text, cell, model, nets))
+
+
+def _search(text, cell, model, nets):
+    """{path: parameters} of the devices of this model under cell whose terminals sit on the given nets.
 
     nets: d, g, s, b as net names of cell. A device instance is one whose model is not a
     subcircuit of the netlist; its first four nodes are taken as d g s b.
@@ -76,13 +87,13 @@ def find(text, cell, model, **nets):
     if unknown := set(nets) - set(TERMINALS):
         raise NetlistError(f"no terminal {sorted(unknown)}")
     wanted = {key: value.lower() for key, value in nets.items()}
-    found = []
+    found = {}
 
     def walk(name, mapping, prefix, depth):
         if depth > 20:
             raise NetlistError(f"{name} nests too deep")
         ports, elements = cells[name]
-        for instance, nodes, child in elements:
+        for instance, nodes, child, values in elements:
             outer = [mapping.get(node, prefix + node) for node in nodes]
             if child in cells:
                 child_ports = cells[child][0]
@@ -94,11 +105,22 @@ def find(text, cell, model, **nets):
                     raise NetlistError(f"{instance} in {name} has fewer than four terminals")
                 terminals = dict(zip(TERMINALS, outer))
                 if all(terminals[key] == value for key, value in wanted.items()):
-                    found.append(prefix + instance)
+                    found[prefix + instance] = values
 
     top_ports = cells[cell.lower()][0]
     walk(cell.lower(), {port: port for port in top_ports}, "", 0)
     return found
+
+
+def size(text, cell, model, **nets):
+    """(w, l) as written on the single device that fits, e.g. ('4u', '4u')."""
+    found = _search(text, cell, model, nets)
+    if len(found) != 1:
+        raise NetlistError(f"{len(found)} devices {model} in {cell} with {nets}: {list(found)}")
+    path, values = next(iter(found.items()))
+    if "w" not in values or "l" not in values:
+        raise NetlistError(f"{path} in {cell} has no w and l")
+    return values["w"], values["l"]
 
 
 def one(text, cell, model, **nets):

@@ -10,8 +10,6 @@ from . import netfind
 
 ROOT = Path(__file__).resolve().parents[2]
 RAMP_END = 10e-6
-MN1_W = "3.3u"
-MN1_L = "4u"
 
 
 def signoff_files():
@@ -41,12 +39,22 @@ def core_devices(netlist_text):
     return mn1, mn2
 
 
+def radio_loads(netlist_text):
+    """Each output into a diode-connected NMOS at Mn1's current density: two Mn1 units for 10 uA."""
+    w, l = netfind.size(netlist_text, "core", "sg13_lv_nmos", d="g1", g="g1", s="vss")
+    lines = ["* radio bias inputs: diode-connected NMOS at Mn1's current density (two Mn1 units)"]
+    for out in (1, 2):
+        lines += [f"viout{out} iout{out} load{out} 0",
+                  *(f"xload{out}{unit} load{out} load{out} 0 0 sg13_lv_nmos w={w} l={l}" for unit in "ab")]
+    return lines
+
+
 def op_vector(instance, path, model, quantity):
     """The ngspice name of an op value of a kit MOS under the given instance of core."""
     return f"@n.{instance}.{path}.n{model}[{quantity}]"
 
 
-def board(r_ext="20k", pin_cap="10p", en="tied", t_stop=64e-6):
+def board(loads, r_ext="20k", pin_cap="10p", en="tied"):
     """Sources and loads of the board around xdut; the DUT supply ramps from 0 to vdd in 10 us."""
     lines = [
         "* supplies: bench rail for the drivers, DUT rail ramps through its source resistance",
@@ -71,13 +79,7 @@ def board(r_ext="20k", pin_cap="10p", en="tied", t_stop=64e-6):
     else:
         lines += ["* external resistor and pin load", f"rext rext 0 {r_ext}", f"cpin rext 0 {pin_cap}", ""]
     lines += [
-        "* radio bias inputs: diode-connected NMOS at Mn1's current density (two Mn1 units)",
-        "viout1 iout1 load1 0",
-        f"xload1a load1 load1 0 0 sg13_lv_nmos w={MN1_W} l={MN1_L}",
-        f"xload1b load1 load1 0 0 sg13_lv_nmos w={MN1_W} l={MN1_L}",
-        "viout2 iout2 load2 0",
-        f"xload2a load2 load2 0 0 sg13_lv_nmos w={MN1_W} l={MN1_L}",
-        f"xload2b load2 load2 0 0 sg13_lv_nmos w={MN1_W} l={MN1_L}",
+        *loads,
         "",
         "* logic pins",
         *(f"c{pin} {pin} 0 2p" for pin in ("done", "code4", "code3", "code2", "code1", "code0")),
@@ -97,30 +99,32 @@ def deck(title, header, netlist, t_stop=64e-6, window=4e-6, **board_options):
     saved = ["v(vdd)", "v(done)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)", "v(xdut.rtop)",
              "v(xdut.porn_i)", "i(vramp)", "i(viout1)", "i(viout2)", gm1, *ids2]
     start = t_stop - window
+    end = t_stop - 0.1e-6  # a find at the last time point is out of interval
     control = [
         ".control",
         f"tran 10n {t_stop:g} 0 20n",
-        "let raw_t_done = -1",
-        "meas tran raw_t_done when v(done)=0.5*v(vdd) rise=1",
+        # a failed measure keeps the value set here, which the figures read as 'never'
+        "let m_t_done = -1",
+        "meas tran m_t_done when v(done)=0.5*v(vdd) rise=1",
         "let porn_over = v(xdut.porn_i) - 0.5*v(vdd)",
-        "let raw_t_release = -1",
-        "meas tran raw_t_release when porn_over=0 rise=last",
-        "let raw_v_release = -1",
-        "meas tran raw_v_release find v(vdd) when porn_over=0 rise=last",
-        *(f"meas tran raw_{bit} find v({bit}) at={t_stop:g}" for bit in ("code4", "code3", "code2", "code1", "code0")),
-        f"meas tran raw_vdd find v(vdd) at={t_stop:g}",
-        f"meas tran raw_gm1 find {gm1} at={t_stop:g}",
+        "let m_t_release = -1",
+        "meas tran m_t_release when porn_over=0 rise=last",
+        "let m_v_release = -1",
+        "meas tran m_v_release find v(vdd) when porn_over=0 rise=last",
+        *(f"meas tran m_{bit} find v({bit}) at={end:g}" for bit in ("code4", "code3", "code2", "code1", "code0")),
+        f"meas tran m_vdd find v(vdd) at={end:g}",
+        f"meas tran m_gm1 find {gm1} at={end:g}",
         f"let ids2 = {' + '.join(ids2)}",
-        f"meas tran raw_ids2 find ids2 at={t_stop:g}",
-        f"meas tran raw_v_rtop find v(xdut.rtop) at={t_stop:g}",
-        f"meas tran raw_iout1 avg i(viout1) from={start:g} to={t_stop:g}",
-        f"meas tran raw_iout2 avg i(viout2) from={start:g} to={t_stop:g}",
-        f"meas tran raw_idd avg i(vramp) from={start:g} to={t_stop:g}",
-        *(f'echo "{name} = ${name}"'.replace("$", "$&") for name in RAW),
+        f"meas tran m_ids2 find ids2 at={end:g}",
+        f"meas tran m_v_rtop find v(xdut.rtop) at={end:g}",
+        f"meas tran m_iout1 avg i(viout1) from={start:g} to={t_stop:g}",
+        f"meas tran m_iout2 avg i(viout2) from={start:g} to={t_stop:g}",
+        f"meas tran m_idd avg i(vramp) from={start:g} to={t_stop:g}",
+        *(f'echo "{name} = $&m_{name[4:]}"' for name in RAW),
         ".endc",
     ]
     return "\n".join([f"* {title}", f'.include "{header}"', f'.include "{netlist}"', top_level(), "",
-                      board(t_stop=t_stop, **board_options), "", ".save " + " ".join(saved), *control, ".end", ""])
+                      board(radio_loads(text), **board_options), "", ".save " + " ".join(saved), *control, ".end", ""])
 
 
 RAW = ["raw_t_done", "raw_t_release", "raw_v_release", "raw_code4", "raw_code3", "raw_code2", "raw_code1", "raw_code0",

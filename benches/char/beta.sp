@@ -21,8 +21,8 @@ xmp1    vc   gp1  vdd  vdd sg13_lv_pmos w=8u l=4u ng=2
 xmp2    pg   pg   vdd  vdd sg13_lv_pmos w=8u l=4u ng=2
 
 * NMOS cascodes as in bmult
-xmc1    vc   vc   g1   0   sg13_lv_nmos w=10u l=1u
-xmc2    pg   vc   d2   0   sg13_lv_nmos w=3u  l=1u
+xmc1    vc   vc   g1   0   sg13_lv_nmos w=30u l=1u
+xmc2    pg   vc   d2   0   sg13_lv_nmos w=8u  l=1u
 
 * Mn1 diode
 xmn1    g1   g1   0    0   sg13_lv_nmos w={wunit} l={lunit}
@@ -47,7 +47,7 @@ rtrim   rtop 0    {rtrim}
 * Per point: "nom" at the corner's vdd, Mn1's gm with Mn2 and with Mp1
 * offset by 1 mV, then Mn1's current at 1.08 V and 1.32 V.
 foreach lval 2u 3u 4u 6u
-  foreach wval 1u 1.5u 2u 2.5u 3u 3.3u 3.6u 4u 4.5u 5u 6u 8u 10u 12u
+  foreach wval 1u 1.5u 2u 2.5u 3u 3.3u 3.6u 3.8u 4u 4.5u 5u 6u 8u 10u 12u
     alterparam lunit = $lval
     alterparam wunit = $wval
     reset

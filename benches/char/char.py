@@ -48,7 +48,9 @@ AREA_P = 8.0 * 4.0     # PMOS mirror unit, um2
 GMR_BUDGET = 0.04
 HEAD_MIN = 0.050
 AREA_MIN = 13.0
-ITT_RANGE = (4.0, 5.5)
+ITT_RANGE = (4.5, 5.5)       # about 5 uA at tt
+CORNER_RANGE = (3.5, 6.5)    # I_core over the corners
+L_CHOSEN = 4.0               # Mn1 length is shared by every NMOS copy from g1
 
 
 def model_lines(corner):
@@ -153,7 +155,12 @@ def choose(rows):
         itt = by_corner["tt"]["I_core_uA"]
         cold = by_corner["ss_cold"]
         heads = [cold[h] for h in ("head_mp1_mV", "head_mp2_mV", "head_mc2_mV", "head_mn2_mV")]
-        if not ITT_RANGE[0] <= itt <= ITT_RANGE[1] or w_um * l_um < AREA_MIN:
+        currents = [by_corner[c]["I_core_uA"] for c in CORNERS]
+        if l_um != L_CHOSEN or w_um * l_um < AREA_MIN:
+            continue
+        if not ITT_RANGE[0] <= itt <= ITT_RANGE[1]:
+            continue
+        if min(currents) < CORNER_RANGE[0] or max(currents) > CORNER_RANGE[1]:
             continue
         if min(heads) < 1e3 * HEAD_MIN:
             continue
@@ -172,7 +179,7 @@ def plot(rows, chosen):
     l_um = chosen[1][1] if chosen else 4.0
     styles = {"tt": "-", "ss_cold": "--", "ff_hot": ":"}
     colors = {4: "tab:blue", 5: "tab:orange", 6: "tab:green", 8: "tab:red"}
-    fig, axis = plt.subplots(figsize=(6.4, 4.2), dpi=90)
+    fig, axis = plt.subplots(figsize=(6.4, 4.2), dpi=80)
     axis.axhspan(1 - GMR_BUDGET, 1 + GMR_BUDGET, color="0.9")
     for k in K_VALUES:
         for corner in CORNERS:
@@ -184,13 +191,13 @@ def plot(rows, chosen):
     if chosen:
         for corner, row in chosen[2].items():
             axis.plot(row["I_core_uA"], row["gmR"], "ko", markersize=4)
-    axis.set_xlim(1.5, 10)
+    axis.set_xlim(2, 8)
     axis.set_ylim(0.8, 1.3)
     axis.set_xlabel("I_core (uA)")
     axis.set_ylabel("gm(Mn1) * R_trim")
     axis.set_title(f"Beta-multiplier gm*R, L(Mn1) = {l_um:g} um, R_trim = 20 kOhm")
     axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=6, ncol=3, loc="upper right")
+    axis.legend(fontsize=6, ncol=4, loc="lower left")
     fig.tight_layout()
     fig.savefig(PNG_OUT)
 
