@@ -1,6 +1,10 @@
 # ------------------------------------------------------------------
 # calibrate.py  whole-circuit calibration from a supply ramp
 # ------------------------------------------------------------------
+"""Board conditions other than the plan's come as sign-off parameters ('signoff sim ... --at NAME=VALUE'):
+rext (Ohm; 1e12 stands for an open pin), pincap (F), endrop (s: en falls there for 5 us, then rises again).
+"""
+import os
 import resource
 import sys
 from pathlib import Path
@@ -10,13 +14,26 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from benchlib import figures, ngspice, whole  # noqa: E402
 
 T_STOP = 64e-6
+T_AGAIN = 100e-6
+OPEN = 1e12
+
+
+def parameter(name, default):
+    text = os.environ.get(f"SIGNOFF_{name.upper()}", "")
+    return float(text) if text else default
 
 
 def main():
     header, netlist, folder = whole.signoff_files()
-    text = whole.deck("calibrate: annex_gm, 10 us ramp, en high from t = 0", header, netlist, t_stop=T_STOP)
+    r_ext, pin_cap, en_drop = parameter("rext", figures.R_EXT), parameter("pincap", 10e-12), parameter("endrop", 0)
+    options = {"r_ext": "open" if r_ext >= OPEN else f"{r_ext:g}", "pin_cap": f"{pin_cap:g}"}
+    t_stop = T_STOP
+    if en_drop:
+        t_stop = T_AGAIN
+        options["en"] = f"pwl(0 {{vdd}} {en_drop:g} {{vdd}} {en_drop + 2e-9:g} 0 {en_drop + 5e-6:g} 0 {en_drop + 5e-6 + 2e-9:g} {{vdd}})"
+    text = whole.deck("calibrate: annex_gm, 10 us ramp, en high from t = 0", header, netlist, t_stop=t_stop, **options)
     log = ngspice.run(text, folder, "calibrate", minutes=12)
-    found = figures.calibration(ngspice.values(log, whole.RAW), whole.RAMP_END, T_STOP)
+    found = figures.calibration(ngspice.values(log, whole.RAW), whole.RAMP_END, t_stop, r_ext=r_ext)
     if not found["done_seen"]:
         print("note: done did not rise within the run; done_us is the run's length after the ramp")
     for name in ("done_us", "code", "gmr", "gmr_err_pct", "gmr_abs_err_pct", "r_trim_kohm", "trim_abs_err_pct",

@@ -6,8 +6,9 @@ Comparator trip point in LSB through the calibration source networks
 * fed by the other leg drives inn. The pin resistor returns to a stepped
 * source, so inn moves by k LSB around the point where both drops are equal.
 * Each step is a fresh 3 us run with three evaluations, read 0.4 us after
-* the last rising edge. k climbs from -1.5 LSB in 0.05 LSB steps until outp
-* falls; the trip point is where outp flips, in LSB of inp - inn.
+* the last rising edge. k climbs from -2 LSB in 0.5 LSB steps until outp
+* falls, then again over that step in 0.1 and then 0.02 LSB steps; the trip
+* point is where outp flips, in LSB of inp - inn.
 
 .param vdd=1.2
 .lib cornerMOSlv.lib mos_tt
@@ -73,20 +74,30 @@ set worst = 0
 foreach pf 0 10 30
   let cval = $pf * 1e-12 + 1e-18
   alter cpin $&cval
-  set k = -1.5
   set trip = 99
-  repeat 61
+  set k = -2
+  set step = 0.5
+  repeat 30
     let vs = $vd0 + $k * $lsbv
     alter vstep $&vs
-    tran 2n 3u
+    tran 5n 3u
     meas tran outread find v(outp) at=2.9u
     if outread < $half
-      let found = 0.025 - $k
-      set trip = $&found
+      if $step < 0.03
+        let found = $step / 2 - $k
+        set trip = $&found
+        break
+      end
+      let back = $k - $step
+      let finer = $step / 5
+      set k = $&back
+      set step = $&finer
+    end
+    let next = $k + $step
+    set k = $&next
+    if $k > 2.01
       break
     end
-    let next = $k + 0.05
-    set k = $&next
   end
 
   * kickback: largest excursion of each input within 0.4 us of the first edge

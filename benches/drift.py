@@ -25,10 +25,9 @@ def main():
     gm1 = whole.op_vector("xcore", mn1, "sg13_lv_nmos", "gm")
     analysis, names = [], []
     for temp in TEMPERATURES:
-        name = f"raw_gm_{temp + 100}"
-        names.append(name)
-        analysis += [f"option temp={temp}", f"tran 50n {T_SETTLED:g} 0 200n",
-                     f"meas tran {name} find {gm1} at={T_SETTLED - 1e-6:g}", f'echo "{name} = $&{name}"']
+        names.append(f"raw_gm_{temp + 100}")
+        analysis += [f"option temp={temp}", f"tran 50n {T_SETTLED:g} 0 200n"]
+        analysis += ngspice.measure(f"gm_{temp + 100}", f"find {gm1} at={T_SETTLED - 1e-6:g}")
     supply = "vramp vsrc 0 pwl(0 0 10u {vdd})"
     text = blocks.deck(f"drift: code {found['code']} frozen, -40 to 85 C", header, netlist, supply, analysis,
                        code=found["code"], saved=[gm1])

@@ -3,8 +3,8 @@
 # ------------------------------------------------------------------
 """Legs on at codes 0 and 31, outputs into the radio's bias inputs, at the corner's supply.
 
-The bias devices are found by their nets: the core's mirror, Mn1 and Mn2, and every device of
-the legs and the output mirror whose gate sits on a bias net (pg, pc, g1).
+The bias devices are found by their nets: the core's mirror, Mn1, Mn2 and Mn2's cascode, and
+every device of the legs and the output mirror whose gate sits on a bias net (pg, pc, g1).
 """
 import sys
 from pathlib import Path
@@ -22,6 +22,9 @@ def bias_devices(text):
     mn1, mn2 = whole.core_devices(text)
     found = [(f"xcore.{mn1}", NMOS), *((f"xcore.{unit}", NMOS) for unit in mn2)]
     found += [(f"xcore.{path}", PMOS) for path in netfind.some(text, "core", PMOS, g="pg", s="vdd")]
+    # Mn2's cascode (drain on pg) and the diode that biases it (source on g1)
+    found += [(f"xcore.{path}", NMOS) for path in netfind.find(text, "core", NMOS, d="pg")]
+    found += [(f"xcore.{path}", NMOS) for path in netfind.find(text, "core", NMOS, s="g1")]
     for cell, instance in (("legs", "xlegs"), ("omirror", "xomirror")):
         for model in (NMOS, PMOS):
             for gate in ("pg", "pc", "g1"):
@@ -38,10 +41,9 @@ def main():
         for index, (path, model) in enumerate(devices):
             for quantity in ("vds", "vdss"):
                 vector = whole.op_vector(path.split(".", 1)[0], path.split(".", 1)[1], model, quantity)
-                name = f"raw_{quantity}{index}"
                 saved.append(vector)
-                names.append(name)
-                analysis += [f"meas tran {name} find {vector} at={T_SETTLED:g}", f'echo "{name} = $&{name}"']
+                names.append(f"raw_{quantity}{index}")
+                analysis += ngspice.measure(f"{quantity}{index}", f"find {vector} at={T_SETTLED:g}")
         supply = "vramp vsrc 0 pwl(0 0 10u {vdd})"
         text = blocks.deck(f"headroom: bias devices at code {code}, legs on", header, netlist, supply, analysis,
                            code=code, legs_on=True, saved=saved)

@@ -25,8 +25,8 @@ def main():
     supply = f"vramp vsrc 0 pwl({' '.join(points[:1] + points[1:])})"
     analysis = [f"tran 50n {times[-1] + 0.5e-6:g} 0 200n"]
     for step, time in enumerate(times):
-        analysis += [f"meas tran raw_ids{step} find {ids1} at={time:g}", f"meas tran raw_vdd{step} find v(vdd) at={time:g}",
-                     f'echo "raw_ids{step} = $&raw_ids{step}"', f'echo "raw_vdd{step} = $&raw_vdd{step}"']
+        analysis += ngspice.measure(f"ids{step}", f"find {ids1} at={time:g}")
+        analysis += ngspice.measure(f"vdd{step}", f"find v(vdd) at={time:g}")
     text = blocks.deck("supply: core current from 1.08 V to 1.32 V, code 16", header, netlist, supply, analysis, saved=[ids1])
     log = ngspice.run(text, folder, "supply")
     names = [f"raw_{kind}{step}" for step in range(len(LEVELS)) for kind in ("ids", "vdd")]

@@ -85,6 +85,7 @@ let rep_offset_lsb = mean(rmain - rrep) / lsb_main
 let lsb_ohm = lsb_main
 let r16_ohm = rmain[16]
 let ron_ohm = rsw[0]
+let reach_pct = min(0 - span_lo_pct, span_hi_pct)
 echo "span_lo_pct = $&span_lo_pct"
 echo "span_hi_pct = $&span_hi_pct"
 echo "step_min_lsb = $&step_min_lsb"
@@ -93,6 +94,7 @@ echo "rep_offset_lsb = $&rep_offset_lsb"
 echo "lsb_ohm = $&lsb_ohm"
 echo "r16_ohm = $&r16_ohm"
 echo "ron_ohm = $&ron_ohm"
+echo "reach_pct = $&reach_pct"
 .endc
 
 .end

@@ -4,17 +4,27 @@
 .subckt cmp vdd vss clk inp inn outp
 
 * input networks, equal on both sides
-* Each evaluation kicks charge into the pair's gates. The two sources differ
-* (replica node about 0.25 pF, pin up to 30 pF), so each gate gets its own
-* series resistor and a cap to vss much larger than the kick it must absorb:
-* the kick then lands on equal networks and stays common-mode.
-xrfp     inp   gp    vss          rppd     w=0.5u l=96u      $ 50 kOhm, isolates source
-xrfn     inn   gn    vss          rppd     w=0.5u l=96u      $ 50 kOhm, isolates source
-xcfp     gp    vss                cap_cmim w=26u  l=26u      $ 1 pF, absorbs kick
-xcfn     gn    vss                cap_cmim w=26u  l=26u      $ 1 pF, absorbs kick
+* Each evaluation kicks 30 to 40 fC into the pair's gates, and the two
+* sources differ (replica node about 0.25 pF, pin up to 30 pF). The gates
+* hold on their own caps, cut from the sources by switches that open before
+* the tail turns on and close only after the reset has taken the kick back,
+* so no kick charge reaches either source. The series resistor makes each
+* switch's own charge split the same way on both sides.
+xrfp     inp   np    vss          rppd     w=0.5u l=96u          $ 50 kOhm
+xrfn     inn   nn    vss          rppd     w=0.5u l=96u          $ 50 kOhm
+xswp     np    trk   gp    vss    sg13_lv_nmos w=0.3u l=0.13u    $ small: little charge
+xswn     nn    trk   gn    vss    sg13_lv_nmos w=0.3u l=0.13u    $ small: little charge
+xcfp     gp    vss                cap_cmim w=26u  l=26u          $ 1 pF hold
+xcfn     gn    vss                cap_cmim w=26u  l=26u          $ 1 pF hold
 
-* clock, high = evaluate
-xclkb    clkb  clk   vdd   vss    sg13g2_inv_1
+* clock phases, high = evaluate
+* trk opens on the rising edge one gate after clk, before clkb turns the
+* tail on, and closes about 0.7 ns after the falling edge, after the reset.
+xdlya    clkd  clk   vdd   vss    sg13g2_dlygate4sd1_1
+xclkb    clkb  clkd  vdd   vss    sg13g2_inv_1
+xdlyb1   clkm  clk   vdd   vss    sg13g2_dlygate4sd3_1
+xdlyb2   clkl  clkm  vdd   vss    sg13g2_dlygate4sd3_1
+xtrk     trk   clk   clkl  vdd vss sg13g2_nor2_1
 
 * StrongARM core
 xtail    s     clkb  vdd   vdd    sg13_lv_pmos w=2u   l=0.13u      $ tail switch
@@ -31,8 +41,12 @@ xrx2     x2    clkb  vss   vss    sg13_lv_nmos w=0.5u l=0.13u      $ reset
 xro1     o1    clkb  vss   vss    sg13_lv_nmos w=0.5u l=0.13u      $ reset
 xro2     o2    clkb  vss   vss    sg13_lv_nmos w=0.5u l=0.13u      $ reset
 
-* SR latch: o2 rises when inp > inn
-xsrp     outp  o1    outn  vdd vss sg13g2_nor2_1
-xsrn     outn  o2    outp  vdd vss sg13g2_nor2_1
+* output buffers, so the latch's state loads both sides alike
+xbo1     o1b   o1    vdd   vss    sg13g2_inv_1
+xbo2     o2b   o2    vdd   vss    sg13g2_inv_1
+
+* SR latch, active low: o2 rises when inp > inn
+xsrp     outp  o2b   outn  vdd vss sg13g2_nand2_1
+xsrn     outn  o1b   outp  vdd vss sg13g2_nand2_1
 
 .ends cmp

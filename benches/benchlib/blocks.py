@@ -25,6 +25,7 @@ def deck(title, header, netlist, supply, analysis, code=16, legs_on=False, extra
         f"* {title}",
         f'.include "{header}"',
         f'.include "{netlist}"',
+        whole.kit_cells(),
         "",
         "* supply through its source resistance",
         supply,

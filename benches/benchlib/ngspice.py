@@ -62,3 +62,8 @@ def values(log, names):
     if missing := [name for name in names if name not in found]:
         raise SimulationError(f"the run printed no {', '.join(missing)}")
     return found
+
+
+def measure(name, how):
+    """Control lines that measure m_NAME and print it as raw_NAME (a measure prints its own line too)."""
+    return [f"meas tran m_{name} {how}", f'echo "raw_{name} = $&m_{name}"']

@@ -24,6 +24,14 @@ def signoff_files():
     return header, netlist, folder
 
 
+def kit_cells():
+    """The kit's standard cells, for the board's drivers and tie cells."""
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    if not path.is_file():
+        raise SystemExit(f"{path} is missing")
+    return f'.include "{path}"'
+
+
 def top_level():
     """top/annex_gm.sp with the project's root filled in (d_cosim loads the FSM library from build/)."""
     library = ROOT / "build/cosim/annex_fsm_cosim.so"
@@ -72,7 +80,7 @@ def board(loads, r_ext="20k", pin_cap="10p", en="tied"):
     if en == "tied":
         lines += ["* en tied high from t = 0", "ren vdd en 1k", "cen en 0 1p", ""]
     else:
-        lines += ["* en from a kit buffer on the bench rail", f"ven en_gen 0 {en}", "xen en_drv en_gen vbench 0 sg13g2_buf_2",
+        lines += ["* en from a kit buffer on the bench rail", f"ven en_gen 0 {en}", "xenable en_drv en_gen vbench 0 sg13g2_buf_2",
                   "ren en_drv en 200", "cen en 0 1p", ""]
     if r_ext == "open":
         lines += ["* R_ext open: pin load only", f"cpin rext 0 {pin_cap}", ""]
@@ -123,7 +131,7 @@ def deck(title, header, netlist, t_stop=64e-6, window=4e-6, **board_options):
         *(f'echo "{name} = $&m_{name[4:]}"' for name in RAW),
         ".endc",
     ]
-    return "\n".join([f"* {title}", f'.include "{header}"', f'.include "{netlist}"', top_level(), "",
+    return "\n".join([f"* {title}", f'.include "{header}"', f'.include "{netlist}"', kit_cells(), top_level(), "",
                       board(radio_loads(text), **board_options), "", ".save " + " ".join(saved), *control, ".end", ""])
 
 
