@@ -60,4 +60,4 @@ sweep-pin: cosim
 	$(SIM) calibrate --corner tt --samples 0 --out $(BUILD)/signoff/sweep-pin --at pincap=0,3e-11
 
 sweep-en: cosim
-	$(SIM) calibrate --corner tt --samples 0 --out $(BUILD)/signoff/sweep-en --at endrop=4.5e-5
+	$(SIM) calibrate --corner tt --samples 0 --out $(BUILD)/signoff/sweep-en --at endrop=4.95e-5

@@ -18,6 +18,7 @@ Core loop gain by double injection at the g1-g2 join, codes 0, 16, 31
 .include $ROOT/cells/core.sp
 .include $ROOT/cells/legs.sp
 .include $ROOT/cells/omirror.sp
+.include $ROOT/cells/bias_ok.sp
 
 .param vdd=1.2
 .option method=gear reltol=1e-4
@@ -40,6 +41,8 @@ xld1a0   iout1_0 iout1_0 0 0 sg13_lv_nmos w=3.8u l=4u
 xld1b0   iout1_0 iout1_0 0 0 sg13_lv_nmos w=3.8u l=4u
 xld2a0   iout2_0 iout2_0 0 0 sg13_lv_nmos w=3.8u l=4u
 xld2b0   iout2_0 iout2_0 0 0 sg13_lv_nmos w=3.8u l=4u
+xbok0     vdd 0 pg0 g1_0 okb0 bias_ok
+xporn0    porn0 okb0 vdd 0 sg13g2_buf_2
 
 * ------------------------------------------------------------------
 * Code 16 (cb = 01111)
@@ -55,6 +58,8 @@ xld1a16  iout1_16 iout1_16 0 0 sg13_lv_nmos w=3.8u l=4u
 xld1b16  iout1_16 iout1_16 0 0 sg13_lv_nmos w=3.8u l=4u
 xld2a16  iout2_16 iout2_16 0 0 sg13_lv_nmos w=3.8u l=4u
 xld2b16  iout2_16 iout2_16 0 0 sg13_lv_nmos w=3.8u l=4u
+xbok16    vdd 0 pg16 g1_16 okb16 bias_ok
+xporn16   porn16 okb16 vdd 0 sg13g2_buf_2
 
 * ------------------------------------------------------------------
 * Code 31 (cb = 00000)
@@ -70,6 +75,8 @@ xld1a31  iout1_31 iout1_31 0 0 sg13_lv_nmos w=3.8u l=4u
 xld1b31  iout1_31 iout1_31 0 0 sg13_lv_nmos w=3.8u l=4u
 xld2a31  iout2_31 iout2_31 0 0 sg13_lv_nmos w=3.8u l=4u
 xld2b31  iout2_31 iout2_31 0 0 sg13_lv_nmos w=3.8u l=4u
+xbok31    vdd 0 pg31 g1_31 okb31 bias_ok
+xporn31   porn31 okb31 vdd 0 sg13g2_buf_2
 
 .control
 * voltage injection

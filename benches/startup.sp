@@ -14,6 +14,7 @@ Core start-up: 10 us supply ramp from zero, code 16, real loads
 .include $ROOT/cells/core.sp
 .include $ROOT/cells/legs.sp
 .include $ROOT/cells/omirror.sp
+.include $ROOT/cells/bias_ok.sp
 
 .param vdd=1.2
 .option method=gear reltol=1e-4
@@ -31,7 +32,7 @@ xtie0    cb0  vdd 0 sg13g2_tiehi
 
 xcore    vddcore 0 pg g1 g1 rtop rrep cb4 cb3 cb2 cb1 cb0 core
 
-* loads on pg and g1: legs on, output mirror
+* loads on pg and g1: legs on, output mirror, core-alive detector
 xlegon   on_b vdd 0 sg13g2_tielo
 xlegs    vdd pg pc on_b rrep rext legs
 rext     rext 0 20k
@@ -41,6 +42,8 @@ xload1a  iout1 iout1 0 0 sg13_lv_nmos w=3.8u l=4u
 xload1b  iout1 iout1 0 0 sg13_lv_nmos w=3.8u l=4u
 xload2a  iout2 iout2 0 0 sg13_lv_nmos w=3.8u l=4u
 xload2b  iout2 iout2 0 0 sg13_lv_nmos w=3.8u l=4u
+xbias_ok vdd 0 pg g1 okb bias_ok
+xporn    porn okb vdd 0 sg13g2_buf_2
 
 .control
 save i(vcore) @n.xcore.xstartup.xmstart.nsg13_lv_nmos[ids] @n.xcore.xbmult.xmn1.nsg13_lv_nmos[ids]

@@ -97,8 +97,8 @@ def board(loads, r_ext="20k", pin_cap="10p", en="tied"):
     return "\n".join(lines)
 
 
-def deck(title, header, netlist, t_stop=64e-6, window=4e-6, **board_options):
-    """The whole deck; the .control part prints raw_* figures at the end of the run."""
+def deck(title, header, netlist, t_stop=64e-6, window=4e-6, extra=(), **board_options):
+    """The whole deck; the .control part prints raw_* figures at the end of the run, and extra control lines after."""
     text = netlist.read_text()
     mn1, mn2 = core_devices(text)
     model = "sg13_lv_nmos"
@@ -129,6 +129,7 @@ def deck(title, header, netlist, t_stop=64e-6, window=4e-6, **board_options):
         f"meas tran m_iout2 avg i(viout2) from={start:g} to={t_stop:g}",
         f"meas tran m_idd avg i(vramp) from={start:g} to={t_stop:g}",
         *(f'echo "{name} = $&m_{name[4:]}"' for name in RAW),
+        *extra,
         ".endc",
     ]
     return "\n".join([f"* {title}", f'.include "{header}"', f'.include "{netlist}"', kit_cells(), top_level(), "",
