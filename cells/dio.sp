@@ -7,7 +7,7 @@
 * on_b = NOT legs_on (the legs conduct while on_b is low).
 * Loads assumed: pin 2 to 5 pF; trim gates of both strings about
 * 0.1 pF a bit; comparator clock: the inv_1 inside cmp plus its route;
-* legs: two 3u x 0.5u PMOS switch gates.
+* legs: two 30u x 0.5u PMOS switch gates, about 0.4 pF.
 .subckt dio vdd vss clk en okb cmpo fcode4 fcode3 fcode2 fcode1 fcode0
 + fdone fcmpclk flegson clk_i en_i porn_i cmp_i code4 code3 code2 code1
 + code0 cb4 cb3 cb2 cb1 cb0 done cmp_clk on_b
@@ -35,7 +35,7 @@ xicb0    cb0      fcode0   vdd  vss  sg13g2_inv_1   $ two switch gates, 0.1 pF
 * done pin, comparator clock, legs enable
 xddone   done     fdone    vdd  vss  sg13g2_buf_4   $ pin, few pF: ns edges
 xdcmpclk cmp_clk  fcmpclk  vdd  vss  sg13g2_buf_2   $ cmp's clock inverter, route
-xilegs   on_b     flegson  vdd  vss  sg13g2_inv_1   $ leg switch gates, small
+xilegs   on_b     flegson  vdd  vss  sg13g2_inv_1   $ leg switch gates, 0.4 pF
 
 * Drivers stop at buf_4: a pin edge of a few ns is ample at 1 MHz, and a
 * stronger cell only adds supply bounce on the vdd the core shares.

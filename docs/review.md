@@ -11,7 +11,7 @@ The following table lists each finding with its coverage and its result now.
 
 | id  | failing case in the plan | covered by | result now | left for later |
 |-----|--------------------------|------------|------------|----------------|
-| R1  | comparator kickback on unequal source networks walks the code to 00000 | cmp deck (trip point through the replica string and leg on inp, 20 kOhm with 0, 10, 30 pF on inn); calibrate at every corner; `make sweep-pin` (0 and 30 pF at tt) | trip_lsb 0.05 at tt (-0.01, 0.01, 0.05 LSB for 0, 10, 30 pF); 0.07 at ss_cold and 0.03 at ff_hot by hand (`benches/cmp.sp`); calibrate codes 16, 10, 23 at tt, ss_cold, ff_hot with trim residual 0.13, 0.03, 0.21 %; pin sweep in section 3 | rerun on the extracted core |
+| R1  | comparator kickback on unequal source networks walks the code to 00000 | cmp deck (trip point through the replica string and leg on inp, 20 kOhm with 0, 10, 30 pF on inn); calibrate at every corner; `make sweep-pin` (0 and 30 pF at tt) | trip_lsb 0.05, 0.07, 0.03 at tt, ss_cold, ff_hot (at tt -0.01, 0.01, 0.05 LSB for 0, 10, 30 pF); calibrate codes 16, 10, 23 at tt, ss_cold, ff_hot with trim residual 0.13, 0.03, 0.21 %; pin sweep in section 3 | rerun on the extracted core |
 | R2  | trim code polarity inverted | trim deck at 32 codes, both strings; RTL reference model with R(code) = R_base + code x R_lsb | monotonic, steps 0.95 to 1.18 LSB at all corners; span -21.6/+20.3 % at tt | none |
 | R3  | en low discarded the code; flops wake random under a ramp | rtl bench (en low after done, en high again, reset with en high at time 0); calibrate with en high from t = 0 at every corner; `make sweep-en` | rtl failures 0, reset_unknowns 0; done at every corner; en run in section 3 | none |
 | R4  | passive start-up leg keeps injecting | startup deck: settle_us and inject_pct at every corner | settle 8.8, 9.3, 8.6 us; injection 0.0022, 0.0000067, 0.065 % of I_core | none |
