@@ -39,9 +39,9 @@ done flag. It runs from 1.08 to 1.32 V and a 1 MHz clock, from -40 to 85 C.
 
 The table below gives every row of the specification's locked limits, with the worst value
 over the corners it is judged at. Every figure comes from the schematic: first-cut transistors
-with the FSM under d_cosim, no layout yet. Unless a row says otherwise, the figures come from
-`signoff sim signoff/annex_gm.toml BENCH --corner CORNER` on 2026-12-25, one bench at one
-corner, at tt (27 C, 1.2 V), ss_cold (-40 C, 1.08 V) and ff_hot (85 C, 1.32 V).
+with the FSM under d_cosim, no layout yet. The figures come from `make test` (the whole
+`signoff run signoff/annex_gm.toml`) on a clean clone on 2026-12-25, at tt (27 C, 1.2 V),
+ss_cold (-40 C, 1.08 V) and ff_hot (85 C, 1.32 V); it ended SIGNOFF OPEN.
 
 | row | limit | worst value | at | status | from |
 |-----|-------|-------------|----|--------|------|
@@ -64,12 +64,38 @@ corner, at tt (27 C, 1.2 V), ss_cold (-40 C, 1.08 V) and ff_hot (85 C, 1.32 V).
 | flow_violations | 0 | not built | | pending | flow |
 
 After calibration at tt the code is 10000, gm·R_ext is 1.0265, both outputs carry 9.97 uA and
-done rises 34.5 us after the ramp ends. The design's own rows (trim span and steps, comparator
-trip point, start-up injection, headroom, supply at reset release) are in
-`signoff/annex_gm.toml`; the headroom row is not met yet. What is open is listed in
-`signoff/pending`, and `docs/review.md` tracks each finding of the design reviews.
+done rises 34.5 us after the ramp ends. One whole-circuit calibration took 82 to 94 s of CPU
+in that run.
+
+The design's own rows follow, from the same run (release_time from `signoff sim
+signoff/annex_gm.toml bias_ok` at each corner on the same day).
+
+| row | limit | worst value | at | status |
+|-----|-------|-------------|----|--------|
+| trim_span_low, R(code 0) against 20 kOhm | <= -20 % | -21.6 % | tt | met |
+| trim_span_high, R(code 31) against 20 kOhm | >= +20 % | +20.3 % | tt | met |
+| trim_reach, 20 kOhm inside the range | >= 5 % | 9.66 % | ff_hot | met |
+| trim steps, in LSB | 0.5 to 1.5 | 0.951 to 1.182 | ff_hot, ss_cold | met |
+| cmp_trip through the real input networks | <= 0.25 LSB | 0.07 LSB | ss_cold | met |
+| startup_injection after start-up | <= 0.3 % | 0.065 % | ff_hot | met |
+| headroom, least Vds − Vds,sat of the bias devices | >= 50 mV | -102 mV | ff_hot | missed, pending |
+| release_time of the logic's reset | <= 30 us | 23.1 us | ss_cold | met |
+| release_vdd, supply at that moment | >= 1.07 V | 1.080 V | ss_cold | met |
+
+What is open is listed in `signoff/pending`, and `docs/review.md` tracks each finding of the
+design reviews.
 
 ## 3. Use
+
+The core-alive detector holds the logic in reset until the core has run for 8 to 16 us. A
+search then takes 26 clock cycles: two to synchronize en, eight of settling with the compare
+legs on, and three for each bit (set the trial bit, settle two cycles, one comparator
+evaluation). done then rises, the legs and the comparator clock stop, and the FSM gates its
+own clock. en is a level. en tied high calibrates once at power-up. done falls at once while
+en is low and the code holds; the next high en starts a new search. en must stay high until
+done, since a search cut short returns to the last completed code with done low. With R_ext
+open or shorted the code runs to 11111 or 00000 and done still rises. For a supply ramp slower
+than 10 us, raise en once vdd is in range.
 
 The main job, a whole-circuit calibration at the typical corner, prints the code, gm·R_ext,
 both currents and the done time:

@@ -81,3 +81,57 @@ takes the first.
 
 **Measures at the last time point.** Symptom: every `find ... at=` at the end of the transient
 failed as out of interval. Fix: the calibrate bench reads end values 0.1 us before the end.
+
+**Kickback through plain RC input networks.** Symptom: with 50 kOhm and 1 pF on each
+comparator input, the trip point moved with the pin load: +0.18, -0.48 and -0.23 LSB for 0, 10
+and 30 pF at tt, with 34 to 37 mV of kick at the ports. Cause: the pair kicks 30 to 40 fC at
+every edge, and the charge leaks back through the series resistors into sources of different
+time constant (about 5 ns on the replica, 600 ns on a 30 pF pin), so what is left at the next
+evaluation is differential. A longer RC would break the two-cycle settling of a bit. Fix: a
+small NMOS switch between each series resistor and its hold capacitor opens one gate after the
+clock rises, before the tail turns on, and closes about 0.7 ns after it falls, once the reset
+has taken the kick back. The cmp bench now reads 0.05, 0.07 and 0.03 LSB at tt, ss_cold and
+ff_hot.
+
+**Hysteresis from the SR latch.** Symptom: with the switched networks the trip point sat at
++0.36 LSB for every pin load. Cause: o1 and o2 drove a NOR latch directly, whose input
+capacitance depends on its state, so the held decision loaded one side more. Fix: a kit
+inverter on each of o1 and o2, and a NAND latch behind them.
+
+**A clocked comparator decided at random in simulation.** Symptom: decisions at +-1 to 2 mV
+flipped from one evaluation to the next with the default integration. Cause: the accuracy of
+the simulator through regeneration. Fix: every deck runs with `method=gear reltol=1e-4` (set
+for all runs in `signoff/annex_gm.toml`); every decision at +-0.5 mV is then right.
+
+**Leakage of the legs' off switch.** Symptom: a PMOS switch of W/L = 20 leaked 7.7 nA at
+ff_hot with Vgs = 0. Cause: subthreshold conduction of the lv PMOS at 85 C; the legs have no
+vss, so only a PMOS switch gated by on_b fits. The first fix, W/L = 6, cost 40 to 50 mV of the
+mirrors' headroom at ss_cold. Fix: the switch is wide (W/L = 60, about 0.5 kOhm) again,
+because its nA of leakage reaches only the R_ext pin and the replica string after calibration,
+where it changes nothing that is measured.
+
+**The cascode bias loses headroom at high current.** Symptom: pc = vdd - Vsg of a long PMOS
+diode (l = 15 um) fed by an NMOS copy of I_core / 5 left the NMOS copy 6 mV above Vds,sat at tt
+and 102 mV below it at ff_hot, legs on at code 0, with the cascodes themselves 7 to 19 mV
+below. Lengths from 12 to 18 um only traded ss_cold against ff_hot. Cause: the diode sits in
+strong inversion, so its Vsg grows with the square root of a current that spans 0.5 to 2.2 uA
+over corners and codes, faster than the mirrors' Vds,sat. A second try set the mirrors' Vsd as
+I_bias x R_bias (an rppd above a cascode replica at the cascodes' density): the sink then sat
+0.1 mV above Vds,sat at tt and 50 mV below at ff_hot, because I x R grows as the core current
+itself and the core current rises by half at code 0. The long diode stays in this cut and the
+headroom row is listed in signoff/pending.
+
+**The core-alive detector released the logic too early.** Symptom: a PMOS copy of I_core
+against an NMOS sink of half of it trips once the core conducts at all, near vdd = 0.5 V in a
+10 us ramp, so the FSM was clocked below 1.08 V. Fix: a small copy of the core current charges
+a 0.73 pF cap_cmim into a PMOS threshold at vdd - |Vtp| with snap action, reset by a strong
+NMOS whenever the core is not alive. The release comes 8.4 to 16 us after the core comes alive,
+at 1.200, 1.080 and 1.320 V at tt, ss_cold and ff_hot (row release_vdd). A first version with
+an NMOS threshold spread from 2.8 to 15.7 us.
+
+**A second release after a supply dip.** Symptom: with the supply dropped from 1.08 V to 0 in
+1 us, held 5 us and ramped back over 10 us at ss_cold, okb fell but rose again at vdd = 0.62 V
+(a copy of `benches/bias_ok.sp` with the dip, run by hand; no dip bench is committed yet). Cause: the delay capacitor is clamped only by
+junctions once vdd collapses and keeps about 0.5 V when cold, and its reset device, driven from
+the collapsed supply, is too weak to empty it before the core comes alive again. Not fixed in
+this cut; listed in signoff/pending.
