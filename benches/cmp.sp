@@ -43,10 +43,10 @@ xcmp     vdd 0 clk rrep rext outp cmp
 xoutload fsm_in outp vdd 0 sg13g2_buf_1
 
 * radio bias inputs on the outputs
-xload1a  iout1  iout1  0 0 sg13_lv_nmos w=3.3u l=4u
-xload1b  iout1  iout1  0 0 sg13_lv_nmos w=3.3u l=4u
-xload2a  iout2  iout2  0 0 sg13_lv_nmos w=3.3u l=4u
-xload2b  iout2  iout2  0 0 sg13_lv_nmos w=3.3u l=4u
+xload1a  iout1  iout1  0 0 sg13_lv_nmos w=3.8u l=4u
+xload1b  iout1  iout1  0 0 sg13_lv_nmos w=3.8u l=4u
+xload2a  iout2  iout2  0 0 sg13_lv_nmos w=3.8u l=4u
+xload2b  iout2  iout2  0 0 sg13_lv_nmos w=3.8u l=4u
 
 * external resistor to the stepped source, pin load
 rext     rext   step   20k

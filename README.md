@@ -67,8 +67,7 @@ After calibration at tt the code is 10000, gm·R_ext is 1.0265, both outputs car
 done rises 34.5 us after the ramp ends. One whole-circuit calibration took 82 to 94 s of CPU
 in that run.
 
-The design's own rows follow, from the same run (release_time from `signoff sim
-signoff/annex_gm.toml bias_ok` at each corner on the same day).
+The design's own rows follow, from the same run.
 
 | row | limit | worst value | at | status |
 |-----|-------|-------------|----|--------|
