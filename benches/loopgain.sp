@@ -23,7 +23,9 @@ Core loop gain by double injection at the g1-g2 join, codes 0, 16, 31
 .param vdd=1.2
 .option method=gear reltol=1e-4
 
-vsupply  vdd 0 {vdd}
+* supply through its source resistance
+vsupply  vsrc 0 {vdd}
+rsupply  vsrc vdd 2
 xtiehi   high vdd 0 sg13g2_tiehi
 xtielo   low  vdd 0 sg13g2_tielo
 

@@ -19,8 +19,9 @@ Core start-up: 10 us supply ramp from zero, code 16, real loads
 .param vdd=1.2
 .option method=gear reltol=1e-4
 
-* supply ramp, 0 to vdd in 10 us
-vsupply  vdd 0 pwl(0 0 10u {vdd})
+* supply ramp, 0 to vdd in 10 us, through its source resistance
+vsupply  vsrc 0 pwl(0 0 10u {vdd})
+rsupply  vsrc vdd 2
 vcore    vdd vddcore 0
 
 * code 16 from tie cells on the ramping supply: cb4 low, cb3..cb0 high

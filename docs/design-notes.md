@@ -1,7 +1,9 @@
 # Annex-gm design notes
 
 Each design failure met while building the first cut: what was seen, why, and what changed.
-Figures name the run that made them; runs were made on 2026-12-25 unless stated otherwise.
+Runs were made on 2026-12-25. Figures of the chosen design name their bench; figures of rejected
+variants come from hand runs of scratch copies of the decks at the named corner, which are not
+committed.
 
 ## 1. Choice of K, L and I_core
 
