@@ -32,7 +32,7 @@ xtie0    cb0    vdd 0  sg13g2_tiehi
 xtieon   on_b   vdd 0  sg13g2_tiehi
 
 * blocks as the top level joins them; vsense reads the detector's supply
-xcore    vdd 0 pg g1 g1 rtop rrep cb4 cb3 cb2 cb1 cb0 core
+xcore    vdd 0 pg g1 g1 rtop rrep cb4 cb3 cb2 cb1 cb0 cb4 cb3 cb2 cb1 cb0 core
 xomirror vdd 0 pg g1 pc iout1 iout2 omirror
 xlegs    vdd pg pc on_b rrep rext legs
 vsense   vdd    vdd_ok 0

@@ -32,7 +32,7 @@ xtielo   low  vdd 0 sg13g2_tielo
 * ------------------------------------------------------------------
 * Code 0 (cb = 11111)
 * ------------------------------------------------------------------
-xcore0   vdd 0 pg0 g1_0 g2_0 rtop0 rrep0 high high high high high core
+xcore0   vdd 0 pg0 g1_0 g2_0 rtop0 rrep0 high high high high high high high high high high core
 vinj0    g2_0 g1_0 dc 0 ac 1
 iinj0    0 g1_0 dc 0 ac 0
 xlegs0   vdd pg0 pc0 low rrep0 rext0 legs
@@ -49,7 +49,7 @@ xporn0    porn0 okb0 vdd 0 sg13g2_buf_2
 * ------------------------------------------------------------------
 * Code 16 (cb = 01111)
 * ------------------------------------------------------------------
-xcore16  vdd 0 pg16 g1_16 g2_16 rtop16 rrep16 low high high high high core
+xcore16  vdd 0 pg16 g1_16 g2_16 rtop16 rrep16 low high high high high low high high high high core
 vinj16   g2_16 g1_16 dc 0 ac 1
 iinj16   0 g1_16 dc 0 ac 0
 xlegs16  vdd pg16 pc16 low rrep16 rext16 legs
@@ -66,7 +66,7 @@ xporn16   porn16 okb16 vdd 0 sg13g2_buf_2
 * ------------------------------------------------------------------
 * Code 31 (cb = 00000)
 * ------------------------------------------------------------------
-xcore31  vdd 0 pg31 g1_31 g2_31 rtop31 rrep31 low low low low low core
+xcore31  vdd 0 pg31 g1_31 g2_31 rtop31 rrep31 low low low low low low low low low low core
 vinj31   g2_31 g1_31 dc 0 ac 1
 iinj31   0 g1_31 dc 0 ac 0
 xlegs31  vdd pg31 pc31 low rrep31 rext31 legs

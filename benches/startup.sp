@@ -31,7 +31,7 @@ xtie2    cb2  vdd 0 sg13g2_tiehi
 xtie1    cb1  vdd 0 sg13g2_tiehi
 xtie0    cb0  vdd 0 sg13g2_tiehi
 
-xcore    vddcore 0 pg g1 g1 rtop rrep cb4 cb3 cb2 cb1 cb0 core
+xcore    vddcore 0 pg g1 g1 rtop rrep cb4 cb3 cb2 cb1 cb0 cb4 cb3 cb2 cb1 cb0 core
 
 * loads on pg and g1: legs on, output mirror, core-alive detector
 xlegon   on_b vdd 0 sg13g2_tielo

@@ -31,7 +31,7 @@ xinv0    cb0 code0 vdd 0 sg13g2_inv_1
 imain    vdd rtop 5u
 irep     vdd rrep 10u
 
-xtrim    0 rtop rrep cb4 cb3 cb2 cb1 cb0 trim_array
+xtrim    0 rtop rrep cb4 cb3 cb2 cb1 cb0 cb4 cb3 cb2 cb1 cb0 trim_array
 
 .control
 * Each op opens a new plot, so results gather in lists and are composed

@@ -1,11 +1,15 @@
 * ------------------------------------------------------------------
 * core.sp  beta-multiplier core with start-up and trim array
 * ------------------------------------------------------------------
+* cbm drives the main string (the completed code), cbr the replica (the
+* code on trial), so the core's current holds still during a search.
 
-.subckt core vdd vss pg g1 g2 rtop rrep cb4 cb3 cb2 cb1 cb0
+.subckt core vdd vss pg g1 g2 rtop rrep cbm4 cbm3 cbm2 cbm1 cbm0
++ cbr4 cbr3 cbr2 cbr1 cbr0
 
 xbmult   vdd vss pg g1 g2 rtop bmult
 xstartup vdd vss pg g1 startup
-xtrim    vss rtop rrep cb4 cb3 cb2 cb1 cb0 trim_array
+xtrim    vss rtop rrep cbm4 cbm3 cbm2 cbm1 cbm0 cbr4 cbr3 cbr2 cbr1 cbr0
++        trim_array
 
 .ends core

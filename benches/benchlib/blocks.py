@@ -36,7 +36,7 @@ def deck(title, header, netlist, supply, analysis, code=16, legs_on=False, extra
         f"xtie_legs on_b vdd 0 {legs}",
         "",
         "* blocks as the top level joins them",
-        "xcore vdd 0 pg g1 g1 rtop rrep cb4 cb3 cb2 cb1 cb0 core",
+        "xcore vdd 0 pg g1 g1 rtop rrep cb4 cb3 cb2 cb1 cb0 cb4 cb3 cb2 cb1 cb0 core",
         "xlegs vdd pg pc on_b rrep rext legs",
         "xomirror vdd 0 pg g1 pc iout1 iout2 omirror",
         "xbias_ok vdd 0 pg g1 okb bias_ok",
