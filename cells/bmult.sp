@@ -1,29 +1,44 @@
 * ------------------------------------------------------------------
-* bmult.sp  cascoded beta-multiplier, K = 5
+* bmult.sp  cascoded beta-multiplier, K = 14/3
 * ------------------------------------------------------------------
 * The lv NMOS in moderate inversion gains about 3% of current per 0.1 V
 * of drain voltage even at l = 4u, so Mn2's drain is cascoded: without
 * xmmc2 the core current moves 7 to 10% over the supply range.
 * xmmc1 stacks on the Mn1 diode to set the cascode gate.
+* Every NMOS on g1 is built from one unit, w = 1.2u l = 4u: Mn1 is three
+* units and Mn2 fourteen, K = 14/3, which puts gm*R within 1% of one at
+* 5 uA (a ratio of whole units, since the kit's width effects make a
+* wider device no K times a unit).
 
 .subckt bmult vdd vss pg g1 g2 rtop
 
 * PMOS mirror
-xmp1    cascode pg      vdd    vdd  sg13_lv_pmos w=8u  l=4u ng=2  $ contract unit
-xmp2    pg      pg      vdd    vdd  sg13_lv_pmos w=8u  l=4u ng=2  $ contract unit, diode
+xmp1    cascode pg      vdd    vdd  sg13_lv_pmos w=24u l=4u ng=6  $ mirror unit: low Vsg leaves xmmc2 room at ss_cold
+xmp2    pg      pg      vdd    vdd  sg13_lv_pmos w=24u l=4u ng=6  $ mirror unit, diode
 
 * NMOS cascodes
-xmmc1   cascode cascode g1     vss  sg13_lv_nmos w=30u l=1u       $ wide: low Vgs, Mp1 room
-xmmc2   pg      cascode drain2 vss  sg13_lv_nmos w=8u  l=1u       $ drain2 near 0.3 V at ss
+xmmc1   cascode cascode g1     vss  sg13_lv_nmos w=12u l=0.5u     $ Mn2 50 mV above Vds,sat at ff_hot
+xmmc2   pg      cascode drain2 vss  sg13_lv_nmos w=8u  l=0.5u     $ itself 50 mV above at ss_cold
 
-* Mn1 diode
-xmn1    g1      g1      vss    vss  sg13_lv_nmos w=3.8u l=4u      $ gm*R = 1.03 at 5 uA, 15 um2
+* Mn1 diode, three units, 14.4 um2
+xmn1_1  g1      g1      vss    vss  sg13_lv_nmos w=1.2u l=4u      $ unit
+xmn1_2  g1      g1      vss    vss  sg13_lv_nmos w=1.2u l=4u      $ unit
+xmn1_3  g1      g1      vss    vss  sg13_lv_nmos w=1.2u l=4u      $ unit
 
-* Mn2, five Mn1 units
-xmn2a   drain2  g2      rtop   vss  sg13_lv_nmos w=3.8u l=4u      $ Mn1 unit
-xmn2b   drain2  g2      rtop   vss  sg13_lv_nmos w=3.8u l=4u      $ Mn1 unit
-xmn2c   drain2  g2      rtop   vss  sg13_lv_nmos w=3.8u l=4u      $ Mn1 unit
-xmn2d   drain2  g2      rtop   vss  sg13_lv_nmos w=3.8u l=4u      $ Mn1 unit
-xmn2e   drain2  g2      rtop   vss  sg13_lv_nmos w=3.8u l=4u      $ Mn1 unit
+* Mn2, fourteen units
+xmn2_1   drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u      $ unit
+xmn2_2   drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u      $ unit
+xmn2_3   drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u      $ unit
+xmn2_4   drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u      $ unit
+xmn2_5   drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u      $ unit
+xmn2_6   drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u      $ unit
+xmn2_7   drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u      $ unit
+xmn2_8   drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u      $ unit
+xmn2_9   drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u      $ unit
+xmn2_10  drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u      $ unit
+xmn2_11  drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u      $ unit
+xmn2_12  drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u      $ unit
+xmn2_13  drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u      $ unit
+xmn2_14  drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u      $ unit
 
 .ends bmult

@@ -9,7 +9,7 @@
 
 * Sense node
 xmpull  sense   vss     vdd  vdd  sg13_lv_pmos w=0.15u l=20u    $ 0.2 to 0.4 uA pull-up
-xmsense sense   g1      vss  vss  sg13_lv_nmos w=3.8u  l=4u     $ Mn1 unit, core copy
+xmsense sense   g1      vss  vss  sg13_lv_nmos w=1.2u  l=4u     $ Mn1 unit, a third of I_core
 
 * Start leg
 xmstart pg      sense   vss  vss  sg13_lv_nmos w=0.5u  l=2u     $ long, low leakage when off
