@@ -22,15 +22,15 @@ def main():
     if not found["done_seen"]:
         raise SystemExit("the calibration at 27 C never raised done")
     mn1, _ = whole.core_devices(netlist.read_text())
-    gm1 = whole.op_vector("xcore", mn1, "sg13_lv_nmos", "gm")
+    gm1_line, gm1_vectors = whole.op_sum("gm1", "xcore", mn1, "sg13_lv_nmos", "gm")
     analysis, names = [], []
     for temp in TEMPERATURES:
         names.append(f"raw_gm_{temp + 100}")
-        analysis += [f"option temp={temp}", f"tran 50n {T_SETTLED:g} 0 200n"]
-        analysis += ngspice.measure(f"gm_{temp + 100}", f"find {gm1} at={T_SETTLED - 1e-6:g}")
+        analysis += [f"option temp={temp}", f"tran 50n {T_SETTLED:g} 0 200n", gm1_line]
+        analysis += ngspice.measure(f"gm_{temp + 100}", f"find gm1 at={T_SETTLED - 1e-6:g}")
     supply = "vramp vsrc 0 pwl(0 0 10u {vdd})"
     text = blocks.deck(f"drift: code {found['code']} frozen, -40 to 85 C", header, netlist, supply, analysis,
-                       code=found["code"], saved=[gm1])
+                       code=found["code"], saved=gm1_vectors)
     raw = ngspice.values(ngspice.run(text, folder, "drift"), names)
     gmr = {temp: raw[f"raw_gm_{temp + 100}"] * figures.R_EXT for temp in TEMPERATURES}
     print(f"code = {found['code']}")

@@ -4,7 +4,8 @@
 """Legs on at codes 0 and 31, outputs into the radio's bias inputs, at the corner's supply.
 
 The bias devices are found by their nets: the core's mirror, Mn1, Mn2 and Mn2's cascode, and
-every device of the legs and the output mirror whose gate sits on a bias net (pg, pc, g1).
+every device of the legs and the output mirror whose gate sits on a bias net (pg, pc, g1), but
+the lower half of a self-cascode, which works in triode by design.
 """
 import sys
 from pathlib import Path
@@ -20,16 +21,27 @@ NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 def bias_devices(text):
     """(instance path in the deck, model) of every device that must stay saturated."""
     mn1, mn2 = whole.core_devices(text)
-    found = [(f"xcore.{mn1}", NMOS), *((f"xcore.{unit}", NMOS) for unit in mn2)]
+    found = [(f"xcore.{unit}", NMOS) for unit in (*mn1, *mn2)]
     found += [(f"xcore.{path}", PMOS) for path in netfind.some(text, "core", PMOS, g="pg", s="vdd")]
     # Mn2's cascode (drain on pg) and the diode that biases it (source on g1)
     found += [(f"xcore.{path}", NMOS) for path in netfind.find(text, "core", NMOS, d="pg")]
     found += [(f"xcore.{path}", NMOS) for path in netfind.find(text, "core", NMOS, s="g1")]
     for cell, instance in (("legs", "xlegs"), ("omirror", "xomirror")):
         for model in (NMOS, PMOS):
+            every = netfind.terminals(text, cell, model)
+            triode = self_cascode_lower(every)
             for gate in ("pg", "pc", "g1"):
-                found += [(f"{instance}.{path}", model) for path in netfind.find(text, cell, model, g=gate)]
+                found += [(f"{instance}.{path}", model) for path, nets in every.items()
+                          if nets["g"] == gate and path not in triode]
     return list(dict.fromkeys(found))
+
+
+def self_cascode_lower(devices):
+    """Devices whose drain is the source of another device on the same gate: a self-cascode's
+    lower half, which sets a voltage in triode."""
+    return {path for path, nets in devices.items()
+            if any(other != path and upper["s"] == nets["d"] and upper["g"] == nets["g"]
+                   for other, upper in devices.items())}
 
 
 def main():

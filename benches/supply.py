@@ -16,18 +16,18 @@ HOLD = 10e-6
 def main():
     header, netlist, folder = whole.signoff_files()
     mn1, _ = whole.core_devices(netlist.read_text())
-    ids1 = whole.op_vector("xcore", mn1, "sg13_lv_nmos", "ids")
+    ids1_line, ids1_vectors = whole.op_sum("ids1", "xcore", mn1, "sg13_lv_nmos", "ids")
     points, times = ["0 0", f"10u {LEVELS[0]}"], []
     for step, level in enumerate(LEVELS):
         start = 10e-6 + step * HOLD
         points += [f"{start + 0.5e-6:g} {level}", f"{start + HOLD:g} {level}"]
         times.append(start + HOLD - 0.5e-6)
     supply = f"vramp vsrc 0 pwl({' '.join(points[:1] + points[1:])})"
-    analysis = [f"tran 50n {times[-1] + 0.5e-6:g} 0 200n"]
+    analysis = [f"tran 50n {times[-1] + 0.5e-6:g} 0 200n", ids1_line]
     for step, time in enumerate(times):
-        analysis += ngspice.measure(f"ids{step}", f"find {ids1} at={time:g}")
+        analysis += ngspice.measure(f"ids{step}", f"find ids1 at={time:g}")
         analysis += ngspice.measure(f"vdd{step}", f"find v(vdd) at={time:g}")
-    text = blocks.deck("supply: core current from 1.08 V to 1.32 V, code 16", header, netlist, supply, analysis, saved=[ids1])
+    text = blocks.deck("supply: core current from 1.08 V to 1.32 V, code 16", header, netlist, supply, analysis, saved=ids1_vectors)
     log = ngspice.run(text, folder, "supply")
     names = [f"raw_{kind}{step}" for step in range(len(LEVELS)) for kind in ("ids", "vdd")]
     raw = ngspice.values(log, names)

@@ -17,8 +17,8 @@ xmp1    cascode pg      vdd    vdd  sg13_lv_pmos w=24u l=4u ng=6  $ mirror unit:
 xmp2    pg      pg      vdd    vdd  sg13_lv_pmos w=24u l=4u ng=6  $ mirror unit, diode
 
 * NMOS cascodes
-xmmc1   cascode cascode g1     vss  sg13_lv_nmos w=12u l=0.5u     $ Mn2 50 mV above Vds,sat at ff_hot
-xmmc2   pg      cascode drain2 vss  sg13_lv_nmos w=8u  l=0.5u     $ itself 50 mV above at ss_cold
+xmmc1   cascode cascode g1     vss  sg13_lv_nmos w=10u l=0.5u     $ Mn2 50 mV above Vds,sat at ff_hot
+xmmc2   pg      cascode drain2 vss  sg13_lv_nmos w=8u  l=0.3u     $ short: itself 50 mV above at ss_cold
 
 * Mn1 diode, three units, 14.4 um2
 xmn1_1  g1      g1      vss    vss  sg13_lv_nmos w=1.2u l=4u      $ unit

@@ -13,13 +13,13 @@ def text(name):
 
 def test_hierarchical_core_gives_mn1_and_four_mn2_units():
     mn1, mn2 = whole.core_devices(text("core_hier.sp"))
-    assert mn1 == "xbmult.xmn1"
+    assert mn1 == ["xbmult.xmn1"]
     assert mn2 == ["xbmult.xmn2a", "xbmult.xmn2b", "xbmult.xmn2c", "xbmult.xmn2d"]
 
 
 def test_flat_renumbered_core_gives_the_same_devices():
     mn1, mn2 = whole.core_devices(text("core_flat.sp"))
-    assert mn1 == "xm3"
+    assert mn1 == ["xm3"]
     assert sorted(mn2) == ["xm1", "xm5", "xm7", "xm9"]
 
 
@@ -37,9 +37,16 @@ def test_op_vector_names_the_kit_device_inside_the_instance():
     assert whole.op_vector("xdut.xcore", "xbmult.xmn1", "sg13_lv_nmos", "gm") == "@n.xdut.xcore.xbmult.xmn1.nsg13_lv_nmos[gm]"
 
 
-def test_ambiguous_mn1_fails():
-    with pytest.raises(netfind.NetlistError, match="2 devices"):
-        whole.core_devices(text("core_twin_mn1.sp"))
+def test_mn1_of_two_units_gives_both():
+    mn1, mn2 = whole.core_devices(text("core_twin_mn1.sp"))
+    assert mn1 == ["xa", "xb"]
+    assert mn2 == ["xc"]
+
+
+def test_op_sum_adds_every_unit():
+    line, vectors = whole.op_sum("gm1", "xdut.xcore", ["xa", "xb"], "sg13_lv_nmos", "gm")
+    assert vectors == ["@n.xdut.xcore.xa.nsg13_lv_nmos[gm]", "@n.xdut.xcore.xb.nsg13_lv_nmos[gm]"]
+    assert line == "let gm1 = @n.xdut.xcore.xa.nsg13_lv_nmos[gm] + @n.xdut.xcore.xb.nsg13_lv_nmos[gm]"
 
 
 def test_absent_core_fails():
@@ -73,6 +80,21 @@ def test_radio_loads_take_mn1_size():
     assert sum("w=3.3u l=4u" in line for line in lines) == 4
 
 
+def test_radio_loads_are_twice_every_mn1_unit():
+    lines = whole.radio_loads(text("core_twin_mn1.sp"))
+    assert sum("load1 load1 0 0 sg13_lv_nmos w=3.3u l=4u" in line for line in lines) == 4
+    assert sum("load2 load2 0 0 sg13_lv_nmos w=3.3u l=4u" in line for line in lines) == 4
+
+
+def test_sizes_of_the_units():
+    assert netfind.sizes(text("core_twin_mn1.sp"), "core", "sg13_lv_nmos", d="g1", g="g1", s="vss") == [("3.3u", "4u")] * 2
+
+
+def test_sizes_of_no_device_fails():
+    with pytest.raises(netfind.NetlistError, match="no device"):
+        netfind.sizes(text("core_hier.sp"), "core", "sg13_lv_nmos", d="g2", g="g2", s="vss")
+
+
 def test_size_of_an_ambiguous_device_fails():
     with pytest.raises(netfind.NetlistError, match="2 devices"):
         netfind.size(text("core_twin_mn1.sp"), "core", "sg13_lv_nmos", d="g1", g="g1", s="vss")
@@ -80,7 +102,7 @@ def test_size_of_an_ambiguous_device_fails():
 
 def test_a_cell_defined_twice_alike_is_read_once():
     twice = text("core_hier.sp") + text("core_hier.sp").split("\n", 1)[1].split(".subckt core")[0]
-    assert whole.core_devices(twice)[0] == "xbmult.xmn1"
+    assert whole.core_devices(twice)[0] == ["xbmult.xmn1"]
 
 
 def test_a_cell_defined_twice_in_different_ways_fails():

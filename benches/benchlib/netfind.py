@@ -105,7 +105,7 @@ def _search(text, cell, model, nets):
                     raise NetlistError(f"{instance} in {name} has fewer than four terminals")
                 terminals = dict(zip(TERMINALS, outer))
                 if all(terminals[key] == value for key, value in wanted.items()):
-                    found[prefix + instance] = values
+                    found[prefix + instance] = values | {"@" + key: net for key, net in terminals.items()}
 
     top_ports = cells[cell.lower()][0]
     walk(cell.lower(), {port: port for port in top_ports}, "", 0)
@@ -121,6 +121,23 @@ def size(text, cell, model, **nets):
     if "w" not in values or "l" not in values:
         raise NetlistError(f"{path} in {cell} has no w and l")
     return values["w"], values["l"]
+
+
+def terminals(text, cell, model, **nets):
+    """{path: {'d': net, 'g': net, 's': net, 'b': net}} of the devices that fit, nets as seen in cell."""
+    found = _search(text, cell, model, nets)
+    return {path: {key: values["@" + key] for key in TERMINALS} for path, values in found.items()}
+
+
+def sizes(text, cell, model, **nets):
+    """[(w, l)] as written on every device that fits (the units of one device); none is an error."""
+    found = _search(text, cell, model, nets)
+    if not found:
+        raise NetlistError(f"no device {model} in {cell} with {nets}")
+    for path, values in found.items():
+        if "w" not in values or "l" not in values:
+            raise NetlistError(f"{path} in {cell} has no w and l")
+    return [(values["w"], values["l"]) for values in found.values()]
 
 
 def one(text, cell, model, **nets):

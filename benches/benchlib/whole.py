@@ -41,25 +41,33 @@ def top_level():
 
 
 def core_devices(netlist_text):
-    """Mn1 (one device) and Mn2 (its units) by their nets in the core."""
-    mn1 = netfind.one(netlist_text, "core", "sg13_lv_nmos", d="g1", g="g1", s="vss")
+    """Mn1 and Mn2, each a list of its units, by their nets in the core."""
+    mn1 = netfind.some(netlist_text, "core", "sg13_lv_nmos", d="g1", g="g1", s="vss")
     mn2 = netfind.some(netlist_text, "core", "sg13_lv_nmos", g="g2", s="rtop")
     return mn1, mn2
 
 
 def radio_loads(netlist_text):
-    """Each output into a diode-connected NMOS at Mn1's current density: two Mn1 units for 10 uA."""
-    w, l = netfind.size(netlist_text, "core", "sg13_lv_nmos", d="g1", g="g1", s="vss")
-    lines = ["* radio bias inputs: diode-connected NMOS at Mn1's current density (two Mn1 units)"]
+    """Each output into a diode-connected NMOS at Mn1's current density: twice Mn1's units for 10 uA."""
+    units = netfind.sizes(netlist_text, "core", "sg13_lv_nmos", d="g1", g="g1", s="vss")
+    lines = ["* radio bias inputs: diode-connected NMOS at Mn1's current density (twice Mn1's units)"]
     for out in (1, 2):
-        lines += [f"viout{out} iout{out} load{out} 0",
-                  *(f"xload{out}{unit} load{out} load{out} 0 0 sg13_lv_nmos w={w} l={l}" for unit in "ab")]
+        lines.append(f"viout{out} iout{out} load{out} 0")
+        for copy in range(2):
+            lines += [f"xload{out}_{copy}_{index} load{out} load{out} 0 0 sg13_lv_nmos w={w} l={l}"
+                      for index, (w, l) in enumerate(units)]
     return lines
 
 
 def op_vector(instance, path, model, quantity):
     """The ngspice name of an op value of a kit MOS under the given instance of core."""
     return f"@n.{instance}.{path}.n{model}[{quantity}]"
+
+
+def op_sum(name, instance, paths, model, quantity):
+    """A control line that sums an op value over the units of one device, and the vectors it reads."""
+    vectors = [op_vector(instance, path, model, quantity) for path in paths]
+    return f"let {name} = {' + '.join(vectors)}", vectors
 
 
 def board(loads, r_ext="20k", pin_cap="10p", en="tied"):
@@ -102,10 +110,10 @@ def deck(title, header, netlist, t_stop=64e-6, window=4e-6, extra=(), **board_op
     text = netlist.read_text()
     mn1, mn2 = core_devices(text)
     model = "sg13_lv_nmos"
-    gm1 = op_vector("xdut.xcore", mn1, model, "gm")
-    ids2 = [op_vector("xdut.xcore", unit, model, "ids") for unit in mn2]
+    gm1, gm1_vectors = op_sum("gm1", "xdut.xcore", mn1, model, "gm")
+    ids2, ids2_vectors = op_sum("ids2", "xdut.xcore", mn2, model, "ids")
     saved = ["v(vdd)", "v(done)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)", "v(xdut.rtop)",
-             "v(xdut.porn_i)", "i(vramp)", "i(viout1)", "i(viout2)", gm1, *ids2]
+             "v(xdut.porn_i)", "i(vramp)", "i(viout1)", "i(viout2)", *gm1_vectors, *ids2_vectors]
     start = t_stop - window
     end = t_stop - 0.1e-6  # a find at the last time point is out of interval
     control = [
@@ -121,8 +129,9 @@ def deck(title, header, netlist, t_stop=64e-6, window=4e-6, extra=(), **board_op
         "meas tran m_v_release find v(vdd) when porn_over=0 rise=last",
         *(f"meas tran m_{bit} find v({bit}) at={end:g}" for bit in ("code4", "code3", "code2", "code1", "code0")),
         f"meas tran m_vdd find v(vdd) at={end:g}",
-        f"meas tran m_gm1 find {gm1} at={end:g}",
-        f"let ids2 = {' + '.join(ids2)}",
+        gm1,
+        f"meas tran m_gm1 find gm1 at={end:g}",
+        ids2,
         f"meas tran m_ids2 find ids2 at={end:g}",
         f"meas tran m_v_rtop find v(xdut.rtop) at={end:g}",
         f"meas tran m_iout1 avg i(viout1) from={start:g} to={t_stop:g}",
