@@ -59,3 +59,84 @@ def test_drift_of_a_factor_of_two():
 def test_drift_of_garbled_input_fails(values):
     with pytest.raises(measures.MeasureError):
         measures.drift_pct(values)
+
+
+# ---- trim strings ----
+
+def ladder(base=16000.0, lsb=260.0):
+    return [base + lsb * code for code in range(32)]
+
+
+def test_trim_figures_of_a_perfect_ladder():
+    found = measures.trim_figures(ladder(), ladder(16000.0 - 130.0))
+    assert found["lsb_ohm"] == pytest.approx(260)
+    assert found["step_min_lsb"] == pytest.approx(1)
+    assert found["step_max_lsb"] == pytest.approx(1)
+    assert found["rep_offset_lsb"] == pytest.approx(0.5)
+    assert found["span_lo_pct"] == pytest.approx(-20)
+    assert found["span_hi_pct"] == pytest.approx(100 * (16000 + 31 * 260) / 20000 - 100)
+    assert found["reach_pct"] == pytest.approx(20)
+    assert found["r16_ohm"] == pytest.approx(16000 + 16 * 260)
+
+
+def test_a_double_step_reads_two_lsb_in_either_string():
+    main = ladder()
+    main[20:] = [value + 260 for value in main[20:]]
+    assert measures.trim_figures(main, ladder())["step_max_lsb"] == pytest.approx(2 * 31 / 32)
+    assert measures.trim_figures(ladder(), main)["step_max_lsb"] == pytest.approx(2 * 31 / 32)
+
+
+def test_a_missing_step_reads_zero_in_either_string():
+    main = ladder()
+    main[10:] = [value - 260 for value in main[10:]]
+    assert measures.trim_figures(main, ladder())["step_min_lsb"] == pytest.approx(0)
+    assert measures.trim_figures(ladder(), main)["step_min_lsb"] == pytest.approx(0)
+
+
+def test_reach_is_the_nearer_end():
+    low_heavy = measures.trim_figures(ladder(19000.0), ladder(19000.0))
+    assert low_heavy["reach_pct"] == pytest.approx(5)
+
+
+@pytest.mark.parametrize("main, replica", [(ladder()[:31], ladder()), (ladder(), [float("nan")] * 32),
+                                           (ladder()[::-1], ladder())])
+def test_a_short_garbled_or_falling_string_fails(main, replica):
+    with pytest.raises(measures.MeasureError):
+        measures.trim_figures(main, replica)
+
+
+# ---- settling ----
+
+def test_settle_time_is_the_last_time_outside_the_band():
+    times = [0, 1, 2, 3, 4, 5]
+    assert measures.settle_time(times, [0, 5, 9, 11, 10, 10], 0.02) == 3
+    assert measures.settle_time(times, [0, 5, 9, 9.9, 10.1, 10], 0.02) == 2
+
+
+def test_settle_time_of_a_falling_value():
+    assert measures.settle_time([0, 1, 2, 3], [20, 12, 10.1, 10], 0.02) == 1
+
+
+@pytest.mark.parametrize("times, values", [([0, 1], [1]), ([0, 0], [1, 1]), ([0, 1], [1, 0]), ([0, 1], [float("nan"), 1])])
+def test_settle_time_of_garbled_samples_fails(times, values):
+    with pytest.raises(measures.MeasureError):
+        measures.settle_time(times, values, 0.02)
+
+
+def test_columns_are_read(tmp_path):
+    path = tmp_path / "data.txt"
+    path.write_text(" 0.000000e+00  1.0e-06\n 1.0e-09  2.0e-06\n")
+    assert measures.read_columns(path) == ([0.0, 1e-9], [1e-6, 2e-6])
+
+
+@pytest.mark.parametrize("content", ["", "0 x\n", "0\n"])
+def test_garbled_or_empty_columns_fail(tmp_path, content):
+    path = tmp_path / "data.txt"
+    path.write_text(content)
+    with pytest.raises(measures.MeasureError):
+        measures.read_columns(path)
+
+
+def test_missing_columns_fail(tmp_path):
+    with pytest.raises(measures.MeasureError):
+        measures.read_columns(tmp_path / "none.txt")

@@ -9,17 +9,24 @@ The logic is left out: the code is what a finished calibration holds, so nothing
 from . import whole
 
 
-def ties(code):
-    """Kit tie cells for cb = NOT code, one a bit."""
+def ties(code, prefix="cb"):
+    """Kit tie cells for a string's gates, NOT code, one a bit."""
     lines = []
     for bit in range(4, -1, -1):
         high = not (code >> bit) & 1
-        lines.append(f"xtie{bit} cb{bit} vdd 0 {'sg13g2_tiehi' if high else 'sg13g2_tielo'}")
+        lines.append(f"xtie_{prefix}{bit} {prefix}{bit} vdd 0 {'sg13g2_tiehi' if high else 'sg13g2_tielo'}")
     return lines
 
 
-def deck(title, header, netlist, supply, analysis, code=16, legs_on=False, extra=(), saved=()):
-    """supply: the source line of node vsrc; analysis: the .control body."""
+def gates(code, trial=None):
+    """Both strings' gates from tie cells: the main string at code, the replica at trial (default code)."""
+    return [f"* main string at code {code}, replica at code {code if trial is None else trial}",
+            *ties(code, "cbm"), *ties(code if trial is None else trial, "cbr")]
+
+
+def deck(title, header, netlist, supply, analysis, code=16, legs_on=False, extra=(), saved=(), drive=None):
+    """supply: the source line of node vsrc; analysis: the .control body; drive: lines that set the
+    strings' gates (cbm4..0, cbr4..0) and on_b in place of the tie cells."""
     legs = "sg13g2_tielo" if legs_on else "sg13g2_tiehi"
     lines = [
         f"* {title}",
@@ -31,13 +38,12 @@ def deck(title, header, netlist, supply, analysis, code=16, legs_on=False, extra
         supply,
         "rsupply vsrc vdd 2",
         "",
-        f"* code {code}, cb from tie cells",
-        *ties(code),
-        f"xtie_legs on_b vdd 0 {legs}",
+        *(drive or [*gates(code), f"xtie_legs on_b vdd 0 {legs}"]),
         "",
         "* blocks as the top level joins them",
-        "xcore vdd 0 pg g1 g1 rtop rrep cb4 cb3 cb2 cb1 cb0 cb4 cb3 cb2 cb1 cb0 core",
-        "xlegs vdd pg pc on_b rrep rext legs",
+        "xcore vdd 0 pg g1 g1 rtop rrep cbm4 cbm3 cbm2 cbm1 cbm0 cbr4 cbr3 cbr2 cbr1 cbr0 core",
+        "xlegs vdd pg pc on_b rrep_leg rext legs",
+        "vrep rrep_leg rrep 0",
         "xomirror vdd 0 pg g1 pc iout1 iout2 omirror",
         "xbias_ok vdd 0 pg g1 okb bias_ok",
         "xokb_load porn okb vdd 0 sg13g2_buf_1",

@@ -45,3 +45,64 @@ def drift_pct(gmr_by_temp, reference=27):
         raise MeasureError("a gm*R is not a finite positive number")
     base = gmr_by_temp[reference]
     return max(abs(value / base - 1) * 100 for value in gmr_by_temp.values())
+
+
+def read_columns(path):
+    """Time and value columns of an ngspice wrdata file; a missing, empty or garbled file fails."""
+    try:
+        rows = [line.split() for line in open(path) if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    if not rows:
+        raise MeasureError(f"{path} is empty")
+    try:
+        times, values = zip(*((float(row[0]), float(row[1])) for row in rows))
+    except (ValueError, IndexError):
+        raise MeasureError(f"{path} is not two columns of numbers") from None
+    return list(times), list(values)
+
+
+def settle_time(times, values, tolerance):
+    """The last time the value lies outside tolerance (a fraction) of its final value; 0 if never."""
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError(f"{len(times)} times for {len(values)} values")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError("the times do not rise")
+    if not all(map(math.isfinite, [*times, *values])):
+        raise MeasureError("a sample is not finite")
+    final = values[-1]
+    if final == 0:
+        raise MeasureError("the final value is zero")
+    outside = [time for time, value in zip(times, values) if abs(value - final) > tolerance * abs(final)]
+    return max(outside, default=0.0)
+
+
+def trim_figures(main, replica, r_ext=20e3):
+    """Span, steps and replica offset of two 32-code strings, R in Ohm by code.
+
+    Steps are in LSB of each string itself, (R(31) - R(0)) / 31; the offset is the mean of
+    main - replica in the main string's LSB. reach_pct is how far r_ext lies inside the main
+    string's range, in % of r_ext.
+    """
+    if len(main) != 32 or len(replica) != 32:
+        raise MeasureError(f"{len(main)} and {len(replica)} codes, not 32")
+    if not all(math.isfinite(value) and value > 0 for value in [*main, *replica]):
+        raise MeasureError("a resistance is not a finite positive number")
+    lsb_main = (main[31] - main[0]) / 31
+    lsb_replica = (replica[31] - replica[0]) / 31
+    if lsb_main <= 0 or lsb_replica <= 0:
+        raise MeasureError("a string falls from code 0 to code 31")
+    steps = [(high - low) / lsb_main for low, high in zip(main, main[1:])]
+    steps += [(high - low) / lsb_replica for low, high in zip(replica, replica[1:])]
+    span_lo = 100 * (main[0] / r_ext - 1)
+    span_hi = 100 * (main[31] / r_ext - 1)
+    return {
+        "span_lo_pct": span_lo,
+        "span_hi_pct": span_hi,
+        "step_min_lsb": min(steps),
+        "step_max_lsb": max(steps),
+        "rep_offset_lsb": sum(m - r for m, r in zip(main, replica)) / 32 / lsb_main,
+        "lsb_ohm": lsb_main,
+        "r16_ohm": main[16],
+        "reach_pct": min(-span_lo, span_hi),
+    }
