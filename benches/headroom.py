@@ -4,7 +4,7 @@
 """Legs on at codes 0 and 31, outputs into the radio's bias inputs, at the corner's supply.
 
 The bias devices are found by their nets: the core's mirror, Mn1, Mn2 and Mn2's cascode, and
-every device of the legs and the output mirror whose gate sits on a bias net (pg, pc, g1), but
+every device of the legs and the output mirror whose gate sits on a bias net (pg, pc, pgl, g1), but
 the lower half of a self-cascode, which works in triode by design.
 """
 import sys
@@ -30,7 +30,7 @@ def bias_devices(text):
         for model in (NMOS, PMOS):
             every = netfind.terminals(text, cell, model)
             triode = self_cascode_lower(every)
-            for gate in ("pg", "pc", "g1"):
+            for gate in ("pg", "pc", "pgl", "g1"):
                 found += [(f"{instance}.{path}", model) for path, nets in every.items()
                           if nets["g"] == gate and path not in triode]
     return list(dict.fromkeys(found))

@@ -28,7 +28,7 @@ def copy(code, loads):
              + " ".join(f"cbr{suffix}_{bit}" for bit in range(4, -1, -1)) + " core",
              f"vinj{suffix} g2{suffix} g1{suffix} dc 0 ac 1",
              f"iinj{suffix} 0 g1{suffix} dc 0 ac 0",
-             f"xlegs{suffix} vdd pg{suffix} pc{suffix} low rrep{suffix} rext{suffix} legs",
+             f"xlegs{suffix} vdd 0 g1{suffix} low rrep{suffix} rext{suffix} legs",
              f"rext{suffix} rext{suffix} 0 20k",
              f"cext{suffix} rext{suffix} 0 10p",
              f"xomirror{suffix} vdd 0 pg{suffix} g1{suffix} pc{suffix} iout1{suffix} iout2{suffix} omirror",

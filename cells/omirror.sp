@@ -23,4 +23,9 @@ xmm2b    m2    pg  vdd   vdd    sg13_lv_pmos w=24u   l=4u   ng=6 $ mirror unit
 xmc2a    iout2 pc  m2    m2     sg13_lv_pmos w=8u    l=1u   ng=2 $ cascode unit, own well
 xmc2b    iout2 pc  m2    m2     sg13_lv_pmos w=8u    l=1u   ng=2 $ cascode unit, own well
 
+* wires, Metal2 at about 0.1 fF per um with its neighbours
+cw_pc    pc    vss   6f   $ 60 um over the bias and the four cascode units
+cw_m1    m1    vss   2f   $ 20 um, mirror units to cascode units
+cw_m2    m2    vss   2f   $ 20 um, mirror units to cascode units
+
 .ends omirror

@@ -140,3 +140,53 @@ def test_garbled_or_empty_columns_fail(tmp_path, content):
 def test_missing_columns_fail(tmp_path):
     with pytest.raises(measures.MeasureError):
         measures.read_columns(tmp_path / "none.txt")
+
+
+# ---- output disturbance ----
+
+def pulse_at(spikes, level=10e-6, step=0.1e-6, end=60e-6):
+    """Samples of a current at level with spikes {time: value}, every step."""
+    times = [k * step for k in range(round(end / step) + 1)]
+    values = [level] * len(times)
+    for moment, value in spikes.items():
+        values[round(moment / step)] = value
+    return times, values
+
+
+def test_a_spike_at_the_on_edge_reads_its_size():
+    times, values = pulse_at({21e-6: 12e-6})
+    found = measures.disturbance(times, values, 20e-6, 46e-6, 5e-6)
+    assert found["edge_pct"] == pytest.approx(20)
+    assert found["shift_pct"] == pytest.approx(0)
+
+
+def test_a_dip_at_the_off_edge_reads_its_size():
+    times, values = pulse_at({47e-6: 5e-6})
+    assert measures.disturbance(times, values, 20e-6, 46e-6, 5e-6)["edge_pct"] == pytest.approx(50)
+
+
+def test_the_larger_of_two_edges_in_either_order():
+    first = measures.disturbance(*pulse_at({21e-6: 11e-6, 47e-6: 13e-6}), 20e-6, 46e-6, 5e-6)
+    second = measures.disturbance(*pulse_at({21e-6: 13e-6, 47e-6: 11e-6}), 20e-6, 46e-6, 5e-6)
+    assert first["edge_pct"] == second["edge_pct"] == pytest.approx(30)
+
+
+def test_a_spike_outside_the_windows_is_not_counted():
+    times, values = pulse_at({30e-6: 20e-6})
+    assert measures.disturbance(times, values, 20e-6, 46e-6, 5e-6)["edge_pct"] == pytest.approx(0)
+
+
+def test_a_settled_shift_with_the_legs_on():
+    times, values = pulse_at({})
+    values = [v * (1.01 if 20e-6 <= t < 46e-6 else 1) for t, v in zip(times, values)]
+    found = measures.disturbance(times, values, 20e-6, 46e-6, 5e-6)
+    assert found["shift_pct"] == pytest.approx(1)
+
+
+@pytest.mark.parametrize("end", [48e-6, 60e-6])
+def test_a_run_too_short_or_a_garbled_one_fails(end):
+    times, values = pulse_at({}, end=end)
+    if end > 50e-6:
+        values[3] = float("nan")
+    with pytest.raises(measures.MeasureError):
+        measures.disturbance(times, values, 20e-6, 46e-6, 5e-6)

@@ -10,7 +10,7 @@
 * analog blocks
 * g1 and g2 join here; the loop-gain bench breaks the loop at this join
 xcore    vdd vss pg g1 g1 rtop rrep cb4 cb3 cb2 cb1 cb0 cb4 cb3 cb2 cb1 cb0 core
-xlegs    vdd pg pc on_b rrep rext                          legs
+xlegs    vdd vss g1 on_b rrep rext                         legs
 xcmp     vdd vss cmp_clk rrep rext cmpo                    cmp
 xomirror vdd vss pg g1 pc iout1 iout2                      omirror
 xbias_ok vdd vss pg g1 okb                                 bias_ok

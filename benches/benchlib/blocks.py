@@ -42,7 +42,7 @@ def deck(title, header, netlist, supply, analysis, code=16, legs_on=False, extra
         "",
         "* blocks as the top level joins them",
         "xcore vdd 0 pg g1 g1 rtop rrep cbm4 cbm3 cbm2 cbm1 cbm0 cbr4 cbr3 cbr2 cbr1 cbr0 core",
-        "xlegs vdd pg pc on_b rrep_leg rext legs",
+        "xlegs vdd 0 g1 on_b rrep_leg rext legs",
         "vrep rrep_leg rrep 0",
         "xomirror vdd 0 pg g1 pc iout1 iout2 omirror",
         "xbias_ok vdd 0 pg g1 okb bias_ok",

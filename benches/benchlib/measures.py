@@ -106,3 +106,32 @@ def trim_figures(main, replica, r_ext=20e3):
         "r16_ohm": main[16],
         "reach_pct": min(-span_lo, span_hi),
     }
+
+
+def disturbance(times, values, t_on, t_off, window):
+    """Departures of a current from its value just before t_on, in % of that value.
+
+    edge_pct: the largest within window after t_on and after t_off; shift_pct: the change of
+    the value just before t_off (settled with the legs on) and at the end (settled off).
+    """
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError(f"{len(times)} times for {len(values)} values")
+    if not all(map(math.isfinite, [*times, *values])):
+        raise MeasureError("a sample is not finite")
+    if not (times[0] < t_on < t_off and t_off + window <= times[-1]):
+        raise MeasureError(f"the run from {times[0]:g} to {times[-1]:g} s does not hold both edges and their windows")
+
+    def before(moment):
+        earlier = [value for time, value in zip(times, values) if time < moment]
+        if not earlier:
+            raise MeasureError(f"no sample before {moment:g} s")
+        return earlier[-1]
+
+    reference = before(t_on)
+    if reference == 0:
+        raise MeasureError("the current is zero before the legs turn on")
+    near = [value for time, value in zip(times, values)
+            if t_on <= time <= t_on + window or t_off <= time <= t_off + window]
+    edge = max(abs(value / reference - 1) for value in near) * 100
+    shift = max(abs(before(t_off) / reference - 1), abs(values[-1] / reference - 1)) * 100
+    return {"edge_pct": edge, "shift_pct": shift}
