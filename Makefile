@@ -7,6 +7,7 @@
 # make rtl         Icarus bench and reset test (failures, reset_unknowns)
 # make char        characterization of the beta-multiplier (recorded, not in CI)
 # make sweeps      calibrations on odd boards (recorded, not in CI)
+# make layout      the drawn core: build/layout/core.gds and docs/core_layout.png
 # Build outputs go to build/ (not committed).
 
 ROOT    := $(CURDIR)
@@ -16,8 +17,11 @@ COSIM   := $(BUILD)/cosim/annex_fsm_cosim.so
 CONFIG  := signoff/annex_gm.toml
 SIM     := signoff sim $(CONFIG)
 LSB     := 270
+LAYOUT  := $(BUILD)/layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: test cosim rtl calibrate char sweeps sweep-rext sweep-fault sweep-pin sweep-en
+.PHONY: test cosim rtl calibrate char layout sweeps sweep-rext sweep-fault sweep-pin sweep-en
 
 test: cosim
 	python3 -m pytest -q tests
@@ -44,6 +48,18 @@ calibrate: cosim
 
 char:
 	python3 benches/char/char.py
+
+# Magic draws the core from the kit's generators; finish.py adds the
+# EXTBlock that Magic leaves off rppd and plots the result.
+layout: $(LAYOUT)/core.gds
+
+$(LAYOUT)/core.gds: layout/core.tcl layout/finish.py
+	mkdir -p $(LAYOUT)
+	cd $(LAYOUT) && CORE_GDS=$(LAYOUT)/core_magic.gds \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(ROOT)/layout/core.tcl </dev/null >magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	test -f $(LAYOUT)/core_magic.gds
+	$(PYTHON_EXE) layout/finish.py $(LAYOUT)/core_magic.gds $@ docs/core_layout.png
 
 # R_ext over +-1 LSB in quarter steps (rounding), open and shorted pin,
 # pin load 0 and 30 pF, en dropped 5 us after done
