@@ -661,6 +661,32 @@ label_net xstartup_sense metal3 [lindex $sense_x 0] $B_C
 label_net xtrim_main_b6  metal4 [lsbx 1] $Y_MAIN_B6
 label_net xtrim_rep_b6   metal4 [lsbx 2] $Y_REP_B6
 
+# inner trim nodes, named as in the schematic
+proc name_node {node layer x y} { label_net xtrim_$node $layer $x $y }
+proc junction {r} { return [expr {([top $r] + [bot [expr {$r + 1}]]) / 2.0}] }
+foreach {prefix cols} {main {2 4 6 8 10 12} rep {1 3 5 7 9 11}} {
+    for {set k 1} {$k < $BASE_UNITS} {incr k} {
+        set x [expr {([basex [lindex $cols [expr {$k - 1}]]] + [basex [lindex $cols $k]]) / 2.0}]
+        set y [expr {$k % 2 ? $Y_BBOT : $Y_BTOP}]
+        if {$prefix eq "main"} {
+            name_node main_b$k metal2 $x $y
+        } else {
+            name_node rep_b$k metal1 $x [expr {$y + ($k % 2 ? -0.7 : 0.7)}]
+        }
+    }
+}
+foreach {prefix c0 c1 c2 c3} {main 1 3 5 7 rep 2 4 6 8} {
+    for {set r 0} {$r < 7} {incr r} {
+        name_node ${prefix}16_[expr {7 - $r}] metal1 [lsbx $c0] [junction $r]
+        name_node ${prefix}16_[expr {9 + $r}] metal1 [lsbx $c1] [junction $r]
+        name_node ${prefix}8_[expr {7 - $r}]  metal1 [lsbx $c2] [junction $r]
+    }
+    foreach r {0 1 2} { name_node ${prefix}4_[expr {$r + 1}] metal1 [lsbx $c3] [junction $r] }
+    name_node ${prefix}2_1 metal1 [lsbx $c3] [junction 4]
+}
+name_node main16_8 metal2 [lsbx 2] [bot 0]
+name_node rep16_8  metal1 [lsbx 3] $Y_DETOUR_LOW
+
 # ------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------
