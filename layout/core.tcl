@@ -128,8 +128,8 @@ proc label_net {name layer x y {port 0}} {
 # Devices
 # ------------------------------------------------------------------
 # A generator cell is made once for each size and placed by its origin.
-# Its terminal positions are read from its own labels: contact k sits at
-# x0 + k * pitch, S/D metal at ysd, the gate contacts at yg.
+# Its terminal positions are read from its own labels: S/D contact k
+# sits at dx + k * pitch on the line dy, the first gate contact at gx, gy.
 
 set defs [dict create]
 
@@ -167,7 +167,6 @@ proc place {info inst x y} {
 
 # x of contact k and y of the S/D and gate contacts of a placed device
 proc cx {info x k} { return [expr {$x + [dict get $info dx] + $k * [dict get $info pitch]}] }
-proc sdy {info y} { return [expr {$y + [dict get $info dy]}] }
 proc gy {info y} { return [expr {$y + [dict get $info gy]}] }
 
 # a MOS placed so that its S/D contact centres sit on the line yline
@@ -179,6 +178,8 @@ proc place_mos {info inst x yline} {
 
 cellname create core
 load core
+
+# The generator's w is that of one finger, so totals are divided here.
 
 set mn_top   [device mn_top sg13_lv_nmos w $MN_W l $MN_L nf 1 guard 0 viagate 0 botc 0]
 set mn_bot   [device mn_bot sg13_lv_nmos w $MN_W l $MN_L nf 1 guard 0 viagate 0 topc 0]
@@ -196,7 +197,6 @@ set rbase    [device rbase rppd w $RES_W l $RES_BASE_L guard 0 bar 0 vias 0]
 
 set LSB_C  [dict get $rlsb gy]         ;# LSB unit contact offset from centre
 set BASE_C [dict get $rbase gy]
-set PAD    0.15                        ;# half a via pad
 
 # ------------------------------------------------------------------
 # Substrate and well ties
@@ -211,10 +211,8 @@ proc tie {kind x1 x2 yc h} {
     rect metal1 $x1 [expr {$yc - $hh}] $x2 [expr {$yc + $hh}]
 }
 
-set X_LEFT   0.6
-set X_RIGHT  [expr {$X_MN + ($MN1_UNITS + $MN2_UNITS + 1) * ($MN_L + 1.2) + 15.0}]
+set X_LEFT 0.6
 tie p [expr {$X_RAIL - 0.3}] [expr {$X_SW + 10 * $SW_STEP + 1.0}] $Y_TIE1 0.6
-tie p $X_LEFT $X_RIGHT $Y_TIE2 0.6
 vwire 1 $X_RAIL $Y_TIE1 $Y_TIE2
 
 # ------------------------------------------------------------------
@@ -438,8 +436,8 @@ set n1 0; set n2 0
 set g2_x {}; set drain2_x {}; set rtop_x {}; set g1_x {}
 for {set s 0} {$s < $UNITS + 2} {incr s} {
     set x [mnx $s]
-    set xd [expr {$x - $MN_L / 2.0 - 0.19}]
-    set xs [expr {$x + $MN_L / 2.0 + 0.19}]
+    set xd [cx $mn_top $x 0]
+    set xs [cx $mn_top $x 1]
     if {$s == 0 || $s == $UNITS + 1} {
         set y [place_mos $mn_bot xmn_dummy_$s $x $Y_ROW]
         set yg [gy $mn_bot $y]
@@ -525,6 +523,7 @@ rect metal1 [expr {$xc - 0.15}] $Y_ROW [expr {$xc + 0.15}] $yg
 
 # xmmc2: Mn2's cascode, gate brought out on the left
 set X_MC2 [expr {$X_MC1 + 4.9}]
+tie p $X_LEFT [expr {$X_MC2 + 3.0}] $Y_TIE2 0.6
 set y [place_mos $mc2 xmmc2 $X_MC2 $Y_ROW]
 set yg [gy $mc2 $y]
 set pg_right_x {}
@@ -572,8 +571,8 @@ set Y_PG   [expr {$Y_PMOS + [dict get $mp_top gy] - [dict get $mp_top dy] + 0.05
 set casc_p {}
 for {set i 0} {$i < $FINGERS + 2} {incr i} {
     set x [mpx $i]
-    set xd [expr {$x - $MP_L / 2.0 - 0.19}]
-    set xs [expr {$x + $MP_L / 2.0 + 0.19}]
+    set xd [cx $mp_top $x 0]
+    set xs [cx $mp_top $x 1]
     vwire 2 $xs $Y_PMOS $Y_NTAP; stack 1 2 $xs $Y_NTAP
     if {$i == 0 || $i == $FINGERS + 1} {
         set y [place_mos $mp_bot xmp_dummy_$i $x $Y_PMOS]
