@@ -390,7 +390,9 @@ for {set i 0} {$i < 10} {incr i} {
     lappend cb_pins [lindex $gates $i] $x 0.3
 }
 
-# gap verticals: buses present in each gap
+# channel tracks, lowest first: rep4 runs below rep8 because rep4's gap
+# vertical passes 0.4 um from rep8's tap vertical, so the two must not
+# share a height
 set track_order {rep4 rep8 rep2 main16 main8 main4 main2 main1 rep1 rep16}
 for {set k 0} {$k < 11} {incr k} {
     set node [lindex $gaps $k]
