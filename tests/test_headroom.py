@@ -25,6 +25,16 @@ def test_the_order_of_the_devices_does_not_matter():
     assert headroom.self_cascode_lower(devices) == {"xtop"}
 
 
+def test_drain_and_source_written_the_other_way():
+    devices = {"xtop": nets("vdd", "pc", "x"), "xrep": nets("x", "pc", "pc", "x")}
+    assert headroom.self_cascode_lower(devices) == {"xtop"}
+
+
+def test_parallel_units_on_one_gate_are_no_self_cascode():
+    devices = {"xmn2_1": nets("drain2", "g2", "rtop", "vss"), "xmn2_2": nets("drain2", "g2", "rtop", "vss")}
+    assert headroom.self_cascode_lower(devices) == set()
+
+
 def test_a_plain_cascode_on_another_gate_stays_in():
     devices = {"xmirror": nets("m1", "pg", "vdd"), "xcascode": nets("iout1", "pc", "m1", "m1")}
     assert headroom.self_cascode_lower(devices) == set()

@@ -109,3 +109,9 @@ def test_a_cell_defined_twice_in_different_ways_fails():
     other = ".subckt startup vdd vss pg g1\nxm1 g1 g1 vss vss sg13_lv_nmos w=1u l=1u\n.ends\n"
     with pytest.raises(netfind.NetlistError, match="different ways"):
         whole.core_devices(text("core_hier.sp") + other)
+
+
+def test_drain_and_source_fit_either_way():
+    netlist = ".subckt core vdd vss pg g1 g2 rtop rrep\nxm1 vss g1 g1 vss sg13_lv_nmos w=1.2u l=4u\n.ends\n"
+    assert netfind.find(netlist, "core", "sg13_lv_nmos", d="g1", g="g1", s="vss") == ["xm1"]
+    assert netfind.find(netlist, "core", "sg13_lv_nmos", d="g1", s="g1") == []

@@ -6,7 +6,9 @@
 The logic is left out: the code is what a finished calibration holds, so nothing is clocked.
 """
 
-from . import whole
+from . import netfind, whole
+
+LOADS = ("legs", "omirror", "bias_ok")
 
 
 def ties(code, prefix="cb"):
@@ -24,6 +26,13 @@ def gates(code, trial=None):
             *ties(code, "cbm"), *ties(code if trial is None else trial, "cbr")]
 
 
+def load_cells(netlist_text):
+    """Includes of the core's load blocks that the netlist lacks (a configuration of the core alone
+    hands a bench only the core): their schematics, as the whole circuit's configuration has them."""
+    defined = netfind.parse(netlist_text)
+    return [f'.include "{whole.ROOT / "cells" / (name + ".sp")}"' for name in LOADS if name not in defined]
+
+
 def deck(title, header, netlist, supply, analysis, code=16, legs_on=False, extra=(), saved=(), drive=None):
     """supply: the source line of node vsrc; analysis: the .control body; drive: lines that set the
     strings' gates (cbm4..0, cbr4..0) and on_b in place of the tie cells."""
@@ -32,6 +41,7 @@ def deck(title, header, netlist, supply, analysis, code=16, legs_on=False, extra
         f"* {title}",
         f'.include "{header}"',
         f'.include "{netlist}"',
+        *load_cells(netlist.read_text()),
         whole.kit_cells(),
         "",
         "* supply through its source resistance",

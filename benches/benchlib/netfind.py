@@ -79,7 +79,8 @@ def _search(text, cell, model, nets):
     """{path: parameters} of the devices of this model under cell whose terminals sit on the given nets.
 
     nets: d, g, s, b as net names of cell. A device instance is one whose model is not a
-    subcircuit of the netlist; its first four nodes are taken as d g s b.
+    subcircuit of the netlist; its first four nodes are taken as d g s b. A MOS is symmetric,
+    and an extraction writes drain and source in either order, so d and s also fit swapped.
     """
     cells = parse(text)
     if cell.lower() not in cells:
@@ -104,7 +105,8 @@ def _search(text, cell, model, nets):
                 if len(outer) < 4:
                     raise NetlistError(f"{instance} in {name} has fewer than four terminals")
                 terminals = dict(zip(TERMINALS, outer))
-                if all(terminals[key] == value for key, value in wanted.items()):
+                swapped = dict(terminals, d=terminals["s"], s=terminals["d"])
+                if any(all(nets[key] == value for key, value in wanted.items()) for nets in (terminals, swapped)):
                     found[prefix + instance] = values | {"@" + key: net for key, net in terminals.items()}
 
     top_ports = cells[cell.lower()][0]
