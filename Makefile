@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------
 # Makefile  Annex-gm build, bench and sign-off targets
 # ------------------------------------------------------------------
-# make test        what CI runs: build, pytest, the whole sign-off, open items
+# make test        what CI runs: build, pytest, both sign-offs, open items, bench times
 # make calibrate   the main job: whole-circuit calibration at typical
 # make cosim       Verilator library of annex_fsm for ngspice d_cosim
 # make rtl         Icarus bench and reset test (failures, reset_unknowns)
@@ -23,11 +23,15 @@ PYTHON_EXE ?= python3
 
 .PHONY: test cosim rtl calibrate char layout sweeps sweep-rext sweep-fault sweep-pin sweep-en
 
-test: cosim
+test: cosim layout
 	python3 -m pytest -q tests
-	status=0; signoff run $(CONFIG) || status=$$?; \
+	status=0; \
+	signoff run $(CONFIG) || status=$$?; \
+	signoff run signoff/core.toml || status=$$?; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; \
-	echo "== time of each bench"; python3 benches/times.py build/signoff/annex_gm/spec; \
+	echo "== time of each bench"; \
+	python3 benches/times.py build/signoff/annex_gm/spec; \
+	python3 benches/times.py build/signoff/core/spec; \
 	exit $$status
 
 cosim: $(COSIM)
