@@ -8,6 +8,7 @@
 # make char        characterization of the beta-multiplier (recorded, not in CI)
 # make sweeps      calibrations on odd boards (recorded, not in CI)
 # make layout      the drawn core: build/layout/core.gds and docs/core_layout.png
+# make crossings   every block's short benches at the range's crossings (recorded, not in CI)
 # Build outputs go to build/ (not committed).
 
 ROOT    := $(CURDIR)
@@ -21,7 +22,7 @@ LAYOUT  := $(BUILD)/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: test cosim rtl calibrate char layout sweeps sweep-rext sweep-fault sweep-pin sweep-en
+.PHONY: test cosim rtl calibrate char layout crossings sweeps sweep-rext sweep-fault sweep-pin sweep-en
 
 test: cosim layout
 	python3 -m pytest -q tests
@@ -64,6 +65,12 @@ $(LAYOUT)/core.gds: layout/core.tcl layout/finish.py
 	  || { tail -20 magic.log; exit 1; }
 	test -f $(LAYOUT)/core_magic.gds
 	$(PYTHON_EXE) layout/finish.py $(LAYOUT)/core_magic.gds $@ docs/core_layout.png
+
+# ss_cold is the sign-off's own corner; the other three exist only in benches/crossings.toml
+CROSSINGS := ss_cold,ff_hot_low,ss_passive_bcs,ff_passive_wcs
+crossings: cosim layout
+	signoff sim benches/crossings.toml trim startup loopgain supply headroom disturb cmp bias_ok calibrate \
+	  --corner $(CROSSINGS) --samples 0 --out $(BUILD)/signoff/crossings
 
 # R_ext over +-1 LSB in quarter steps (rounding), open and shorted pin,
 # pin load 0 and 30 pF, en dropped 5 us after done

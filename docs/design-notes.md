@@ -9,28 +9,34 @@ committed.
 
 The characterization (`make char`, which runs `python3 benches/char/char.py`; table in
 `docs/char_gmr.csv`, plot in `docs/char_gmr.png`) simulates the beta-multiplier as built in
-bmult: the PMOS mirror, Mn2 as K repeated Mn1 units, the NMOS cascode on Mn2 and R_trim = 20 kOhm.
-The design sits where gm*R_trim crosses one with the least spread over the three corners.
+bmult: the PMOS mirror, Mn1 and Mn2 as whole numbers of one NMOS unit (K = n2/n1), the NMOS
+cascode on Mn2 and R_trim = 20 kOhm. The design sits where gm*R_trim crosses one with the least
+spread over the three corners, with I_core near 5 uA at tt, so that two mirror units give the
+10 uA outputs.
 
-The following table gives the chosen point, K = 5, L(Mn1) = 4 um, W(Mn1) = 3.8 um.
+The following table gives the chosen point, K = 14/3 (three Mn1 units, fourteen Mn2 units), unit
+w = 1.2 um, l = 4 um, from `make char` on 2026-12-25.
 
 | corner  | I_core  | gm*R_trim | n    | gds/Id Mp1 | gds/Id Mn2 | sigma of gm*R | supply change |
 |---------|---------|-----------|------|------------|------------|---------------|---------------|
-| tt      | 5.03 uA | 1.028     | 1.13 | 0.026 /V   | 0.58 /V    | 1.06 %        | 1.87 %        |
-| ss_cold | 3.61 uA | 1.028     | 1.12 | 0.058 /V   | 0.66 /V    | 1.45 %        | 2.67 %        |
-| ff_hot  | 6.48 uA | 1.016     | 1.13 | 0.016 /V   | 1.00 /V    | 0.83 %        | 1.89 %        |
+| tt      | 5.07 uA | 1.004     | 1.14 | 0.035 /V   | 0.49 /V    | 1.05 %        | 2.51 %        |
+| ss_cold | 3.60 uA | 0.992     | 1.13 | 0.088 /V   | 0.57 /V    | 1.44 %        | 3.89 %        |
+| ff_hot  | 6.62 uA | 1.002     | 1.14 | 0.021 /V   | 0.44 /V    | 0.82 %        | 1.89 %        |
 
-- With the cascode, K = 4 sits at gm*R = 0.90 to 0.93 from 3 to 6 uA at every W, K = 6 is above
-  1.05 at 5 uA and K = 8 above 1.15. K = 5 crosses one near 5 uA.
-- L = 4 um is shared by every NMOS copy on g1. L = 6 um, W = 5 um gives the same gm*R with a
-  sigma of 0.82 %, but 5.43 uA at tt and 7.04 uA at ff_hot. L = 2 and 3 um give 1.3 to 1.9 %.
-- W = 3.8 um is the narrowest that keeps Mn2's cascode 50 mV above its Vds,sat at ss_cold
-  1.08 V (3.6 um leaves 47 mV). Wider devices raise gm*R (4.0 um: 1.032, 4.5 um: 1.040).
-- Mn1's area is 15.2 um2. The sigma estimate takes the kit's mismatch figures (SG13G2 ngspice
-  model library, LV MOS mismatch section: threshold 3.9 mV um NMOS and 2.2 mV um PMOS, current
-  factor 0.5 %um NMOS and 0.33 %um PMOS, one sigma a device) with sensitivities simulated as
-  1 mV gate offsets on Mn2 and Mp1. The cascodes are left out of the estimate.
-- Mp1 has no cascode: at ss_cold 1.08 V it keeps only 180 to 230 mV above Vds,sat.
+- The first cut used K = 5 (one unit of 3.8 um against five), at gm*R = 1.028 at tt. That left the
+  calibrated gm*R_ext at +2.65 % at tt and the mismatch run's mean at +1.9 %. K is centred by a
+  ratio of unit counts, never by a replica-to-main offset, which would move the trim residual by
+  as much. At the same unit size K = 9/2 sits near 0.96 and K = 14/3 near 1.00 (table).
+- Every NMOS copy on g1 (Mn1, Mn2, the start-up sense, the sinks of omirror and legs, the radio
+  loads of the benches) is built from the same unit, since the kit's width effects make a wide
+  device no multiple of a narrow one.
+- Mn1's area is 14.4 um2 (three units of 4.8 um2). The sigma estimate takes the kit's mismatch
+  figures (SG13G2 ngspice model library, LV MOS mismatch section: threshold 3.9 mV um NMOS and
+  2.2 mV um PMOS, current factor 0.5 %um NMOS and 0.33 %um PMOS, one sigma a device) with
+  sensitivities simulated as 1 mV gate offsets on Mn2 and Mp1. The cascodes are left out of the
+  estimate.
+- The PMOS mirror unit is w = 24 um, l = 4 um in six fingers, three times the first cut's width:
+  its lower Vsg leaves Mn2's cascode room at ss_cold (section 3).
 
 ## 2. Failures met
 
@@ -137,3 +143,56 @@ an NMOS threshold spread from 2.8 to 15.7 us.
 junctions once vdd collapses and keeps about 0.5 V when cold, and its reset device, driven from
 the collapsed supply, is too weak to empty it before the core comes alive again. Not fixed in
 this cut; listed in signoff/pending.
+
+## 3. Closing the corners
+
+Runs of this section were made on 2026-12-25 with `signoff sim signoff/annex_gm.toml BENCH
+--corner tt,ss_cold,ff_hot`; sweeps of sizes were hand runs of the loop alone (the deck of
+`benches/char/beta.sp` with its R_trim set to the trim string's range over the corners, 14.3
+to 26 kOhm), which are not committed.
+
+**Mn2's cascode had no window.** Symptom: the headroom row of the first cut missed at every
+corner: xmmc2 15 mV above Vds,sat at ss_cold (code 0), Mn2 2 to 14 mV below it and xmmc1 6 mV
+below it at ff_hot. Cause: drain2 = Vgs(Mn1) + Vgs(xmmc1) - Vgs(xmmc2) follows Mn1's Vgs, which
+is highest at ss_cold, where pg is lowest, while Mn2's Vds,sat is largest at ff_hot, so the two
+ends want drain2 to move in opposite directions, and the mirror's Vsg took what room was left.
+Fix: a PMOS mirror unit three times as wide (24 um, l = 4 um), whose Vsg is about 50 mV lower at
+ss_cold, and the cascodes re-sized together (xmmc1 10u/0.5u, xmmc2 8u/0.3u). The sweep found
+63 mV of least margin over its six cases; a mirror of 16u/2u gave the same room in a third of
+the area but 5.2 % of supply change at ss_cold, against 3.9 % now.
+
+**The output mirror's cascode bias followed the wrong law.** Symptom: the bias sink sat 102 mV
+below Vds,sat at ff_hot (first cut). Cause: a long PMOS diode in strong inversion sets the
+mirrors' Vsd as the square root of a current that spans 0.5 to 2.2 uA over corners and codes.
+Fix: a self-cascode of a short top device (1u/4u) over a cascode unit, fed by one Mn1 unit: the
+top device sits in triode under the cascode's own gate, so the mirrors keep about its Vsd, which
+grows with current and temperature as their Vds,sat does. xmtop at l = 6 um gave the mirrors
+50 mV more at ss_cold but took the sink to 13 mV below Vds,sat at ff_hot, code 0.
+
+**A self-cascode's triode half in the headroom row.** The headroom bench took every device whose
+gate sits on a bias net, which includes the self-cascode's top device (7 to 34 mV "margin",
+by design in triode). The bench now leaves out a device in series with a diode-connected device
+on the same gate, found by nets, and says so in its description.
+
+**The compare legs kicked the outputs.** Symptom: in the new disturbance bench (core, legs and
+omirror, on_b from a kit inverter), iout1 and iout2 jumped by 149 % for 2 ns at each edge of the
+legs and stayed more than 10 % off for 300 ns (tt); pc moved from 0.47 V to between 0.34 and
+0.72 V, pg by 25 mV. Cause: the legs' cascodes shared pc, whose high impedance took the switch's
+and the cascodes' charge, and the legs' mirrors hung on pg, where their channel charge moves as
+their drains swing. A 0.5 us RC edge on on_b (hand run) still left 13 %. Fix: the legs mirror
+from a reference of their own (pgl, a PMOS diode fed by a Mn1 unit on g1), turned on and off by
+steering the sink's current into the diode or to vdd, so that no node of the core or of omirror
+moves; the sink itself never switches. The legs lost their cascodes, since both legs see the
+same voltage when the comparison trips and their absolute current only sets the LSB in volts.
+The disturbance bench now reads 0.70 % (tt).
+
+**Steering switches without gate drive.** Symptom: with PMOS steering switches the legs' sink
+sat 89 mV below Vds,sat at ss_cold, code 0. Cause: pgl lies only about 0.48 V above vss there,
+too little for a PMOS to conduct. Fix: NMOS steering switches.
+
+**Devices by name, and drain and source either way.** The start-up, trim and loop-gain decks
+read device values by instance name and typed the radio loads, which fails on the extracted
+core. They are command benches now, finding Mn1, Mn2, the start-up device and the trim switch
+by their nets and sizing the loads from Mn1's units. Magic writes drain and source of a device
+in either order (Mn1's units come out with the drain on vss), so the finder matches both orders;
+the kit's MOS reports the same op values either way.
