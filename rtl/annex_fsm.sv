@@ -7,29 +7,38 @@
 //
 //   edge 0        en_s1 <= 1            synchronizer, first stage
 //   edge 1        en_s2 <= 1            synchronizer, second stage
-//   edge 2        legs_on <= 1, code <= 10000       search starts
-//   edges 3..9    settling, 8 cycles at code 10000 (cycles 2..9)
-//   edge 10+3j    trial bit b = 4-j set (code with bit b = 1)
+//   edge 2        legs_on <= 1, trial <= 10000      search starts
+//   edges 3..9    settling, 8 cycles at trial 10000 (cycles 2..9)
+//   edge 10+3j    trial bit b = 4-j set
 //   edge 11+3j    settling, second cycle
 //   edge 12+3j    cmp_clk <= 1 for one cycle: comparator evaluates
 //   edge 13+3j    cmp read: bit b cleared if cmp = 1; next trial set
-//   edge 25       bit 0 decided, final code on the trim array
-//   edge 26       done <= 1, legs off, stored code updated, disarmed;
+//   edge 25       bit 0 decided, final trial on the replica string
+//   edge 26       done <= 1, legs off, code <= trial, disarmed;
 //                 the clock gate closes from edge 27 on
+//
+// trial drives the replica string; code drives the main string and
+// the pins, and holds the last completed code until edge 26. While no
+// search runs, trial equals code.
 //
 // en is a level. done falls at once with en and its register is
 // cleared. The sequencer sees en low one or two edges after it falls
-// and re-arms: a running search is abandoned and the code returns to
-// the last completed code (10000 after reset); the trim array never
-// keeps a trial code. A search whose done edge (edge 26) comes before
-// en low is seen (en fell in its last cycle) is complete: its code is
-// kept and stored, and done stays low. en high again starts a new
-// search from 10000. en tied high calibrates once.
+// and re-arms: a running search is abandoned and trial returns to the
+// last completed code (10000 after reset). A search whose done edge
+// (edge 26) comes before en low is seen (en fell in its last cycle) is
+// complete: its code is kept, and done stays low. en high again starts
+// a new search from 10000. en tied high calibrates once.
+//
+// vok (supply in range) low aborts a running search as en low does and
+// holds off the next one; with en high a new search starts from 10000
+// once vok is seen high again. After done, vok is ignored: done and
+// code hold through a supply droop. por_n (core lost) clears every
+// register.
 // cmp = 1 means the replica drop is above the R_ext drop (R too large).
 //
 // Reset release is safe by construction: after por_n rises the
-// synchronizer holds en_s2 low for at least two edges, so no register
-// but en_s1 changes in the first cycle.
+// synchronizers hold en_s2 and vok_s2 low for at least two edges, so no
+// register but en_s1 and vok_s1 changes in the first cycle.
 
 `timescale 1ns/1ps
 
@@ -37,8 +46,10 @@ module annex_fsm (
   input  logic       clk,      // 1 MHz reference clock
   input  logic       en,       // calibration enable, a level
   input  logic       por_n,    // core-alive reset, active low, asynchronous
+  input  logic       vok,      // supply in range, asynchronous
   input  logic       cmp,      // 1 = replica drop above R_ext drop
-  output logic [4:0] code,     // trim code, to the trim array and pins
+  output logic [4:0] code,     // last completed code, main string and pins
+  output logic [4:0] trial,    // code on trial, replica string
   output logic       done,     // calibration complete
   output logic       cmp_clk,  // comparator clock, one pulse per bit
   output logic       legs_on   // measurement legs enable
@@ -74,6 +85,23 @@ module annex_fsm (
     else        en_s2 <= en_s1;
   end
 
+  // ---------------- vok synchronizer, the same way ----------------
+  logic vok_clr_n;
+  logic vok_s1;
+  logic vok_s2;
+
+  assign vok_clr_n = por_n & vok;
+
+  always_ff @(posedge clk or negedge vok_clr_n) begin
+    if (!vok_clr_n) vok_s1 <= 1'b0;
+    else            vok_s1 <= 1'b1;
+  end
+
+  always_ff @(posedge clk or negedge por_n) begin
+    if (!por_n) vok_s2 <= 1'b0;
+    else        vok_s2 <= vok_s1;
+  end
+
   // ---------------- clock gate ----------------
   // Latch transparent while clk is low, so the gated clock never
   // glitches. It opens at once on por_n low and within one cycle of
@@ -96,15 +124,14 @@ module annex_fsm (
   logic [2:0] count;        // settling cycles, 0..7
   logic [2:0] bit_index;    // bit under trial, 4..0
   logic [1:0] phase;        // 0 set, 1 settle, 2 compare
-  logic [4:0] stored;       // last completed code
   logic       done_q;
 
   state_t     state_d;
   logic [2:0] count_d;
   logic [2:0] bit_index_d;
   logic [1:0] phase_d;
+  logic [4:0] trial_d;
   logic [4:0] code_d;
-  logic [4:0] stored_d;
   logic       done_d;
   logic       cmp_clk_d;
   logic       legs_on_d;
@@ -114,21 +141,25 @@ module annex_fsm (
     count_d     = count;
     bit_index_d = bit_index;
     phase_d     = phase;
+    trial_d     = trial;
     code_d      = code;
-    stored_d    = stored;
     done_d      = done_q;
 
     if (!en_s2) begin
       // en low: re-arm, restore the last completed code, clear done
       state_d = S_IDLE;
-      code_d  = stored;
+      trial_d = code;
       done_d  = 1'b0;
+    end else if (!vok_s2 && state != S_DONE) begin
+      // supply out of range: abort or hold off the search
+      state_d = S_IDLE;
+      trial_d = code;
     end else begin
       case (state)
         S_IDLE: begin
           state_d = S_SETTLE;
           count_d = 3'd0;
-          code_d  = CODE_MID;
+          trial_d = CODE_MID;
         end
         S_SETTLE: begin
           if (count == 3'd7) begin
@@ -143,20 +174,20 @@ module annex_fsm (
           if (phase != 2'd2) begin
             phase_d = phase + 2'd1;
           end else begin
-            if (cmp) code_d[bit_index] = 1'b0;
+            if (cmp) trial_d[bit_index] = 1'b0;
             if (bit_index == 3'd0) begin
               state_d = S_FINAL;
             end else begin
-              bit_index_d             = bit_index - 3'd1;
-              phase_d                 = 2'd0;
-              code_d[bit_index - 3'd1] = 1'b1;
+              bit_index_d               = bit_index - 3'd1;
+              phase_d                   = 2'd0;
+              trial_d[bit_index - 3'd1] = 1'b1;
             end
           end
         end
         S_FINAL: begin
-          state_d  = S_DONE;
-          done_d   = 1'b1;
-          stored_d = code;
+          state_d = S_DONE;
+          done_d  = 1'b1;
+          code_d  = trial;
         end
         default: begin
           // S_DONE and unused encodings: hold, disarmed
@@ -176,8 +207,8 @@ module annex_fsm (
       count     <= 3'd0;
       bit_index <= 3'd4;
       phase     <= 2'd0;
+      trial     <= CODE_MID;
       code      <= CODE_MID;
-      stored    <= CODE_MID;
       cmp_clk   <= 1'b0;
       legs_on   <= 1'b0;
     end else begin
@@ -185,8 +216,8 @@ module annex_fsm (
       count     <= count_d;
       bit_index <= bit_index_d;
       phase     <= phase_d;
+      trial     <= trial_d;
       code      <= code_d;
-      stored    <= stored_d;
       cmp_clk   <= cmp_clk_d;
       legs_on   <= legs_on_d;
     end

@@ -2,10 +2,12 @@
 // annex_reset_tb.sv  Power-up reset of annex_fsm with en tied high
 // ------------------------------------------------------------------
 //
-// Power-up as on the chip: en tied high from time 0, por_n unknown and
-// then low while the core starts, the comparator latch unknown, every
-// register of annex_fsm unknown. From 1 ns after por_n falls to the end
-// every output is sampled every 50 ns; any x or z counts.
+// Power-up as on the chip: en tied high from time 0, por_n and vok
+// unknown and then low while the core starts, the comparator latch
+// unknown, every register of annex_fsm unknown. por_n rises first and
+// vok some cycles later, as the supply detector trips. From 1 ns after
+// por_n falls to the end every output is sampled every 50 ns; any x or z
+// counts.
 // Prints "reset_unknowns = N" and "reset_failures = N" (reset values,
 // one calibration after release, done time, clock gated after done).
 
@@ -21,8 +23,10 @@ module annex_reset_tb;
   logic       clk = 1'b0;
   logic       en;
   logic       por_n;
+  logic       vok;
   logic       cmp;
   wire  [4:0] code;
+  wire  [4:0] trial;
   wire        done;
   wire        cmp_clk;
   wire        legs_on;
@@ -35,25 +39,26 @@ module annex_reset_tb;
   time        t0;
 
   annex_fsm dut (
-    .clk (clk), .en (en), .por_n (por_n), .cmp (cmp),
-    .code (code), .done (done), .cmp_clk (cmp_clk), .legs_on (legs_on)
+    .clk (clk), .en (en), .por_n (por_n), .vok (vok), .cmp (cmp),
+    .code (code), .trial (trial), .done (done), .cmp_clk (cmp_clk),
+    .legs_on (legs_on)
   );
 
   always #(T_CLK/2) clk = ~clk;
 
   // comparator latch: unknown until its first evaluation
   always @(posedge cmp_clk)
-    cmp <= #50 ((R_BASE - R_LSB / 2.0 + R_LSB * code) > r_ext);
+    cmp <= #50 ((R_BASE - R_LSB / 2.0 + R_LSB * trial) > r_ext);
 
   always @(posedge dut.gclk) gclk_edges++;
 
   initial begin
     forever begin
       #50;
-      if (sampling && (^{code, done, cmp_clk, legs_on}) === 1'bx) begin
+      if (sampling && (^{code, trial, done, cmp_clk, legs_on}) === 1'bx) begin
         if (unknowns < 10)
-          $display("unknown output at %0t ns: code %b done %b cmp_clk %b legs_on %b",
-                   $time, code, done, cmp_clk, legs_on);
+          $display("unknown output at %0t ns: code %b trial %b done %b cmp_clk %b legs_on %b",
+                   $time, code, trial, done, cmp_clk, legs_on);
         unknowns++;
       end
     end
@@ -68,17 +73,25 @@ module annex_reset_tb;
     $timeformat(-9, 0, "", 10);
     en    = 1'b1;
     por_n = 1'bx;
+    vok   = 1'bx;
     cmp   = 1'bx;
     #3;
     por_n = 1'b0;
+    vok   = 1'b0;
     #1;
     sampling = 1;
     #(5 * T_CLK);
-    if (code !== 5'b10000 || done !== 1'b0 || legs_on !== 1'b0 || cmp_clk !== 1'b0)
+    if (code !== 5'b10000 || trial !== 5'b10000 || done !== 1'b0 ||
+        legs_on !== 1'b0 || cmp_clk !== 1'b0)
       fail("reset values wrong while por_n is low");
     @(posedge clk);
     #(T_CLK/3);
     por_n = 1'b1;
+    repeat (5) @(posedge clk);
+    #(T_CLK/3);
+    if (legs_on !== 1'b0 || done !== 1'b0 || trial !== 5'b10000)
+      fail("search started before vok");
+    vok = 1'b1;
     @(posedge clk);
     t0 = $time;
     while (done !== 1'b1 && $time - t0 < (N_SEARCH + 10) * T_CLK)

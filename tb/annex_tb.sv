@@ -5,8 +5,11 @@
 // The comparator answer comes from a model of the two strings:
 //   main string     R(code)     = R_BASE + code x R_LSB
 //   replica string  R_rep(code) = R(code) - R_LSB/2
-//   cmp = 1 when R_rep(code) > R_ext (equal leg currents), latched on
+//   cmp = 1 when R_rep(trial) > R_ext (equal leg currents), latched on
 //   the rising edge of cmp_clk and held (SR latch).
+// The main string (code) must hold the last completed code through a
+// search; a supply droop (vok low) aborts a search but never touches a
+// completed code or done.
 // The expected code of a search is the closed form
 //   floor((R_ext - R_rep(0)) / R_LSB), clamped to 0..31.
 // Every cycle the outputs of annex_fsm are compared with annex_ref at
@@ -26,12 +29,15 @@ module annex_tb;
   logic       clk = 1'b0;
   logic       en = 1'b0;
   logic       por_n = 1'b0;
+  logic       vok = 1'b0;
   logic       cmp = 1'b0;
   wire  [4:0] code;
+  wire  [4:0] trial;
   wire        done;
   wire        cmp_clk;
   wire        legs_on;
   wire  [4:0] ref_code;
+  wire  [4:0] ref_trial;
   wire        ref_done;
   wire        ref_cmp_clk;
   wire        ref_legs_on;
@@ -44,14 +50,15 @@ module annex_tb;
   int         reported = 0;
 
   annex_fsm dut (
-    .clk (clk), .en (en), .por_n (por_n), .cmp (cmp),
-    .code (code), .done (done), .cmp_clk (cmp_clk), .legs_on (legs_on)
+    .clk (clk), .en (en), .por_n (por_n), .vok (vok), .cmp (cmp),
+    .code (code), .trial (trial), .done (done), .cmp_clk (cmp_clk),
+    .legs_on (legs_on)
   );
 
   annex_ref model (
-    .clk (clk), .en (en), .por_n (por_n), .cmp (cmp),
-    .code (ref_code), .done (ref_done), .cmp_clk (ref_cmp_clk),
-    .legs_on (ref_legs_on)
+    .clk (clk), .en (en), .por_n (por_n), .vok (vok), .cmp (cmp),
+    .code (ref_code), .trial (ref_trial), .done (ref_done),
+    .cmp_clk (ref_cmp_clk), .legs_on (ref_legs_on)
   );
 
   always #(T_CLK/2) clk = ~clk;
@@ -70,7 +77,7 @@ module annex_tb;
   endfunction
 
   always @(posedge cmp_clk) begin
-    if (!toggle_cmp) cmp <= #50 (r_replica(code) > r_ext);
+    if (!toggle_cmp) cmp <= #50 (r_replica(trial) > r_ext);
   end
 
   // free toggling, away from the clock edges (edges at 500 + 1000 k)
@@ -86,9 +93,9 @@ module annex_tb;
   task automatic fail(input string what);
     failures++;
     if (reported < 20) begin
-      $display("FAIL at %0t: %s (code %b done %b cmp_clk %b legs_on %b; model %b %b %b %b)",
-               $time, what, code, done, cmp_clk, legs_on,
-               ref_code, ref_done, ref_cmp_clk, ref_legs_on);
+      $display("FAIL at %0t: %s (code %b trial %b done %b cmp_clk %b legs_on %b; model %b %b %b %b %b)",
+               $time, what, code, trial, done, cmp_clk, legs_on,
+               ref_code, ref_trial, ref_done, ref_cmp_clk, ref_legs_on);
       reported++;
     end
   endtask
@@ -101,9 +108,11 @@ module annex_tb;
   // cycle by cycle against the reference model
   always @(negedge clk) begin
     if (check_on) begin
-      check({code, done, cmp_clk, legs_on} ===
-            {ref_code, ref_done, ref_cmp_clk, ref_legs_on},
+      check({code, trial, done, cmp_clk, legs_on} ===
+            {ref_code, ref_trial, ref_done, ref_cmp_clk, ref_legs_on},
             "outputs differ from the reference model");
+      if (!legs_on)
+        check(trial === code, "trial differs from code with no search running");
     end
   end
 
@@ -111,6 +120,14 @@ module annex_tb;
   always @(negedge en) begin
     #1;
     if (check_on) check(done === 1'b0, "done still high 1 ns after en fell");
+  end
+
+  // rule: the main string holds its code through a search
+  logic [4:0] code_at_start;
+  always @(posedge legs_on) code_at_start = code;
+  always @(negedge clk) begin
+    if (check_on && legs_on)
+      check(code === code_at_start, "code moved during a search");
   end
 
   // gated clock edges, counted in windows
@@ -129,19 +146,13 @@ module annex_tb;
     #(T_CLK/4);
   endtask
 
-  // en high, wait for done; check time, code and that done was low before
-  task automatic search(input real r, input string name);
-    time t0;
+  // wait for done from the first edge t0 that sees the start; check
+  // time, code, and the legs and comparator clock off
+  task automatic finish(input time t0, input real r, input string name);
     time t_done;
     int  expect_code;
     int  k;
-    r_ext = r;
     expect_code = expected_code(r);
-    to_slot();
-    check(done === 1'b0, {name, ": done high before en rose"});
-    en = 1'b1;
-    @(posedge clk);
-    t0 = $time;
     k = 0;
     while (done !== 1'b1 && k < N_SEARCH + 10) begin
       @(posedge clk or posedge done);
@@ -158,6 +169,39 @@ module annex_tb;
                     code, expect_code));
     check(legs_on === 1'b0 && cmp_clk === 1'b0,
           {name, ": legs or comparator clock left on"});
+  endtask
+
+  // en high, wait for done; check that done was low before
+  task automatic search(input real r, input string name);
+    time t0;
+    r_ext = r;
+    to_slot();
+    check(done === 1'b0, {name, ": done high before en rose"});
+    en = 1'b1;
+    @(posedge clk);
+    t0 = $time;
+    finish(t0, r, name);
+  endtask
+
+  // vok high again after a droop, en high: a new search from 10000
+  task automatic vok_back(input real r, input string name);
+    time t0;
+    r_ext = r;
+    to_slot();
+    vok = 1'b1;
+    @(posedge clk);
+    t0 = $time;
+    finish(t0, r, name);
+  endtask
+
+  // code, trial and done held, legs and comparator clock off, n cycles
+  task automatic hold(input int n, input logic [4:0] c, input logic d,
+                      input string name);
+    for (int i = 0; i < n; i++) begin
+      cycles(1);
+      check(code === c && trial === c && done === d && legs_on === 1'b0 &&
+            cmp_clk === 1'b0, name);
+    end
   endtask
 
   task automatic rearm();
@@ -190,6 +234,7 @@ module annex_tb;
     check(code === 5'b10000 && done === 1'b0 && legs_on === 1'b0 &&
           cmp_clk === 1'b0, "reset values");
     por_n = 1'b1;
+    vok   = 1'b1;
     check_on = 1;
     cycles(3);
 
@@ -378,6 +423,103 @@ module annex_tb;
     en = 1'b0;
     cycles(3);
     check(code === 5'b10000, "after por_n: dropped search did not return to 10000");
+
+    // 11. supply droop after done, en high: code and done unchanged, the
+    // clock stays gated and no new search starts
+    search(21500.0, "before a droop, en high");
+    held = code;
+    toggle_cmp = 1;
+    cycles(2);
+    gclk_edges = 0;
+    vok = 1'b0;
+    hold(20, held, 1'b1, "droop after done, en high: code or done moved");
+    vok = 1'b1;
+    hold(50, held, 1'b1, "droop after done, en high: code or done moved after");
+    check(gclk_edges == 0,
+          $sformatf("droop after done: %0d gated clock edges", gclk_edges));
+    toggle_cmp = 0;
+
+    // 12. supply droop after done, en low: code held, no search
+    to_slot();
+    en = 1'b0;
+    cycles(3);
+    vok = 1'b0;
+    hold(20, held, 1'b0, "droop after done, en low: code moved or search");
+    vok = 1'b1;
+    hold(20, held, 1'b0, "droop after done, en low: code moved after");
+    search(17500.0, "en high after a droop with en low");
+    held = code;
+
+    // 13. droop mid-search at each kind of cycle: the search is abandoned
+    // with the completed code restored, and restarts once vok is back
+    for (int i = 0; i < 12; i++) begin
+      rearm();
+      r_ext = (i % 2) ? 22000.0 : 17500.0;
+      to_slot();
+      en = 1'b1;
+      cycles(drop_point(i));
+      check(done === 1'b0, "done high during a search");
+      vok = 1'b0;
+      cycles(3);
+      hold(5, held, 1'b0,
+           $sformatf("droop %0d cycles into a search: code %0d not restored",
+                     drop_point(i), held));
+      vok_back(r_ext, $sformatf("search after a droop at cycle %0d", drop_point(i)));
+      held = code;
+    end
+
+    // 14. en rising during a droop: the search waits for vok
+    rearm();
+    to_slot();
+    vok = 1'b0;
+    cycles(2);
+    en = 1'b1;
+    hold(30, held, 1'b0, "en high during a droop: search started");
+    vok_back(19500.0, "search held off until vok");
+    held = code;
+
+    // 15. a short vok low pulse mid-search restarts it
+    rearm();
+    r_ext = 20800.0;
+    to_slot();
+    en = 1'b1;
+    cycles(15);
+    vok = 1'b0;
+    #40;
+    vok = 1'b1;
+    @(posedge clk);
+    t0 = $time;
+    finish(t0, 20800.0, "short droop mid-search");
+
+    // 16. vok falling in the last cycle, after bit 0 is decided: the
+    // search is complete
+    rearm();
+    r_ext = 18700.0;
+    to_slot();
+    en = 1'b1;
+    cycles(26);
+    vok = 1'b0;
+    #40;
+    vok = 1'b1;
+    cycles(3);
+    check(done === 1'b1 && code == expected_code(18700.0),
+          "droop in the last cycle: complete search lost");
+    held = code;
+
+    // 17. dip to 0 V: both resets low, code 10000 and done low at once;
+    // no search until vok, then one from 10000 with en still high
+    to_slot();
+    vok = 1'b0;
+    #200;
+    por_n = 1'b0;
+    #1;
+    check(code === 5'b10000 && trial === 5'b10000 && done === 1'b0 &&
+          legs_on === 1'b0 && cmp_clk === 1'b0, "dip to 0 V: not reset at once");
+    cycles(5);
+    to_slot();
+    por_n = 1'b1;
+    hold(8, 5'b10000, 1'b0, "after a dip: search before vok");
+    vok_back(23500.0, "search after a dip");
 
     cycles(5);
     check_on = 0;

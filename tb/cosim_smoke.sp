@@ -4,9 +4,11 @@ Annex-gm cosim smoke: annex_fsm in d_cosim behind dio, one search
 * ------------------------------------------------------------------
 * Needs build/cosim/annex_fsm_cosim.so (make cosim); $ROOT is the
 * project root, filled in with the kit models by the corner runner.
-* en tied high, okb rises at 3.2 us; the comparator is a stand-in whose
-* answers 1 0 1 0 1 for bits 4..0 give code 01010. Expected: done rises
-* 26 cycles after the first clock edge that sees por_n high.
+* en tied high, okb rises at 3.2 us and vokb at 5.2 us; the comparator
+* is a stand-in whose answers 1 0 1 0 1 for bits 4..0 give code 01010.
+* Expected: done rises 26 cycles after the first clock edge that sees
+* vokb high; the code pins hold 10000 until then while the replica
+* gates (cbr) follow the trial.
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
 .include $ROOT/cells/dio.sp
@@ -22,25 +24,32 @@ vbench   vb       0        {vdd}
 vclks    clks     0        pulse({vdd} 0 0.5u 2n 2n 0.498u 1u)
 xclk     clkpin   clks     vb   vss  sg13g2_inv_1
 
-* core-alive detector stand-in: okb rises at 3.2 us
+* reset stand-ins: okb rises at 3.2 us, vokb at 5.2 us
 voks     oks      0        pulse({vdd} 0 3.2u 50n 50n 1 2)
 xok      okb      oks      vb   vss  sg13g2_inv_1
+vvoks    voks     0        pulse({vdd} 0 5.2u 50n 50n 1 2)
+xvok     vokb     voks     vb   vss  sg13g2_inv_1
 
-* comparator stand-in: high over 15-18, 21-24, 27-30 us
-vcmps    cmps     0        pulse({vdd} 0 15u 2n 2n 3u 6u)
+* comparator stand-in: high over 17-20, 23-26, 29-32 us
+vcmps    cmps     0        pulse({vdd} 0 17u 2n 2n 3u 6u)
 xcmp     cmpo     cmps     vb   vss  sg13g2_inv_1
 
 * logic interface; en tied to vdd
-xdio     vdd vss clkpin vdd okb cmpo fcode4 fcode3 fcode2 fcode1 fcode0
-+        fdone fcmpclk flegson clk_i en_i porn_i cmp_i code4 code3 code2
-+        code1 code0 cb4 cb3 cb2 cb1 cb0 done cmp_clk on_b dio
+xdio     vdd vss clkpin vdd okb vokb cmpo fcode4 fcode3 fcode2 fcode1 fcode0
++        ftrial4 ftrial3 ftrial2 ftrial1 ftrial0 fdone fcmpclk flegson
++        clk_i en_i porn_i vok_i cmp_i code4 code3 code2 code1 code0
++        cbm4 cbm3 cbm2 cbm1 cbm0 cbr4 cbr3 cbr2 cbr1 cbr0 done cmp_clk on_b dio
 
-* annex_fsm: d_in [cmp por_n en clk], d_out [legs_on cmp_clk done code4..0]
-arx      [cmp_i porn_i en_i clk_i] [cmp_d porn_d en_d clk_d] rx
-afsm     [cmp_d porn_d en_d clk_d]
-+        [legs_d cmpclk_d done_d code4_d code3_d code2_d code1_d code0_d] fsm
-atx      [legs_d cmpclk_d done_d code4_d code3_d code2_d code1_d code0_d]
-+        [flegson fcmpclk fdone fcode4 fcode3 fcode2 fcode1 fcode0] tx
+* annex_fsm: d_in [cmp vok por_n en clk],
+* d_out [legs_on cmp_clk done code4..0 trial4..0]
+arx      [cmp_i vok_i porn_i en_i clk_i] [cmp_d vok_d porn_d en_d clk_d] rx
+afsm     [cmp_d vok_d porn_d en_d clk_d]
++        [legs_d cmpclk_d done_d code4_d code3_d code2_d code1_d code0_d
++         trial4_d trial3_d trial2_d trial1_d trial0_d] fsm
+atx      [legs_d cmpclk_d done_d code4_d code3_d code2_d code1_d code0_d
++         trial4_d trial3_d trial2_d trial1_d trial0_d]
++        [flegson fcmpclk fdone fcode4 fcode3 fcode2 fcode1 fcode0
++         ftrial4 ftrial3 ftrial2 ftrial1 ftrial0] tx
 .model fsm d_cosim simulation="$ROOT/build/cosim/annex_fsm_cosim.so" delay=100p
 .model rx  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model tx  dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
@@ -53,31 +62,41 @@ cpin2    code2    vss      3p
 cpin1    code1    vss      3p
 cpin0    code0    vss      3p
 cpind    done     vss      3p
-ccb4     cb4      vss      100f
-ccb3     cb3      vss      100f
-ccb2     cb2      vss      100f
-ccb1     cb1      vss      100f
-ccb0     cb0      vss      100f
-ccclk    cmp_clk  vss      20f
-conb     on_b     vss      50f
+ccbm4    cbm4     vss      110f
+ccbm3    cbm3     vss      110f
+ccbm2    cbm2     vss      110f
+ccbm1    cbm1     vss      110f
+ccbm0    cbm0     vss      110f
+ccbr4    cbr4     vss      110f
+ccbr3    cbr3     vss      110f
+ccbr2    cbr2     vss      110f
+ccbr1    cbr1     vss      110f
+ccbr0    cbr0     vss      110f
+ccclk    cmp_clk  vss      50f
+conb     on_b     vss      0.4p
 
 .control
 set num_threads=1
-save clk_i porn_i done code4 code3 code2 code1 code0 cb4 cmp_clk on_b vdd
-tran 5n 32u
+save clk_i vok_i done code4 code3 code2 code1 code0 cbm4 cbr4 cbr3 cmp_clk on_b vdd
+tran 5n 34u
 let vh = 0.5 * v(vdd)[0]
-meas tran t_edge0 when v(clk_i)=$&vh rise=4
+meas tran t_vok when v(vok_i)=$&vh rise=1
 meas tran t_done when v(done)=$&vh rise=1
 meas tran t_cmpclk when v(cmp_clk)=$&vh rise=1
 meas tran v4_reset find v(code4) at=3u
-meas tran v4 find v(code4) at=31u
-meas tran v3 find v(code3) at=31u
-meas tran v2 find v(code2) at=31u
-meas tran v1 find v(code1) at=31u
-meas tran v0 find v(code0) at=31u
-meas tran vcb4 find v(cb4) at=31u
-meas tran vonb find v(on_b) at=31u
+meas tran v4_mid find v(code4) at=22u
+meas tran vcbm4_mid find v(cbm4) at=22u
+meas tran vcbr4_mid find v(cbr4) at=22u
+meas tran vcbr3_mid find v(cbr3) at=22u
+meas tran v4 find v(code4) at=33u
+meas tran v3 find v(code3) at=33u
+meas tran v2 find v(code2) at=33u
+meas tran v1 find v(code1) at=33u
+meas tran v0 find v(code0) at=33u
+meas tran vcbr4 find v(cbr4) at=33u
+meas tran vonb find v(on_b) at=33u
 let done_us = t_done * 1e6
+let t_edge0 = 1u * ceil((t_vok - 0.5u) / 1u) + 0.5u
 let done_cycles = (t_done - t_edge0) / 1u
 let code = 16*(v4 gt vh) + 8*(v3 gt vh) + 4*(v2 gt vh) + 2*(v1 gt vh) + (v0 gt vh)
 echo "done_us = $&done_us"
@@ -85,7 +104,12 @@ echo "done_cycles = $&done_cycles"
 echo "code = $&code"
 let code4_in_reset = v4_reset gt vh
 echo "code4_in_reset = $&code4_in_reset"
-echo "cb4_v = $&vcb4"
+let code4_mid_search = v4_mid gt vh
+echo "code4_mid_search = $&code4_mid_search"
+echo "cbm4_mid_v = $&vcbm4_mid"
+echo "cbr4_mid_v = $&vcbr4_mid"
+echo "cbr3_mid_v = $&vcbr3_mid"
+echo "cbr4_v = $&vcbr4"
 echo "on_b_v = $&vonb"
 rusage time trantime
 .endc
