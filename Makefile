@@ -7,6 +7,8 @@
 # make rtl         Icarus bench and reset test (failures, reset_unknowns)
 # make char        characterization of the beta-multiplier (recorded, not in CI)
 # make sweeps      calibrations on odd boards (recorded, not in CI)
+# make sweep-ramp  calibration from a 1 ms supply ramp (CORNER=tt by default)
+# make vwork       search at low fixed supplies, three corners: V_work
 # Build outputs go to build/ (not committed).
 
 ROOT    := $(CURDIR)
@@ -16,8 +18,9 @@ COSIM   := $(BUILD)/cosim/annex_fsm_cosim.so
 CONFIG  := signoff/annex_gm.toml
 SIM     := signoff sim $(CONFIG)
 LSB     := 270
+CORNER  ?= tt
 
-.PHONY: test cosim rtl calibrate char sweeps sweep-rext sweep-fault sweep-pin sweep-en
+.PHONY: test cosim rtl calibrate char sweeps sweep-rext sweep-fault sweep-pin sweep-en sweep-ramp vwork
 
 test: cosim
 	python3 -m pytest -q tests
@@ -61,3 +64,12 @@ sweep-pin: cosim
 
 sweep-en: cosim
 	$(SIM) calibrate --corner tt --samples 0 --out $(BUILD)/signoff/sweep-en --at endrop=4.95e-5
+
+# en tied high through a slow ramp: the same code as after the 10 us ramp
+sweep-ramp: cosim
+	$(SIM) calibrate --corner $(CORNER) --samples 0 --out $(BUILD)/signoff/sweep-ramp-$(CORNER) --at ramp=1e-3
+
+# V_work, the lowest supply at which a search ends within 1 LSB of its code at 1.08 V
+vwork: cosim
+	$(SIM) search --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out $(BUILD)/signoff/vwork \
+	  --at vdd=0.55,0.6,0.65,0.7,0.75,0.8,0.9,1.0,1.08

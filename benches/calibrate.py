@@ -2,7 +2,8 @@
 # calibrate.py  whole-circuit calibration from a supply ramp
 # ------------------------------------------------------------------
 """Board conditions other than the plan's come as sign-off parameters ('signoff sim ... --at NAME=VALUE'):
-rext (Ohm; 1e12 stands for an open pin), pincap (F), endrop (s: en falls there for 5 us, then rises again).
+rext (Ohm; 1e12 stands for an open pin), pincap (F), endrop (s: en falls there for 5 us, then rises again),
+ramp (s: the supply ramp's length; the run ends as long after the ramp as after the plan's 10 us one).
 """
 import os
 import resource
@@ -26,19 +27,21 @@ def parameter(name, default):
 def main():
     header, netlist, folder = whole.signoff_files()
     r_ext, pin_cap, en_drop = parameter("rext", figures.R_EXT), parameter("pincap", 10e-12), parameter("endrop", 0)
-    options = {"r_ext": "open" if r_ext >= OPEN else f"{r_ext:g}", "pin_cap": f"{pin_cap:g}"}
-    t_stop, extra, seen = T_STOP, [], []
+    ramp = parameter("ramp", whole.RAMP_END)
+    options = {"r_ext": "open" if r_ext >= OPEN else f"{r_ext:g}", "pin_cap": f"{pin_cap:g}", "ramp": ramp}
+    t_stop, extra, seen = T_STOP - whole.RAMP_END + ramp, [], []
     if en_drop:
         # en low for 5 us, then a second search: done must fall at once and rise again
-        t_stop, seen = T_AGAIN, ["raw_done_low_v", "raw_done_end_v"]
+        t_stop, seen = T_AGAIN - whole.RAMP_END + ramp, ["raw_done_low_v", "raw_done_end_v"]
         options["en"] = f"pwl(0 {{vdd}} {en_drop:g} {{vdd}} {en_drop + 2e-9:g} 0 {en_drop + 5e-6:g} 0 {en_drop + 5e-6 + 2e-9:g} {{vdd}})"
         extra = ngspice.measure("done_low_v", f"max v(done) from={en_drop + 0.5e-6:g} to={en_drop + 5e-6:g}")
         extra += ngspice.measure("done_end_v", f"find v(done) at={t_stop - 0.1e-6:g}")
-    text = whole.deck("calibrate: annex_gm, 10 us ramp, en high from t = 0", header, netlist, t_stop=t_stop, extra=extra, **options)
-    log = ngspice.run(text, folder, "calibrate", minutes=12)
+    title = f"calibrate: annex_gm, {ramp * 1e6:g} us ramp, en high from t = 0"
+    text = whole.deck(title, header, netlist, t_stop=t_stop, extra=extra, **options)
+    log = ngspice.run(text, folder, "calibrate", minutes=12 if ramp <= whole.RAMP_END else 60)
     for name, value in ngspice.values(log, seen).items():
         print(f"{name[4:]} = {value:.6g}")
-    found = figures.calibration(ngspice.values(log, whole.RAW), whole.RAMP_END, t_stop, r_ext=r_ext)
+    found = figures.calibration(ngspice.values(log, whole.RAW), ramp, t_stop, r_ext=r_ext)
     if not found["done_seen"]:
         print("note: done did not rise within the run; done_us is the run's length after the ramp")
     for name in ("done_us", "code", "gmr", "gmr_err_pct", "gmr_abs_err_pct", "r_trim_kohm", "trim_abs_err_pct",

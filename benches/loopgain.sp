@@ -43,8 +43,9 @@ xld1a0   iout1_0 iout1_0 0 0 sg13_lv_nmos w=3.8u l=4u
 xld1b0   iout1_0 iout1_0 0 0 sg13_lv_nmos w=3.8u l=4u
 xld2a0   iout2_0 iout2_0 0 0 sg13_lv_nmos w=3.8u l=4u
 xld2b0   iout2_0 iout2_0 0 0 sg13_lv_nmos w=3.8u l=4u
-xbok0     vdd 0 pg0 g1_0 okb0 bias_ok
+xbok0     vdd 0 pg0 g1_0 okb0 vokb0 bias_ok
 xporn0    porn0 okb0 vdd 0 sg13g2_buf_2
+xvok0     vok0 vokb0 vdd 0 sg13g2_buf_1
 
 * ------------------------------------------------------------------
 * Code 16 (cb = 01111)
@@ -60,8 +61,9 @@ xld1a16  iout1_16 iout1_16 0 0 sg13_lv_nmos w=3.8u l=4u
 xld1b16  iout1_16 iout1_16 0 0 sg13_lv_nmos w=3.8u l=4u
 xld2a16  iout2_16 iout2_16 0 0 sg13_lv_nmos w=3.8u l=4u
 xld2b16  iout2_16 iout2_16 0 0 sg13_lv_nmos w=3.8u l=4u
-xbok16    vdd 0 pg16 g1_16 okb16 bias_ok
+xbok16    vdd 0 pg16 g1_16 okb16 vokb16 bias_ok
 xporn16   porn16 okb16 vdd 0 sg13g2_buf_2
+xvok16    vok16 vokb16 vdd 0 sg13g2_buf_1
 
 * ------------------------------------------------------------------
 * Code 31 (cb = 00000)
@@ -77,8 +79,9 @@ xld1a31  iout1_31 iout1_31 0 0 sg13_lv_nmos w=3.8u l=4u
 xld1b31  iout1_31 iout1_31 0 0 sg13_lv_nmos w=3.8u l=4u
 xld2a31  iout2_31 iout2_31 0 0 sg13_lv_nmos w=3.8u l=4u
 xld2b31  iout2_31 iout2_31 0 0 sg13_lv_nmos w=3.8u l=4u
-xbok31    vdd 0 pg31 g1_31 okb31 bias_ok
+xbok31    vdd 0 pg31 g1_31 okb31 vokb31 bias_ok
 xporn31   porn31 okb31 vdd 0 sg13g2_buf_2
+xvok31    vok31 vokb31 vdd 0 sg13g2_buf_1
 
 .control
 * voltage injection

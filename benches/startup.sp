@@ -43,8 +43,9 @@ xload1a  iout1 iout1 0 0 sg13_lv_nmos w=3.8u l=4u
 xload1b  iout1 iout1 0 0 sg13_lv_nmos w=3.8u l=4u
 xload2a  iout2 iout2 0 0 sg13_lv_nmos w=3.8u l=4u
 xload2b  iout2 iout2 0 0 sg13_lv_nmos w=3.8u l=4u
-xbias_ok vdd 0 pg g1 okb bias_ok
+xbias_ok vdd 0 pg g1 okb vokb bias_ok
 xporn    porn okb vdd 0 sg13g2_buf_2
+xvok     vok vokb vdd 0 sg13g2_buf_1
 
 .control
 save i(vcore) @n.xcore.xstartup.xmstart.nsg13_lv_nmos[ids] @n.xcore.xbmult.xmn1.nsg13_lv_nmos[ids]

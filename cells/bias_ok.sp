@@ -1,29 +1,49 @@
 * ------------------------------------------------------------------
-* bias_ok.sp  core-alive detector with delayed release
+* bias_ok.sp  core-alive and supply-in-range resets
 * ------------------------------------------------------------------
-.subckt bias_ok vdd vss pg g1 okb
+.subckt bias_ok vdd vss pg g1 okb vokb
 
-* core-alive sense: a PMOS copy against an NMOS copy of half its current
-* det rises once the core carries current at all, which can happen near
-* vdd = 0.5 V in a ramp. The delay below holds okb low for a further
-* 8 to 16 us, so the logic first sees a release with vdd in range.
-xdp      det   pg    vdd   vdd    sg13_lv_pmos w=0.5u l=8u        $ about I_core / 32
-xdn      det   g1    vss   vss    sg13_lv_nmos w=0.3u l=20u       $ about I_core / 64
-xdl      det   vss   vss   vss    sg13_lv_nmos w=1u   l=0.13u     $ leaker, off-state leakage
-xdi      detb  det   vdd   vss    sg13g2_inv_1
+* ---- core alive (okb) ----
+* A PMOS copy against an NMOS copy of half its current: det rises once
+* the core carries current at all and falls with it. Nothing here stores
+* charge, so okb falls on any collapse of vdd and rises again only once
+* the core is running; the supply detector below holds the search off
+* until vdd is in range.
+xdp      det    pg     vdd    vdd    sg13_lv_pmos w=0.5u l=8u    $ about I_core / 32
+xdn      det    g1     vss    vss    sg13_lv_nmos w=0.3u l=20u   $ about I_core / 64
+xdl      det    vss    vss    vss    sg13_lv_nmos w=1u   l=0.13u $ leaker, off-state leakage
+xdi      detb   det    vdd    vss    sg13g2_inv_1
+xdo      okb    detb   vdd    vss    sg13g2_inv_1                $ wire and one receiver
 
-* delay: a small core copy charges the cap while det is high
-xcp      ramp  pg    vdd   vdd    sg13_lv_pmos w=0.5u l=30u       $ about I_core / 120
-xcc      ramp  vss                cap_cmim     w=22u  l=22u       $ 0.73 pF
-xcr      ramp  detb  vss   vss    sg13_lv_nmos w=1u   l=0.13u     $ fast reset
+* ---- supply in range ----
+* vdd trips at Vsg(xvp) + I x R(xvr) + Vgs(xvc), each at a copy of the
+* core current. The long devices sit in strong inversion, where the
+* constant-gm current's overdrive rises as mobility falls and offsets the
+* falling thresholds, so the trip point holds at 0.98 to 1.02 V at tt,
+* ss -40 C and ff 85 C. It is not flat at ss 85 C or ff -40 C.
+xvp      vp     vp     vdd    vdd    sg13_lv_pmos w=2u   l=7u    $ PMOS diode, 14 um2
+xvr      vp     va     vss           rppd         w=1u   l=60u   $ about 15 kOhm
+xvs      va     g1     vss    vss    sg13_lv_nmos w=1.9u l=16u   $ about I_core / 8
+xvc      vx     va     vss    vss    sg13_lv_nmos w=3.8u l=48u   $ comparator, 182 um2
+xvq      vx     pg     vdd    vdd    sg13_lv_pmos w=1u   l=4u    $ about I_core / 8
+xvi      inr    vx     vdd    vss    sg13g2_inv_1                $ inr high: vdd in range
 
-* threshold at vdd - |Vtp|, with snap action
-* The threshold rises where the core copy charges fastest (ff, hot), which
-* narrows the delay's spread over corners. Once sense falls, xsf pulls the
-* ramp to vdd, so xst is fully off and sense stays low without hesitation.
-xst      sense ramp  vdd   vdd    sg13_lv_pmos w=0.5u l=1u        $ threshold
-xsn      sense g1    vss   vss    sg13_lv_nmos w=0.3u l=20u       $ about I_core / 64
-xsf      ramp  sense vdd   vdd    sg13_lv_pmos w=0.15u l=4u       $ weak, loses to xcr
-xoi      okb   sense vdd   vss    sg13g2_inv_1
+* hysteresis: more reference current while out of range
+* An extra sixth of the reference raises the rising threshold 17 to 28 mV
+* above the falling one.
+xvh      vh     pg     vdd    vdd    sg13_lv_pmos w=0.5u l=16u   $ about I_core / 50
+xvw      vx     inr    vh     vdd    sg13_lv_pmos w=0.5u l=0.13u $ open while in range
+
+* ---- release delay ----
+* Both good starts a core copy charging the delay cap; either one bad
+* empties it at once, while vdd still drives the reset device. vokb
+* falls with readyb, without waiting for the cap.
+xrn      readyb inr    okb    vdd    vss    sg13g2_nand2_1
+xcp      dl     pg     vdd    vdd    sg13_lv_pmos w=0.5u l=8u    $ about I_core / 32
+xcc      dl     vss                  cap_cmim     w=18u  l=18u   $ 0.5 pF: 2 us at tt
+xcr      dl     readyb vss    vss    sg13_lv_nmos w=1u   l=0.13u $ fast reset
+xcs      dlb    dl     vdd    vss    sg13g2_inv_1                $ trips near vdd / 2
+xcf      dl     dlb    vdd    vdd    sg13_lv_pmos w=0.15u l=4u   $ snap; weak, loses to xcr
+xvo      vokb   dlb    readyb vdd    vss    sg13g2_nor2_1        $ wire and one receiver
 
 .ends bias_ok

@@ -62,12 +62,12 @@ def op_vector(instance, path, model, quantity):
     return f"@n.{instance}.{path}.n{model}[{quantity}]"
 
 
-def board(loads, r_ext="20k", pin_cap="10p", en="tied"):
-    """Sources and loads of the board around xdut; the DUT supply ramps from 0 to vdd in 10 us."""
+def board(loads, r_ext="20k", pin_cap="10p", en="tied", ramp=RAMP_END):
+    """Sources and loads of the board around xdut; the DUT supply ramps from 0 to vdd in 10 us unless told."""
     lines = [
         "* supplies: bench rail for the drivers, DUT rail ramps through its source resistance",
         "vbench vbench 0 {vdd}",
-        f"vramp vsrc 0 pwl(0 0 {RAMP_END:g} {{vdd}})",
+        f"vramp vsrc 0 pwl(0 0 {ramp:g} {{vdd}})",
         "rsupply vsrc vdd 2",
         "",
         "* 1 MHz clock from a kit buffer on the bench rail, 200 Ohm of trace, 1 pF pin",
@@ -105,7 +105,7 @@ def deck(title, header, netlist, t_stop=64e-6, window=4e-6, extra=(), **board_op
     gm1 = op_vector("xdut.xcore", mn1, model, "gm")
     ids2 = [op_vector("xdut.xcore", unit, model, "ids") for unit in mn2]
     saved = ["v(vdd)", "v(done)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)", "v(xdut.rtop)",
-             "v(xdut.porn_i)", "i(vramp)", "i(viout1)", "i(viout2)", gm1, *ids2]
+             "v(xdut.porn_i)", "v(xdut.vok_i)", "i(vramp)", "i(viout1)", "i(viout2)", gm1, *ids2]
     start = t_stop - window
     end = t_stop - 0.1e-6  # a find at the last time point is out of interval
     control = [
@@ -114,11 +114,12 @@ def deck(title, header, netlist, t_stop=64e-6, window=4e-6, extra=(), **board_op
         # a failed measure keeps the value set here, which the figures read as 'never'
         "let m_t_done = -1",
         "meas tran m_t_done when v(done)=0.5*v(vdd) rise=1",
-        "let porn_over = v(xdut.porn_i) - 0.5*v(vdd)",
+        # the logic leaves reset once both receivers, por_n and vok, are high
+        "let released = (v(xdut.porn_i) gt 0.5*v(vdd)) * (v(xdut.vok_i) gt 0.5*v(vdd))",
         "let m_t_release = -1",
-        "meas tran m_t_release when porn_over=0 rise=last",
+        "meas tran m_t_release when released=0.5 rise=last",
         "let m_v_release = -1",
-        "meas tran m_v_release find v(vdd) when porn_over=0 rise=last",
+        "meas tran m_v_release find v(vdd) when released=0.5 rise=last",
         *(f"meas tran m_{bit} find v({bit}) at={end:g}" for bit in ("code4", "code3", "code2", "code1", "code0")),
         f"meas tran m_vdd find v(vdd) at={end:g}",
         f"meas tran m_gm1 find {gm1} at={end:g}",
