@@ -100,7 +100,7 @@ set release100_vdd = "$&m_release100_vdd"
 
 * slow run: 1 ms ramp
 alter @vsupply[pwl] = [ 0 0 1m $vnom ]
-tran 500n 1.02m 0 1u uic
+tran 200n 1.02m 0 200n uic
 let both = (v(porn) gt 0.5 * v(vdd)) * (v(vok) gt 0.5 * v(vdd))
 meas tran m_rise_vdd find v(vdd) when both=0.5 rise=1
 set rise_vdd = "$&m_rise_vdd"
