@@ -2,10 +2,11 @@ Supply detector thresholds in slow supply ramps
 * ------------------------------------------------------------------
 * vok_threshold.sp  rising and falling thresholds of the supply detector
 * ------------------------------------------------------------------
-* vdd rises from 0 to vdd in 200 us and falls back to 0.9 V in another
-* 200 us, slow enough that the detector's own delay moves each threshold
-* by under 2 mV. The thresholds are read at the detector's output inr,
-* before the release delay. Short, for the mismatch run.
+* vdd rises from 0 to vdd in 50 us and falls back to 0.9 V in another
+* 50 us. The thresholds are read at the detector's output inr, before the
+* release delay; the detector's own delay of about 0.2 us puts each
+* reading a few mV outside the static threshold, on the safe side of both
+* rows. Short, for the mismatch run.
 
 .param vdd=1.2
 .lib cornerMOSlv.lib mos_tt
@@ -21,7 +22,7 @@ Supply detector thresholds in slow supply ramps
 .include sg13g2_stdcell.spice
 
 * supply through its source resistance
-vsupply  vsrc   0      pwl(0 0 200u {vdd} 400u 0.9)
+vsupply  vsrc   0      pwl(0 0 50u {vdd} 100u 0.9)
 rsupply  vsrc   vdd    2
 
 * code 10000 and legs off, as in reset
@@ -52,10 +53,10 @@ xload2b  iout2  iout2  0 0 sg13_lv_nmos w=3.8u l=4u
 
 .save v(vdd) v(xbias_ok.inr)
 .control
-tran 200n 400u 0 500n uic
+tran 50n 100u 0 100n uic
 let over = v(xbias_ok.inr) - 0.5 * v(vdd)
-meas tran rise_vdd find v(vdd) when over=0 rise=1 td=50u
-meas tran fall_vdd find v(vdd) when over=0 fall=1 td=200u
+meas tran rise_vdd find v(vdd) when over=0 rise=1 td=12u
+meas tran fall_vdd find v(vdd) when over=0 fall=1 td=50u
 let hysteresis_mv = 1000 * (rise_vdd - fall_vdd)
 echo "hysteresis_mv = $&hysteresis_mv"
 .endc

@@ -19,7 +19,7 @@ xdo      okb    detb   vdd    vss    sg13g2_inv_1                $ wire and one 
 * vdd trips at Vsg(xvp) + I x R(xvr) + Vgs(xvc), each at a copy of the
 * core current. The long devices sit in strong inversion, where the
 * constant-gm current's overdrive rises as mobility falls and offsets the
-* falling thresholds, so both thresholds lie within 0.97 to 1.03 V at tt,
+* falling thresholds, so both thresholds lie within 0.98 to 1.03 V at tt,
 * ss -40 C and ff 85 C. That balance holds only where process and
 * temperature pull against each other: at ss 85 C the rising threshold is
 * 1.10 V, at ff -40 C 0.89 V.
@@ -31,11 +31,11 @@ xvq      vx     pg     vdd    vdd    sg13_lv_pmos w=1u   l=4u    $ about I_core 
 xvi      inr    vx     vdd    vss    sg13g2_inv_1                $ inr high: vdd in range
 
 * hysteresis: more reference current until the release
-* An extra sixth of the reference raises the rising threshold 16 to 27 mV
-* above the falling one. It is steered away by vokb, after the delay, not
-* by inr: the direct loop snapped in picoseconds and stalled the
-* simulator's timestep in a few mismatch samples.
-xvh      vh     pg     vdd    vdd    sg13_lv_pmos w=0.5u l=24u   $ about I_core / 75
+* An extra twelfth of the reference raises the rising threshold 14 to 21 mV
+* above the falling one. It is steered by vokb, after the delay, rather
+* than by inr: closed through inr the loop snapped in picoseconds and
+* stopped the simulator's timestep at ss -40 C.
+xvh      vh     pg     vdd    vdd    sg13_lv_pmos w=0.5u l=24u   $ about I_core / 100
 xvw      vx     vokb   vh     vdd    sg13_lv_pmos w=0.5u l=0.13u $ into vx until the release
 xvd      vh     vokb   vss    vss    sg13_lv_nmos w=0.3u l=0.13u $ to vss after it
 
@@ -43,8 +43,7 @@ xvd      vh     vokb   vss    vss    sg13_lv_nmos w=0.3u l=0.13u $ to vss after 
 * Both good starts a core copy charging the delay cap; either one bad
 * empties it at once, while vdd still drives the reset device. vokb
 * falls with readyb, without waiting for the cap. The charging current
-* is monotonic, so the inverter needs no snap; a snap loop stalled the
-* simulator's timestep.
+* is monotonic, so the inverter needs no snap.
 xrn      readyb inr    okb    vdd    vss    sg13g2_nand2_1
 xcp      dl     pg     vdd    vdd    sg13_lv_pmos w=0.5u l=8u    $ about I_core / 32
 xcc      dl     vss                  cap_cmim     w=18u  l=18u   $ 0.5 pF: 2 us at tt
