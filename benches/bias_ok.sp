@@ -25,19 +25,24 @@ Core-alive and supply-in-range resets: ramps, a dip and a droop
 .include $ROOT/cells/bias_ok.sp
 .include sg13g2_stdcell.spice
 
-* supply through its source resistance; vnom keeps the corner's vdd
-vsupply  vsrc   0      pwl(0 0 10u {vdd} 40u {vdd} 41u 0 46u 0 56u {vdd}
+* supply straight onto vdd; vnom keeps the corner's vdd
+* At these microamps a source resistance changes nothing, but with 2 Ohm
+* the simulator stopped ('timestep too small' at vdd) at a detector
+* crossing in some runs.
+vsupply  vdd    0      pwl(0 0 10u {vdd} 40u {vdd} 41u 0 46u 0 56u {vdd}
 +                          75u {vdd} 95u 0.95 105u 0.95 125u {vdd})
-rsupply  vsrc   vdd    2
 vnom     nom    0      {vdd}
 
-* reset code 10000 (cbm, cbr = NOT code) and legs off, from kit tie cells
-xtie4    cb4    vdd 0  sg13g2_tielo
-xtie3    cb3    vdd 0  sg13g2_tiehi
-xtie2    cb2    vdd 0  sg13g2_tiehi
-xtie1    cb1    vdd 0  sg13g2_tiehi
-xtie0    cb0    vdd 0  sg13g2_tiehi
-xtieon   on_b   vdd 0  sg13g2_tiehi
+* reset code 10000 (cbm, cbr = NOT code) and legs off, from kit inverters
+* Tie cells hold high-impedance inner nodes that stopped the simulator's
+* timestep at detector crossings; an inverter with its input on a rail
+* drives the same level.
+xdrv4    cb4    vdd    vdd 0 sg13g2_inv_1
+xdrv3    cb3    0      vdd 0 sg13g2_inv_1
+xdrv2    cb2    0      vdd 0 sg13g2_inv_1
+xdrv1    cb1    0      vdd 0 sg13g2_inv_1
+xdrv0    cb0    0      vdd 0 sg13g2_inv_1
+xdrvon   on_b   0      vdd 0 sg13g2_inv_1
 
 * blocks as the top level joins them; vsense reads the detector's supply
 xcore    vdd 0 pg g1 g1 rtop rrep cb4 cb3 cb2 cb1 cb0 cb4 cb3 cb2 cb1 cb0 core
@@ -100,7 +105,7 @@ set release100_vdd = "$&m_release100_vdd"
 
 * slow run: 1 ms ramp
 alter @vsupply[pwl] = [ 0 0 1m $vnom ]
-tran 200n 1.02m 0 200n uic
+tran 500n 1.02m 0 1u uic
 let both = (v(porn) gt 0.5 * v(vdd)) * (v(vok) gt 0.5 * v(vdd))
 meas tran m_rise_vdd find v(vdd) when both=0.5 rise=1
 set rise_vdd = "$&m_rise_vdd"

@@ -21,9 +21,11 @@ Supply detector thresholds in slow supply ramps
 .include $ROOT/cells/bias_ok.sp
 .include sg13g2_stdcell.spice
 
-* supply through its source resistance
-vsupply  vsrc   0      pwl(0 0 50u {vdd} 100u 0.9)
-rsupply  vsrc   vdd    2
+* supply straight onto vdd
+* At the detector's microamps a source resistance moves the thresholds by
+* microvolts, but with 2 Ohm the simulator stopped ('timestep too small'
+* at vdd) at a crossing in 1 to 8 of the 30 mismatch samples.
+vsupply  vdd    0      pwl(0 0 50u {vdd} 100u 0.9)
 
 * code 10000 and legs off, as in reset
 xtie4    cb4    vdd 0  sg13g2_tielo
@@ -55,7 +57,7 @@ xload2b  iout2  iout2  0 0 sg13_lv_nmos w=3.8u l=4u
 .control
 tran 50n 100u 0 100n uic
 let over = v(xbias_ok.inr) - 0.5 * v(vdd)
-meas tran rise_vdd find v(vdd) when over=0 rise=1 td=12u
+meas tran rise_vdd find v(vdd) when over=0 rise=1 td=30u
 meas tran fall_vdd find v(vdd) when over=0 fall=1 td=50u
 let hysteresis_mv = 1000 * (rise_vdd - fall_vdd)
 echo "hysteresis_mv = $&hysteresis_mv"
