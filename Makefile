@@ -9,6 +9,8 @@
 # make sweeps      calibrations on odd boards (recorded, not in CI)
 # make layout      the drawn core: build/layout/core.gds and docs/core_layout.png
 # make crossings   every block's short benches at the range's crossings (recorded, not in CI)
+# make sweep-ramp  calibration from a 1 ms supply ramp (CORNER=tt by default)
+# make vwork       search at low fixed supplies, three corners: V_work
 # Build outputs go to build/ (not committed).
 
 ROOT    := $(CURDIR)
@@ -21,8 +23,9 @@ LSB     := 270
 LAYOUT  := $(BUILD)/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
+CORNER  ?= tt
 
-.PHONY: test cosim rtl calibrate char layout crossings sweeps sweep-rext sweep-fault sweep-pin sweep-en
+.PHONY: test cosim rtl calibrate char layout crossings sweeps sweep-rext sweep-fault sweep-pin sweep-en sweep-ramp vwork
 
 test: cosim layout
 	python3 -m pytest -q tests
@@ -88,3 +91,12 @@ sweep-pin: cosim
 
 sweep-en: cosim
 	$(SIM) calibrate --corner tt --samples 0 --out $(BUILD)/signoff/sweep-en --at endrop=4.95e-5
+
+# en tied high through a slow ramp: the same code as after the 10 us ramp
+sweep-ramp: cosim
+	$(SIM) calibrate --corner $(CORNER) --samples 0 --out $(BUILD)/signoff/sweep-ramp-$(CORNER) --at ramp=1e-3
+
+# V_work, the lowest supply at which a search ends within 1 LSB of its code at 1.08 V
+vwork: cosim
+	$(SIM) search --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out $(BUILD)/signoff/vwork \
+	  --at vdd=0.55,0.6,0.65,0.7,0.75,0.8,0.9,1.0,1.08

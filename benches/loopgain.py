@@ -32,7 +32,8 @@ def copy(code, loads):
              f"rext{suffix} rext{suffix} 0 20k",
              f"cext{suffix} rext{suffix} 0 10p",
              f"xomirror{suffix} vdd 0 pg{suffix} g1{suffix} pc{suffix} iout1{suffix} iout2{suffix} omirror",
-             f"xbias_ok{suffix} vdd 0 pg{suffix} g1{suffix} okb{suffix} bias_ok",
+             f"xbias_ok{suffix} vdd 0 pg{suffix} g1{suffix} okb{suffix} vokb{suffix} bias_ok",
+             f"xvok{suffix} vok{suffix} vokb{suffix} vdd 0 sg13g2_buf_1",
              f"xporn{suffix} porn{suffix} okb{suffix} vdd 0 sg13g2_buf_2"]
     lines += [line.replace("iout1", f"iout1{suffix}").replace("iout2", f"iout2{suffix}")
               .replace("load1", f"load1{suffix}").replace("load2", f"load2{suffix}") for line in loads[1:]]
