@@ -69,10 +69,10 @@ $(LAYOUT)/core.gds: layout/core.tcl layout/finish.py
 	test -f $(LAYOUT)/core_magic.gds
 	$(PYTHON_EXE) layout/finish.py $(LAYOUT)/core_magic.gds $@ docs/core_layout.png
 
-# ss_cold is the sign-off's own corner; the other three exist only in benches/crossings.toml
+# ss_cold is the sign-off's own corner; the other three exist only in benches/records.toml
 CROSSINGS := ss_cold,ff_hot_low,ss_passive_bcs,ff_passive_wcs
 crossings: cosim layout
-	signoff sim benches/crossings.toml trim startup loopgain supply headroom disturb cmp bias_ok calibrate \
+	signoff sim benches/records.toml trim startup loopgain supply headroom disturb cmp bias_ok calibrate \
 	  --corner $(CROSSINGS) --samples 0 --out $(BUILD)/signoff/crossings
 
 # R_ext over +-1 LSB in quarter steps (rounding), open and shorted pin,
@@ -97,6 +97,6 @@ sweep-ramp: cosim
 	$(SIM) calibrate --corner $(CORNER) --samples 0 --out $(BUILD)/signoff/sweep-ramp-$(CORNER) --at ramp=1e-3
 
 # V_work, the lowest supply at which a search ends within 1 LSB of its code at 1.08 V
-vwork: cosim
-	$(SIM) search --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out $(BUILD)/signoff/vwork \
+vwork: cosim layout
+	signoff sim benches/records.toml search --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out $(BUILD)/signoff/vwork \
 	  --at vdd=0.55,0.6,0.65,0.7,0.75,0.8,0.9,1.0,1.08

@@ -19,9 +19,10 @@ set MN2_UNITS   14
 set MP_FINGER_W 4       ;# Mp1 and Mp2, each MP_FINGERS fingers
 set MP_L        4
 set MP_FINGERS  6
-set MC1_W       12      ;# Mn1's stacked diode
+set MC1_W       10      ;# Mn1's stacked diode
+set MC1_L       0.5
 set MC2_W       8       ;# Mn2's cascode
-set MC_L        0.5
+set MC2_L       0.3
 set MC_FINGERS  4
 set PULL_W      0.15
 set PULL_L      20
@@ -185,8 +186,8 @@ set mn_top   [device mn_top sg13_lv_nmos w $MN_W l $MN_L nf 1 guard 0 viagate 0 
 set mn_bot   [device mn_bot sg13_lv_nmos w $MN_W l $MN_L nf 1 guard 0 viagate 0 topc 0]
 set mp_top   [device mp_top sg13_lv_pmos w $MP_FINGER_W l $MP_L nf 1 guard 0 viagate 0 botc 0]
 set mp_bot   [device mp_bot sg13_lv_pmos w $MP_FINGER_W l $MP_L nf 1 guard 0 viagate 0 topc 0]
-set mc1      [device mc1 sg13_lv_nmos w [expr {$MC1_W / double($MC_FINGERS)}] l $MC_L nf $MC_FINGERS guard 0 viagate 0 botc 0]
-set mc2      [device mc2 sg13_lv_nmos w [expr {$MC2_W / double($MC_FINGERS)}] l $MC_L nf $MC_FINGERS guard 0 viagate 0 botc 0]
+set mc1      [device mc1 sg13_lv_nmos w [expr {$MC1_W / double($MC_FINGERS)}] l $MC1_L nf $MC_FINGERS guard 0 viagate 0 botc 0]
+set mc2      [device mc2 sg13_lv_nmos w [expr {$MC2_W / double($MC_FINGERS)}] l $MC2_L nf $MC_FINGERS guard 0 viagate 0 botc 0]
 set sense    [device sense sg13_lv_nmos w $SENSE_W l $SENSE_L nf 1 guard 0 viagate 0 topc 0]
 set start    [device start sg13_lv_nmos w $START_W l $START_L nf 1 guard 0 viagate 0 botc 0]
 set pull     [device pull sg13_lv_pmos w $PULL_W l $PULL_L nf 1 guard 0 viagate 0 botc 0 polycov 80]

@@ -33,9 +33,12 @@ def load_cells(netlist_text):
     return [f'.include "{whole.ROOT / "cells" / (name + ".sp")}"' for name in LOADS if name not in defined]
 
 
-def deck(title, header, netlist, supply, analysis, code=16, legs_on=False, extra=(), saved=(), drive=None):
+def deck(title, header, netlist, supply, analysis, code=16, legs_on=False, extra=(), saved=(), drive=None,
+         source_ohm=2):
     """supply: the source line of node vsrc; analysis: the .control body; drive: lines that set the
-    strings' gates (cbm4..0, cbr4..0) and on_b in place of the tie cells."""
+    strings' gates (cbm4..0, cbr4..0) and on_b in place of the tie cells. vbias_ok reads the
+    supply current of the core-alive detector. source_ohm = 0 puts the supply source straight
+    onto vdd."""
     legs = "sg13g2_tielo" if legs_on else "sg13g2_tiehi"
     lines = [
         f"* {title}",
@@ -44,9 +47,8 @@ def deck(title, header, netlist, supply, analysis, code=16, legs_on=False, extra
         *load_cells(netlist.read_text()),
         whole.kit_cells(),
         "",
-        "* supply through its source resistance",
-        supply,
-        "rsupply vsrc vdd 2",
+        *(["* supply through its source resistance", supply, f"rsupply vsrc vdd {source_ohm:g}"] if source_ohm else
+          ["* supply straight onto vdd", supply.replace(" vsrc ", " vdd ", 1)]),
         "",
         *(drive or [*gates(code), f"xtie_legs on_b vdd 0 {legs}"]),
         "",
@@ -55,9 +57,14 @@ def deck(title, header, netlist, supply, analysis, code=16, legs_on=False, extra
         "xlegs vdd 0 g1 on_b rrep_leg rext legs",
         "vrep rrep_leg rrep 0",
         "xomirror vdd 0 pg g1 pc iout1 iout2 omirror",
-        "xbias_ok vdd 0 pg g1 okb vokb bias_ok",
-        "xokb_load porn okb vdd 0 sg13g2_buf_1",
-        "xvokb_load vok vokb vdd 0 sg13g2_buf_1",
+        "vbias_ok vdd vdd_ok 0",
+        "xbias_ok vdd_ok 0 pg g1 okb vokb bias_ok",
+        "",
+        "* the resets into dio's receivers over the top level's wires",
+        "cw_okb okb 0 12f",
+        "cw_vokb vokb 0 12f",
+        "xrpor porn okb vdd 0 sg13g2_buf_2",
+        "xrvok vok vokb vdd 0 sg13g2_buf_1",
         "",
         "* external resistor and pin load",
         "rext rext 0 20k",

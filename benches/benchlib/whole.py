@@ -32,12 +32,28 @@ def kit_cells():
     return f'.include "{path}"'
 
 
-def top_level():
-    """top/annex_gm.sp with the project's root filled in (d_cosim loads the FSM library from build/)."""
+TOP_PORTS = ".subckt annex_gm vdd vss clk en rext iout1 iout2 done code4 code3 code2 code1 code0"
+
+
+def top_level(bench_resets=False):
+    """top/annex_gm.sp with the project's root filled in (d_cosim loads the FSM library from build/).
+
+    bench_resets: bias_ok is left out and okb, vokb become ports of annex_gm, driven by the bench.
+    """
     library = ROOT / "build/cosim/annex_fsm_cosim.so"
     if not library.is_file():
         raise SystemExit(f"{library} is missing: run 'make cosim' first")
-    return (ROOT / "top/annex_gm.sp").read_text().replace("$ROOT", str(ROOT))
+    text = (ROOT / "top/annex_gm.sp").read_text().replace("$ROOT", str(ROOT))
+    if bench_resets:
+        lines = text.split("\n")
+        ports = [index for index, line in enumerate(lines) if line.strip() == TOP_PORTS]
+        resets = [index for index, line in enumerate(lines) if line.split()[:1] == ["xbias_ok"]]
+        if len(ports) != 1 or len(resets) != 1:
+            raise SystemExit("top/annex_gm.sp: no single port line or bias_ok instance to take the resets from")
+        lines[ports[0]] += " okb vokb"
+        lines[resets[0]] = "* bias_ok left out: okb and vokb come from the bench"
+        text = "\n".join(lines)
+    return text
 
 
 def core_devices(netlist_text):
@@ -70,8 +86,9 @@ def op_sum(name, instance, paths, model, quantity):
     return f"let {name} = {' + '.join(vectors)}", vectors
 
 
-def board(loads, r_ext="20k", pin_cap="10p", en="tied", ramp=RAMP_END):
-    """Sources and loads of the board around xdut; the DUT supply ramps from 0 to vdd in 10 us unless told."""
+def board(loads, r_ext="20k", pin_cap="10p", en="tied", ramp=RAMP_END, bench_resets=False):
+    """Sources and loads of the board around xdut; the DUT supply ramps from 0 to vdd in 10 us unless told.
+    bench_resets: okb rises 2 us and vokb 3 us after the ramp, from kit buffers on the bench rail."""
     lines = [
         "* supplies: bench rail for the drivers, DUT rail ramps through its source resistance",
         "vbench vbench 0 {vdd}",
@@ -100,8 +117,15 @@ def board(loads, r_ext="20k", pin_cap="10p", en="tied", ramp=RAMP_END):
         "* logic pins",
         *(f"c{pin} {pin} 0 2p" for pin in ("done", "code4", "code3", "code2", "code1", "code0")),
         "",
-        "xdut vdd 0 clk en rext iout1 iout2 done code4 code3 code2 code1 code0 annex_gm",
+        "xdut vdd 0 clk en rext iout1 iout2 done code4 code3 code2 code1 code0"
+        + " okb vokb" * bench_resets + " annex_gm",
     ]
+    if bench_resets:
+        lines += ["", "* resets from the bench",
+                  f"vokb_gen okb_gen 0 pwl(0 0 {ramp + 2e-6:g} 0 {ramp + 2.002e-6:g} {{vdd}})",
+                  "xokb_drv okb okb_gen vbench 0 sg13g2_buf_1",
+                  f"vvokb_gen vokb_gen 0 pwl(0 0 {ramp + 3e-6:g} 0 {ramp + 3.002e-6:g} {{vdd}})",
+                  "xvokb_drv vokb vokb_gen vbench 0 sg13g2_buf_1"]
     return "\n".join(lines)
 
 
@@ -142,7 +166,12 @@ def deck(title, header, netlist, t_stop=64e-6, window=4e-6, extra=(), **board_op
         *extra,
         ".endc",
     ]
-    return "\n".join([f"* {title}", f'.include "{header}"', f'.include "{netlist}"', kit_cells(), top_level(), "",
+    bench_resets = board_options.get("bench_resets", False)
+    # KLU factors the extracted core's matrix, whose floating resistor bodies (tied to ground through
+    # 1e15 Ohm) cost the default solver 190 of 334 s a run; KLU takes 8 s, with the same figures.
+    # No .noise runs in these decks.
+    solver = ".option klu"
+    return "\n".join([f"* {title}", f'.include "{header}"', solver, f'.include "{netlist}"', kit_cells(), top_level(bench_resets), "",
                       board(radio_loads(text), **board_options), "", ".save " + " ".join(saved), *control, ".end", ""])
 
 
