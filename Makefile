@@ -7,6 +7,7 @@
 # make rtl         Icarus bench and reset test (failures, reset_unknowns)
 # make char        characterization of the beta-multiplier (recorded, not in CI)
 # make sweeps      calibrations on odd boards (recorded, not in CI)
+# make breakdown   mismatch spread of calibration by block (recorded, not in CI)
 # Build outputs go to build/ (not committed).
 
 ROOT    := $(CURDIR)
@@ -17,7 +18,7 @@ CONFIG  := signoff/annex_gm.toml
 SIM     := signoff sim $(CONFIG)
 LSB     := 270
 
-.PHONY: test cosim rtl calibrate char sweeps sweep-rext sweep-fault sweep-pin sweep-en
+.PHONY: test cosim rtl calibrate char breakdown sweeps sweep-rext sweep-fault sweep-pin sweep-en
 
 test: cosim
 	python3 -m pytest -q tests
@@ -44,6 +45,13 @@ calibrate: cosim
 
 char:
 	python3 benches/char/char.py
+
+# the calibrate mismatch run, then again with mismatch on one group at a time;
+# JOBS ngspice runs at once, VARIANTS a subset of breakdown.py's list
+JOBS     ?= 3
+VARIANTS ?=
+breakdown: cosim
+	python3 benches/breakdown.py --samples 30 --jobs $(JOBS) $(VARIANTS)
 
 # R_ext over +-1 LSB in quarter steps (rounding), open and shorted pin,
 # pin load 0 and 30 pF, en dropped 5 us after done
