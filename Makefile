@@ -47,11 +47,13 @@ char:
 	python3 benches/char/char.py
 
 # the calibrate mismatch run, then again with mismatch on one group at a time;
-# JOBS ngspice runs at once, VARIANTS a subset of breakdown.py's list
+# JOBS ngspice runs at once, VARIANTS a subset of breakdown.py's list,
+# REUSE=1 takes the samples of the last run for more variants
 JOBS     ?= 3
 VARIANTS ?=
+REUSE    ?=
 breakdown: cosim
-	python3 benches/breakdown.py --samples 30 --jobs $(JOBS) $(VARIANTS)
+	python3 benches/breakdown.py --samples 30 --jobs $(JOBS) $(if $(REUSE),--reuse) $(VARIANTS)
 
 # R_ext over +-1 LSB in quarter steps (rounding), open and shorted pin,
 # pin load 0 and 30 pF, en dropped 5 us after done

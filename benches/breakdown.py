@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------
 # breakdown.py  mismatch spread of calibration, block by block
 # ------------------------------------------------------------------
-"""python3 benches/breakdown.py [--samples 30] [--jobs 3] [--corner tt] [VARIANT ...]
+"""python3 benches/breakdown.py [--samples 30] [--jobs 3] [--corner tt] [--reuse] [VARIANT ...]
 
 The whole-circuit calibration of the mismatch run, repeated with mismatch left on one group of
 devices at a time and switched off (mm_ok=0) on every other kit device of the cells.
@@ -226,9 +226,18 @@ def table(results):
 
 # ---- runs ----
 
-def signoff_samples(corner, samples, jobs):
-    """The mismatch run itself, through signoff: its header and cells of each sample."""
+def signoff_samples(corner, samples, jobs, reuse=False):
+    """The mismatch run itself, through signoff: its header and cells of each sample.
+
+    With reuse, the samples of the last run are taken again, so more variants can follow."""
     folder = OUT / "signoff"
+    if reuse:
+        runs = [folder / f"spec/calibrate/{corner}_sample_{sample}" for sample in range(1, samples + 1)]
+        for run in runs:
+            for name in ("header.spice", "cells.spice", "command.log"):
+                if not (run / name).is_file():
+                    raise BreakdownError(f"{run / name} is missing: run without --reuse first")
+        return folder / "spice", runs
     command = ["signoff", "sim", CONFIG, "calibrate", "--corner", corner, "--samples", str(samples), "-j", str(jobs),
                "--out", str(folder)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -272,19 +281,21 @@ def main():
     parser.add_argument("--samples", type=int, default=30)
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--reuse", action="store_true", help="take the signoff samples of the last run")
     parser.add_argument("variants", nargs="*", default=list(VARIANTS))
     options = parser.parse_args()
     if unknown := [name for name in options.variants if name not in VARIANTS]:
         raise SystemExit(f"no variant {', '.join(unknown)}; the variants are {', '.join(VARIANTS)}")
     OUT.mkdir(parents=True, exist_ok=True)
 
-    spice_init, runs = signoff_samples(options.corner, options.samples, options.jobs)
+    spice_init, runs = signoff_samples(options.corner, options.samples, options.jobs, options.reuse)
     results = {"all": [figures((run / "command.log").read_text()) for run in runs]}
     with ThreadPoolExecutor(options.jobs) as pool:
         # the first sample again with its netlist unchanged must give signoff's figures
-        again = calibrate(runs[0], runs[0] / "cells.spice", OUT / "all_again", spice_init)
-        if again != results["all"][0]:
-            raise BreakdownError(f"sample 1 run again gives {again}, signoff's run {results['all'][0]}")
+        if not options.reuse:
+            again = calibrate(runs[0], runs[0] / "cells.spice", OUT / "all_again", spice_init)
+            if again != results["all"][0]:
+                raise BreakdownError(f"sample 1 run again gives {again}, signoff's run {results['all'][0]}")
         for name in options.variants:
             results[name] = variant_runs(name, VARIANTS[name], runs, spice_init, pool)
             print("\n".join(table({name: results[name]})[1:]), flush=True)
@@ -292,7 +303,7 @@ def main():
     rows = table(results)
     print(f"\nmismatch on one group at a time, {options.samples} samples at {options.corner} (seeds as signoff's)")
     print("\n".join(rows))
-    with open(OUT / "breakdown.csv", "w") as csv:
+    with open(OUT / f"breakdown_{'_'.join(options.variants) or 'all'}.csv", "w") as csv:
         csv.write("variant,sample," + ",".join(FIGURES) + "\n")
         for name, samples in results.items():
             for number, sample in enumerate(samples, 1):

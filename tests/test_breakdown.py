@@ -153,3 +153,22 @@ def test_table_row():
                {"code": 20, "gmr_err_pct": 2.0, "trim_abs_err_pct": 3.0}]
     row = breakdown.table({"cmp": samples})[1].split()
     assert row == ["cmp", "16.00", "5.66", "12-20", "0.000", "2.828", "2.000", "1.414"]
+
+
+def test_reuse_without_a_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(breakdown, "OUT", tmp_path)
+    with pytest.raises(breakdown.BreakdownError, match="run without --reuse first"):
+        breakdown.signoff_samples("tt", 30, 1, reuse=True)
+
+
+def test_reuse_takes_every_sample(tmp_path, monkeypatch):
+    monkeypatch.setattr(breakdown, "OUT", tmp_path)
+    for sample in (1, 2):
+        folder = tmp_path / f"signoff/spec/calibrate/tt_sample_{sample}"
+        folder.mkdir(parents=True)
+        for name in ("header.spice", "cells.spice", "command.log"):
+            (folder / name).write_text("")
+    spice_init, runs = breakdown.signoff_samples("tt", 2, 1, reuse=True)
+    assert [run.name for run in runs] == ["tt_sample_1", "tt_sample_2"]
+    with pytest.raises(breakdown.BreakdownError, match="tt_sample_3"):
+        breakdown.signoff_samples("tt", 3, 1, reuse=True)
