@@ -27,13 +27,18 @@ xdlyb2   clkl  clkm  vdd   vss    sg13g2_dlygate4sd3_1
 xtrk     trk   clk   clkl  vdd vss sg13g2_nor2_1
 
 * StrongARM core
+* The pair's gates sit about 1 V below its sources, so its gm/Id is near 3
+* and x1 - x2 carries the input only about 1:1 when the PMOS latch takes
+* over: its threshold offset counts in full at the input. The NMOS latch is
+* long, so it turns on after the PMOS side has decided and its offset counts
+* about a tenth.
 xtail    s     clkb  vdd   vdd    sg13_lv_pmos w=2u   l=0.13u      $ tail switch
-xinp     x1    gp    s     s      sg13_lv_pmos w=20u  l=1u    ng=4 $ input, 20 um2 for offset
-xinn     x2    gn    s     s      sg13_lv_pmos w=20u  l=1u    ng=4 $ input, 20 um2 for offset
-xlp1     o1    o2    x1    vdd    sg13_lv_pmos w=4u   l=0.5u       $ latch, 2 um2
-xlp2     o2    o1    x2    vdd    sg13_lv_pmos w=4u   l=0.5u       $ latch, 2 um2
-xln1     o1    o2    vss   vss    sg13_lv_nmos w=2u   l=0.5u       $ latch, 1 um2
-xln2     o2    o1    vss   vss    sg13_lv_nmos w=2u   l=0.5u       $ latch, 1 um2
+xinp     x1    gp    s     s      sg13_lv_pmos w=20u  l=1u    ng=4 $ input, 20 um2
+xinn     x2    gn    s     s      sg13_lv_pmos w=20u  l=1u    ng=4 $ input, 20 um2
+xlp1     o1    o2    x1    vdd    sg13_lv_pmos w=8u   l=0.5u  ng=2 $ latch, 4 um2
+xlp2     o2    o1    x2    vdd    sg13_lv_pmos w=8u   l=0.5u  ng=2 $ latch, 4 um2
+xln1     o1    o2    vss   vss    sg13_lv_nmos w=4u   l=2u         $ latch, 8 um2, late
+xln2     o2    o1    vss   vss    sg13_lv_nmos w=4u   l=2u         $ latch, 8 um2, late
 
 * reset to vss while clk is low
 xrx1     x1    clkb  vss   vss    sg13_lv_nmos w=0.5u l=0.13u      $ reset
