@@ -1,17 +1,18 @@
 Comparator input-referred offset through equal source impedances
 * ------------------------------------------------------------------
-* cmp_offset.sp  comparator offset and decision time, one sample
+* cmp_offset.sp  comparator offset, decision time and idle current
 * ------------------------------------------------------------------
 * Each input is driven as calibration drives it: 20 kOhm from the replica
-* string (0.25 pF) or from the pin (10 pF), at 2 x I_core x 20 kOhm. The
-* differential input is found by bisection, a fresh 3 us run with three
-* evaluations per step, read 0.4 us after the last rising edge; the offset
-* is inp - inn where outp flips. The decision time is taken at the third
-* evaluation with 1 mV of overdrive beyond that point. The idle current is
-* the comparator's own supply current after a last decision, with the clock
-* stopped low and both inputs at 0 V, as after calibration. A run that starts
-* from the operating point can leave the SR latch balanced at mid-rail, which
-* draws uA, so the idle run makes one decision first.
+* string (0.25 pF) or from the pin (10 pF), at 0.2 V (2 x I_core x 20 kOhm
+* at tt) in every corner. The differential input is found by bisection, a
+* fresh 3 us run with three evaluations per step, read 0.4 us after the last
+* rising edge; the offset is inp - inn where outp flips. The decision time
+* is taken at the third evaluation with 1 mV of overdrive beyond that point.
+* The idle current is the comparator's own supply current after a last
+* decision, with the clock stopped low and both inputs at 0 V, as after
+* calibration. A run that starts from the operating point can leave the SR
+* latch balanced at mid-rail, which draws uA, so the idle run makes one
+* decision first.
 
 .param vdd=1.2
 .lib cornerMOSlv.lib mos_tt
