@@ -11,6 +11,7 @@
 # make crossings   every block's short benches at the range's crossings (recorded, not in CI)
 # make sweep-ramp  calibration from a 1 ms supply ramp (CORNER=tt by default)
 # make vwork       search at low fixed supplies, three corners: V_work
+# make breakdown   mismatch spread of calibration by block (recorded, not in CI)
 # Build outputs go to build/ (not committed).
 
 ROOT    := $(CURDIR)
@@ -25,7 +26,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 CORNER  ?= tt
 
-.PHONY: test cosim rtl calibrate char layout crossings sweeps sweep-rext sweep-fault sweep-pin sweep-en sweep-ramp vwork
+.PHONY: test cosim rtl calibrate char layout crossings sweeps sweep-rext sweep-fault sweep-pin sweep-en sweep-ramp vwork breakdown
 
 test: cosim layout
 	python3 -m pytest -q tests
@@ -74,6 +75,15 @@ CROSSINGS := ss_cold,ff_hot_low,ss_passive_bcs,ff_passive_wcs
 crossings: cosim layout
 	signoff sim benches/records.toml trim startup loopgain supply headroom disturb cmp bias_ok calibrate \
 	  --corner $(CROSSINGS) --samples 0 --out $(BUILD)/signoff/crossings
+
+# the calibrate mismatch run, then again with mismatch on one group at a time;
+# JOBS ngspice runs at once, VARIANTS a subset of breakdown.py's list,
+# REUSE=1 takes the samples of the last run for more variants
+JOBS     ?= 3
+VARIANTS ?=
+REUSE    ?=
+breakdown: cosim
+	python3 benches/breakdown.py --samples 30 --jobs $(JOBS) $(if $(REUSE),--reuse) $(VARIANTS)
 
 # R_ext over +-1 LSB in quarter steps (rounding), open and shorted pin,
 # pin load 0 and 30 pF, en dropped 5 us after done
