@@ -1,10 +1,12 @@
 # ------------------------------------------------------------------
 # rules.py  latch-up reach and wide-metal spacing on a GDS
 # ------------------------------------------------------------------
-"""$PYTHON_EXE layout/rules.py GDS [CELL] [--layers LYP]
+"""$PYTHON_EXE layout/rules.py GDS [CELL] [--layers LYP] [--netlist SPICE]
 
 Prints one count of violations a rule, as 'name = N'. Exits non-zero when the GDS, the cell or
 the kit's layer table can't be read, or when a layer that a rule needs is not in the table.
+With --netlist, the cell's ports in that netlist must all be labelled in the cell, so that the
+figures are those of the layout the netlist was extracted from.
 """
 import argparse
 import math
@@ -85,6 +87,34 @@ def load(gds, cell_name):
     return layout, cell
 
 
+def ports(netlist, cell_name):
+    """The ports of .subckt cell_name in a SPICE netlist."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise RuleError(f"netlist {netlist}: {error.strerror}") from None
+    lines = []
+    for line in text.split("\n"):
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell_name:
+            return [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
+    raise RuleError(f"netlist {netlist} has no .subckt {cell_name}")
+
+
+def labels(layout, cell):
+    """Every text string placed in the cell itself, on any layer."""
+    found = set()
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each(db.Shapes.STexts):
+            found.add(shape.text_string)
+    return found
+
+
 def region(layout, cell, numbers, name):
     index = layout.find_layer(*numbers[name])
     if index is None:
@@ -139,10 +169,15 @@ def main():
     parser.add_argument("gds")
     parser.add_argument("cell", nargs="?")
     parser.add_argument("--layers", help="KLayout layer table (default: the kit's)")
+    parser.add_argument("--netlist", help="SPICE netlist whose .subckt of the cell gives the ports to find")
     options = parser.parse_args()
     try:
         numbers = layer_numbers(Path(options.layers) if options.layers else kit_layer_table())
         layout, cell = load(options.gds, options.cell)
+        if options.netlist:
+            if missing := [port for port in ports(options.netlist, cell.name) if port not in labels(layout, cell)]:
+                raise RuleError(f"{options.gds} labels no {', '.join(missing)} in {cell.name}: "
+                                f"not the layout of {options.netlist}")
         figures = {"lu_b": latch_up(layout, cell, numbers)}
         for name, metals, space, width, run in SPACING:
             figures[name] = wide_spacing(layout, cell, numbers, metals, space, width, run)

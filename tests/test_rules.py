@@ -55,6 +55,7 @@ EXPECTED = {
     "m1_stub_of_wide": {},
     "m1_in_child": {"m1_wide_space": 1},
     "m1_beside_m2": {},
+    "labels_abc": {},
 }
 
 
@@ -137,3 +138,31 @@ def test_layer_table_without_a_layer_fails(cases, tmp_path):
                      "</layer-properties>")
     done = rules(cases / "m1_run_1.gds", "--layers", table)
     assert done.returncode != 0 and "Activ.drawing" in done.stderr
+
+
+def netlist(tmp_path, text):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    return path
+
+
+def test_netlist_ports_all_labelled(cases, tmp_path):
+    spice = netlist(tmp_path, "* cells\n.subckt top a b\n+ c\nr1 a b 1k\n.ends\n")
+    assert figures(rules(cases / "labels_abc.gds", "--netlist", spice)) == dict.fromkeys(FIGURES, 0)
+
+
+def test_a_port_not_labelled_fails(cases, tmp_path):
+    spice = netlist(tmp_path, ".subckt top a b d\n.ends\n")
+    done = rules(cases / "labels_abc.gds", "--netlist", spice)
+    assert done.returncode != 0 and "labels no d" in done.stderr and no_figures(done)
+
+
+def test_a_netlist_without_the_cell_fails(cases, tmp_path):
+    spice = netlist(tmp_path, ".subckt other a b c\n.ends\n")
+    done = rules(cases / "labels_abc.gds", "--netlist", spice)
+    assert done.returncode != 0 and "no .subckt top" in done.stderr and no_figures(done)
+
+
+def test_a_missing_netlist_fails(cases, tmp_path):
+    done = rules(cases / "labels_abc.gds", "--netlist", tmp_path / "none.spice")
+    assert done.returncode != 0 and no_figures(done)

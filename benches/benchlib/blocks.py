@@ -34,15 +34,18 @@ def load_cells(netlist_text):
 
 
 def deck(title, header, netlist, supply, analysis, code=16, legs_on=False, extra=(), saved=(), drive=None,
-         source_ohm=2):
+         source_ohm=2, rext_return="0"):
     """supply: the source line of node vsrc; analysis: the .control body; drive: lines that set the
     strings' gates (cbm4..0, cbr4..0) and on_b in place of the tie cells. vbias_ok reads the
     supply current of the core-alive detector. source_ohm = 0 puts the supply source straight
-    onto vdd."""
+    onto vdd; rext_return is the node the external resistor returns to."""
     legs = "sg13g2_tielo" if legs_on else "sg13g2_tiehi"
     lines = [
         f"* {title}",
         f'.include "{header}"',
+        # KLU, as in the whole-circuit decks: the extracted core's floating resistor bodies make the
+        # default solver's factorization many times slower
+        ".option klu",
         f'.include "{netlist}"',
         *load_cells(netlist.read_text()),
         whole.kit_cells(),
@@ -67,7 +70,7 @@ def deck(title, header, netlist, supply, analysis, code=16, legs_on=False, extra
         "xrvok vok vokb vdd 0 sg13g2_buf_1",
         "",
         "* external resistor and pin load",
-        "rext rext 0 20k",
+        f"rext rext {rext_return} 20k",
         "cpin rext 0 10p",
         *whole.radio_loads(netlist.read_text()),
         *extra,

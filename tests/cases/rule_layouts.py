@@ -92,6 +92,8 @@ def cases():
                                 (METAL["Metal1"], box(0.5, 0.3, 3, 0.5))]
     found["m1_in_child"] = ("child", pair("Metal1", 0.31, 5, 0.215, 5, "right"))
 
+    # ports labelled on Metal1, no rule broken
+    found["labels_abc"] = [((8, 25), db.DText(name, db.DTrans(db.DVector(x, 0)))) for x, name in enumerate("abc")]
     # one layer's wide line beside another layer's line is no pair
     found["m1_beside_m2"] = [pair("Metal1", 0.5, 5, 0.1, 5, "right")[0], pair("Metal2", 0.5, 5, 0.1, 5, "right")[1]]
     return found
