@@ -69,6 +69,7 @@ $(LAYOUT)/core.gds: layout/core.tcl layout/finish.py
 	  || { tail -20 magic.log; exit 1; }
 	test -f $(LAYOUT)/core_magic.gds
 	$(PYTHON_EXE) layout/finish.py $(LAYOUT)/core_magic.gds $@ docs/core_layout.png
+	$(PYTHON_EXE) layout/rules.py $@ core
 
 # ss_cold is the sign-off's own corner; the other three exist only in benches/records.toml
 CROSSINGS := ss_cold,ff_hot_low,ss_passive_bcs,ff_passive_wcs
