@@ -71,8 +71,8 @@ $(LAYOUT)/core.gds: layout/core.tcl layout/finish.py
 	$(PYTHON_EXE) layout/finish.py $(LAYOUT)/core_magic.gds $@ docs/core_layout.png
 	$(PYTHON_EXE) layout/rules.py $@ core
 
-# ss_cold is the sign-off's own corner; the other three exist only in benches/records.toml
-CROSSINGS := ss_cold,ff_hot_low,ss_passive_bcs,ff_passive_wcs
+# ss_cold is the sign-off's own corner; the others exist only in benches/records.toml
+CROSSINGS := ss_cold,ff_hot_low,ss_passive_bcs,ff_passive_wcs,ss_hot_low,ff_cold_high
 crossings: cosim layout
 	signoff sim benches/records.toml trim startup loopgain supply headroom disturb cmp bias_ok calibrate \
 	  --corner $(CROSSINGS) --samples 0 --out $(BUILD)/signoff/crossings
@@ -109,5 +109,5 @@ sweep-ramp: cosim
 
 # V_work, the lowest supply at which a search ends within 1 LSB of its code at 1.08 V
 vwork: cosim layout
-	signoff sim benches/records.toml search --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out $(BUILD)/signoff/vwork \
+	signoff sim benches/records.toml search --corner tt,ss_cold,ff_hot --samples 0 -j 6 --out $(BUILD)/signoff/vwork \
 	  --at vdd=0.55,0.6,0.65,0.7,0.75,0.8,0.9,1.0,1.08
