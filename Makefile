@@ -43,10 +43,16 @@ cosim: $(COSIM)
 
 # vlnggen names the library after the first .v file and refuses to run
 # in a folder holding an inputs.h, so it builds in a clean folder.
-$(COSIM): $(RTL)
+# --x-initial-edge: a flop holds its asynchronous reset as a level, while
+# Verilator acts on edges and starts every signal at 0; with por_n low
+# from time zero no edge would come, and a por_n that rises before the
+# first clock edge the model sees would leave the registers at 00000
+# instead of reset. The option gives the edge at time zero, as an event
+# simulator does on x to 0.
+$(COSIM): $(RTL) Makefile
 	rm -rf $(BUILD)/cosim
 	mkdir -p $(BUILD)/cosim
-	cd $(BUILD)/cosim && ngspice vlnggen -- --top-module annex_fsm_cosim -Wall $(RTL)
+	cd $(BUILD)/cosim && ngspice vlnggen -- --top-module annex_fsm_cosim -Wall --x-initial-edge $(RTL)
 	test -f $@
 
 rtl:

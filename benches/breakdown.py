@@ -265,13 +265,23 @@ def calibrate(run, netlist, folder, spice_init):
     return figures(done.stdout)
 
 
-def variant_runs(name, keep, runs, spice_init, pool):
+def keep_of(name, text):
+    """What variant name leaves on in this netlist. The drawn core is extracted as one cell,
+    core, in place of bmult, startup and trim_array."""
+    keep = VARIANTS[name]
+    if name == "core" and "bmult" not in {cell.lower() for cell in cells(text)}:
+        return {"core": ["*"]}
+    return keep
+
+
+def variant_runs(name, runs, spice_init, pool):
     jobs = []
     for number, run in enumerate(runs, 1):
         folder = OUT / name / f"sample_{number}"
         folder.mkdir(parents=True, exist_ok=True)
         netlist = folder / "cells.spice"
-        netlist.write_text(switch_off((run / "cells.spice").read_text(), keep))
+        text = (run / "cells.spice").read_text()
+        netlist.write_text(switch_off(text, keep_of(name, text)))
         jobs.append(pool.submit(calibrate, run, netlist, folder, spice_init))
     return [job.result() for job in jobs]
 
@@ -297,7 +307,7 @@ def main():
             if again != results["all"][0]:
                 raise BreakdownError(f"sample 1 run again gives {again}, signoff's run {results['all'][0]}")
         for name in options.variants:
-            results[name] = variant_runs(name, VARIANTS[name], runs, spice_init, pool)
+            results[name] = variant_runs(name, runs, spice_init, pool)
             print("\n".join(table({name: results[name]})[1:]), flush=True)
 
     rows = table(results)

@@ -48,3 +48,30 @@ def self_cascode_lower(devices):
                     and upper["g"] in upper_channel and nets["g"] not in channel):
                 lower.add(path)
     return lower
+
+
+def main():
+    header, netlist, folder = whole.signoff_files()
+    devices = bias_devices(netlist.read_text())
+    results = []
+    for code in (0, 31):
+        names, analysis, saved = [], [f"tran 50n {T_SETTLED + 1e-6:g} 0 200n"], []
+        for index, (path, model) in enumerate(devices):
+            for quantity in ("vds", "vdss"):
+                vector = whole.op_vector(path.split(".", 1)[0], path.split(".", 1)[1], model, quantity)
+                saved.append(vector)
+                names.append(f"raw_{quantity}{index}")
+                analysis += ngspice.measure(f"{quantity}{index}", f"find {vector} at={T_SETTLED:g}")
+        supply = "vramp vsrc 0 pwl(0 0 10u {vdd})"
+        text = blocks.deck(f"headroom: bias devices at code {code}, legs on", header, netlist, supply, analysis,
+                           code=code, legs_on=True, saved=saved)
+        raw = ngspice.values(ngspice.run(text, folder, f"headroom{code}"), names)
+        results += [(f"{path} (code {code})", raw[f"raw_vds{index}"], raw[f"raw_vdss{index}"]) for index, (path, _) in enumerate(devices)]
+    margin, device = measures.headroom_mv(results)
+    print(f"note: the least margin is at {device}")
+    print(f"devices = {len(devices)}")
+    print(f"margin_mv = {margin:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -4,7 +4,7 @@ Annex-gm cosim smoke: annex_fsm in d_cosim behind dio, one search
 * ------------------------------------------------------------------
 * Needs build/cosim/annex_fsm_cosim.so (make cosim); $ROOT is the
 * project root, filled in with the kit models by the corner runner.
-* en tied high, okb rises at 3.2 us and vokb at 5.2 us; the comparator
+* en tied high, okb rises at t_ok (3.2 us) and vokb at 5.2 us; the comparator
 * is a stand-in whose answers 1 0 1 0 1 for bits 4..0 give code 01010.
 * Expected: done rises 26 cycles after the first clock edge that sees
 * vokb high; the code pins hold 10000 until then while the replica
@@ -13,6 +13,10 @@ Annex-gm cosim smoke: annex_fsm in d_cosim behind dio, one search
 .include sg13g2_stdcell.spice
 .include $ROOT/cells/dio.sp
 .param vdd=1.2
+* okb's rise: 3.2 us, after three clock edges that see it low; 0.2 us
+* puts it before the first edge, as at a fast corner on a supply ramp,
+* where only the level at time zero can have reset the registers
+.param t_ok=3.2u
 .option method=gear reltol=1e-4
 
 * supplies: chip and bench
@@ -24,8 +28,8 @@ vbench   vb       0        {vdd}
 vclks    clks     0        pulse({vdd} 0 0.5u 2n 2n 0.498u 1u)
 xclk     clkpin   clks     vb   vss  sg13g2_inv_1
 
-* reset stand-ins: okb rises at 3.2 us, vokb at 5.2 us
-voks     oks      0        pulse({vdd} 0 3.2u 50n 50n 1 2)
+* reset stand-ins: okb rises at t_ok, vokb at 5.2 us
+voks     oks      0        pulse({vdd} 0 {t_ok} 50n 50n 1 2)
 xok      okb      oks      vb   vss  sg13g2_inv_1
 vvoks    voks     0        pulse({vdd} 0 5.2u 50n 50n 1 2)
 xvok     vokb     voks     vb   vss  sg13g2_inv_1

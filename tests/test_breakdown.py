@@ -172,3 +172,11 @@ def test_reuse_takes_every_sample(tmp_path, monkeypatch):
     assert [run.name for run in runs] == ["tt_sample_1", "tt_sample_2"]
     with pytest.raises(breakdown.BreakdownError, match="tt_sample_3"):
         breakdown.signoff_samples("tt", 3, 1, reuse=True)
+
+
+def test_core_variant_follows_the_netlist():
+    drawn = ".subckt core a b\nX1 a b b b sg13_lv_nmos w=1u l=1u\n.ends\n"
+    assert breakdown.keep_of("core", drawn) == {"core": ["*"]}
+    schematic = drawn + ".subckt bmult a b\nxm a b b b sg13_lv_nmos w=1u l=1u\n.ends\n"
+    assert breakdown.keep_of("core", schematic) == breakdown.VARIANTS["core"]
+    assert breakdown.keep_of("cmp", drawn) == breakdown.VARIANTS["cmp"]

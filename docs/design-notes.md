@@ -116,7 +116,8 @@ ff_hot with Vgs = 0. Cause: subthreshold conduction of the lv PMOS at 85 C; the 
 vss, so only a PMOS switch gated by on_b fits. The first fix, W/L = 6, cost 40 to 50 mV of the
 mirrors' headroom at ss_cold. Fix: the switch is wide (W/L = 60, about 0.5 kOhm) again,
 because its nA of leakage reaches only the R_ext pin and the replica string after calibration,
-where it changes nothing that is measured.
+where it changes nothing that is measured. (The legs now turn off by steering their reference,
+section 3.)
 
 **The cascode bias loses headroom at high current.** Symptom: pc = vdd - Vsg of a long PMOS
 diode (l = 15 um) fed by an NMOS copy of I_core / 5 left the NMOS copy 6 mV above Vds,sat at tt
@@ -127,7 +128,7 @@ over corners and codes, faster than the mirrors' Vds,sat. A second try set the m
 I_bias x R_bias (an rppd above a cascode replica at the cascodes' density): the sink then sat
 0.1 mV above Vds,sat at tt and 50 mV below at ff_hot, because I x R grows as the core current
 itself and the core current rises by half at code 0. The long diode stays in this cut and the
-headroom row is listed in signoff/pending.
+headroom row is listed in signoff/pending. (Mended in section 3: a self-cascode bias.)
 
 **The core-alive detector released the logic too early.** Symptom: a PMOS copy of I_core
 against an NMOS sink of half of it trips once the core conducts at all, near vdd = 0.5 V in a
@@ -142,7 +143,7 @@ an NMOS threshold spread from 2.8 to 15.7 us.
 (a copy of `benches/bias_ok.sp` with the dip, run by hand; no dip bench is committed yet). Cause: the delay capacitor is clamped only by
 junctions once vdd collapses and keeps about 0.5 V when cold, and its reset device, driven from
 the collapsed supply, is too weak to empty it before the core comes alive again. Not fixed in
-this cut; listed in signoff/pending.
+this cut; listed in signoff/pending. (Mended in section 3: okb holds no charge.)
 
 ## 3. Closing the corners
 
@@ -196,3 +197,80 @@ core. They are command benches now, finding Mn1, Mn2, the start-up device and th
 by their nets and sizing the loads from Mn1's units. Magic writes drain and source of a device
 in either order (Mn1's units come out with the drain on vss), so the finder matches both orders;
 the kit's MOS reports the same op values either way.
+
+**The comparator's latch set the mismatch spread.** Symptom: in the 30-sample run R_trim was
+the same function of the code in every sample, yet the code spread from 12 to 20 (sigma 2.13
+LSB). Cause, from the breakdown (`make breakdown`, the 30 samples of the calibrate mismatch run
+rerun with mismatch left on one group at a time, on the first cut's core): the comparator alone
+gives the whole spread (sigma 2.13 LSB), its latch alone 1.94 LSB, its input pair 0.64 LSB, the
+legs 0.41 LSB, and the core none of the code (it moves gm*R by 1.04 % sigma with the code fixed).
+The pair's gates sit about 1 V below its common source, so its gm/Id is near 3 and it has no gain
+before the latch decides: a 5 mV series gate offset referred to the input at 1.00 on the pair,
+1.35 on the PMOS latch and 1.36 on the NMOS latch (hand runs at tt). Fix: a long NMOS latch
+(4u/2u), which turns on only after the PMOS side has decided, so its offset counts about a tenth,
+and a PMOS latch of 4 um2 (8u/0.5u in two fingers). The comparator's offset fell from 4.93 to
+3.09 mV sigma (`signoff sim signoff/annex_gm.toml cmp_offset --corner tt --samples 30`) and
+the code spread to 1.22 LSB sigma on that core. A long PMOS latch (8u/2u) made it worse (its
+offset then referred at 0.35 of the pair's gain, but the pair's share grew). A double-tail
+comparator and larger pairs and latches stopped ngspice with 'timestep too small' at decisions
+near metastability in some runs (hand runs), so the committed sizes are the largest that passed
+every run. What is left, 3.1 mV against 1.9 mV from the thresholds alone, comes largely from the
+kit's length mismatch, 2 nm sigma at any size, which is 0.4 % of current at l = 0.5 um.
+
+**A breakdown loses its draws.** ngspice takes no random draw for a device with mm_ok=0, so
+every later device inherited its neighbour's draw and a breakdown's variants were other samples.
+`benches/breakdown.py` puts a grounded copy of the same model after each device it switches off,
+which takes that draw; with it, the devices left on keep the draws of the full run (checked by
+their delvto, and by sample 1 rerun unchanged, which reproduces the sign-off's figures).
+
+**The supply detector's spread.** A stack of diodes at the core's current density tripped at
+0.94 to 0.97 V at the three corners, with more spread than the 0.95 to 1.05 V window allows
+(hand runs). The detector now trips where vdd exceeds Vsg(xvp) + I x R(xvr) + Vgs(xvc), each at
+a copy of the core current; its long devices sit in strong inversion, where the constant-gm
+current's overdrive rises as mobility falls and offsets the falling thresholds. That balance
+holds where process and temperature pull against each other (ss cold, ff hot); the crossings
+where they pull the same way are recorded in docs/review.md, section 5.
+
+**okb kept a charge.** The first cut's second release at 0.62 V after a dip came from a delay
+capacitor that kept its charge. okb now comes from a PMOS copy of the core current against an
+NMOS copy of half of it, through two inverters, with nothing that stores charge: it falls on any
+collapse of vdd and rises only once the core runs. The delay after both resets are good is a
+core copy charging 0.5 pF, emptied at once by either reset going bad.
+
+**Hysteresis that snapped in picoseconds.** Steered by the detector's own output, and later by
+vokb, the hysteresis loop closed through logic gates alone, and the simulator stopped ('timestep
+too small') at the crossings: at ss_cold, and on the falling threshold in 3 of 30 mismatch
+samples at tt. The hysteresis switch is now steered by the delay node dl, whose capacitor slows
+the loop.
+
+**Slow crossings through kit gates stopped the simulator.** Symptom: with the supply fed through
+2 Ohm, the detector benches stopped ('timestep too small', node vdd) in 2 to 8 of 30 mismatch
+samples, where a slow detector output crossed a kit gate's threshold. A decoupling capacitor on
+vdd, KLU, rshunt, a tighter reltol, 0.1 fF on every node and looser vntol or abstol each removed
+some stops but not all (hand runs). The two detector benches drive vdd from the source directly;
+at the detector's microamps 2 Ohm moves vdd by microvolts. Every other bench keeps the 2 Ohm.
+
+**bias_ok after the mirror unit widened.** The PMOS mirror unit became three times wider after
+bias_ok was sized, so its PMOS copies on pg carried far less than their share of I_core. Their
+widths were tripled, which keeps each copy's ratio to the unit; the thresholds then read 1.011,
+1.020 and 1.030 V rising and 0.984, 0.999 and 0.996 V falling at tt, ss_cold and ff_hot
+(`signoff sim signoff/annex_gm.toml vok_threshold --corner tt,ss_cold,ff_hot`).
+
+**The extracted core ran four times slower.** Symptom: one calibration took 334 s of CPU on the
+extracted core against 81 s on the schematic, 190 s of it factoring the matrix. Cause: Magic
+extracts each rppd body as a net of its own, which the sign-off ties to ground through 1e15 Ohm,
+with 644 of the 1139 coupling capacitors on such nets. Fix: the whole-circuit and block decks
+use KLU, which factors the same matrix in 8 s and gives the same code, gm and done time (hand
+runs of one calibrate deck with both solvers). KLU is not used where a deck runs .noise.
+
+**Layout faults met while drawing** (`signoff extract signoff/core.toml core`, `signoff run
+signoff/core.toml --only drc,lvs`): vias of the replica's taps landed on contacts that the main
+string's Metal2 crossed, joining main8 to rep8 and main4 to rep4 (the taps moved onto the
+replica's own Metal1); a SalBlock sliver between the base and LSB sections (1 um more gap);
+xmpull's narrow source and drain pads too close to its own gate contact and under minimum area
+(gate contact at 80 % of the length, larger pads); small Metal1 gaps at xmmc1's drain and the
+switches' gate stubs; via-stack pads under minimum area in the middle of stacks (0.4 um pads).
+Magic's generator takes w per finger when called directly, so the script divides the totals,
+and Magic writes drain and source in either order. After the cascodes were re-sized in the
+schematic, LVS refused the drawn xmmc1 (12 um against 10 um) and xmmc2 (l = 0.5 um against
+0.3 um) until the script's sizes followed.
