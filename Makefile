@@ -81,7 +81,7 @@ $(LAYOUT)/core.gds: layout/core.tcl layout/finish.py
 CROSSINGS := ss_cold,ff_hot_low,ss_passive_bcs,ff_passive_wcs,ss_hot_low,ff_cold_high
 crossings: cosim layout
 	signoff sim benches/records.toml trim startup loopgain supply headroom disturb cmp bias_ok calibrate \
-	  --corner $(CROSSINGS) --samples 0 --out $(BUILD)/signoff/crossings
+	  --corner $(CROSSINGS) --samples 0 $(if $(JOBS),-j $(JOBS)) --out $(BUILD)/signoff/crossings
 
 # the calibrate mismatch run, then again with mismatch on one group at a time;
 # JOBS ngspice runs at once, VARIANTS a subset of breakdown.py's list,

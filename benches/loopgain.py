@@ -65,7 +65,12 @@ def main():
     header, netlist, folder = whole.signoff_files()
     loads = whole.radio_loads(netlist.read_text())
     lines = ["* loopgain: Tian's double injection at the g1-g2 join, codes 0, 16, 31",
-             f'.include "{header}"', f'.include "{netlist}"', whole.kit_cells(), "",
+             f'.include "{header}"',
+             # KLU, as in the other decks of the extracted core: with the default solver the operating
+             # point at ff, 85 C, 1.08 V went into gmin stepping on a singular matrix and ran for more
+             # than 10 minutes; KLU finds it at once
+             ".option klu",
+             f'.include "{netlist}"', whole.kit_cells(), "",
              "* supply through its source resistance", "vsupply vsrc 0 {vdd}", "rsupply vsrc vdd 2",
              "xtiehi high vdd 0 sg13g2_tiehi", "xtielo low vdd 0 sg13g2_tielo", ""]
     for code in CODES:

@@ -136,7 +136,7 @@ def deck(title, header, netlist, t_stop=64e-6, window=4e-6, extra=(), **board_op
     model = "sg13_lv_nmos"
     gm1, gm1_vectors = op_sum("gm1", "xdut.xcore", mn1, model, "gm")
     ids2, ids2_vectors = op_sum("ids2", "xdut.xcore", mn2, model, "ids")
-    saved = ["v(vdd)", "v(done)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)", "v(xdut.rtop)",
+    saved = ["v(vdd)", "v(vbench)", "v(done)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)", "v(xdut.rtop)",
              "v(xdut.porn_i)", "v(xdut.vok_i)", "i(vramp)", "i(viout1)", "i(viout2)", *gm1_vectors, *ids2_vectors]
     start = t_stop - window
     end = t_stop - 0.1e-6  # a find at the last time point is out of interval
@@ -145,9 +145,11 @@ def deck(title, header, netlist, t_stop=64e-6, window=4e-6, extra=(), **board_op
         f"tran 10n {t_stop:g} 0 20n",
         # a failed measure keeps the value set here, which the figures read as 'never'
         "let m_t_done = -1",
-        "meas tran m_t_done when v(done)=0.5*v(vdd) rise=1",
-        # the logic leaves reset once both receivers, por_n and vok, are high
-        "let released = (v(xdut.porn_i) gt 0.5*v(vdd)) * (v(xdut.vok_i) gt 0.5*v(vdd))",
+        # levels against half the final supply (node vbench), where the FSM's bridges switch: against
+        # half of the ramping vdd, any node a few nV above 0 V read as high at the ramp's start
+        "meas tran m_t_done when v(done)=0.5*v(vbench) rise=1",
+        # the logic leaves reset once both receivers, por_n and vok, are high as the bridges see them
+        "let released = (v(xdut.porn_i) gt 0.5*v(vbench)) * (v(xdut.vok_i) gt 0.5*v(vbench))",
         "let m_t_release = -1",
         "meas tran m_t_release when released=0.5 rise=last",
         "let m_v_release = -1",

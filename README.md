@@ -10,118 +10,165 @@ done flag. It runs from 1.08 to 1.32 V and a 1 MHz clock, from -40 to 85 C.
 ## 1. Block diagram
 
 ```
-        vdd ─────────┬──────────────┬────────────────┬─────────────┐
-                     │ pg           │ pg, pc         │ pg, pc      │
-  ┌──────────────────┴───┐   ┌──────┴──────┐   ┌─────┴──────┐      │
-  │ core                 │   │ legs        │   │ omirror    │ iout1 ──► LNA
-  │  bmult  Mp1 Mp2      │   │ 2 cascoded  │   │ cascode    │ iout2 ──► mixer
-  │         Mn1 (g1)     │   │ 2 x I_core  │   │ bias → pc  │
-  │         Mn2 = 5 Mn1  │   │ copies, off │   └────────────┘
-  │         units, casc. │   │ after cal.  │
-  │  startup leg         │   │ orep   oext ├─────────────────── rext pin ── R_ext 20k
-  │  trim_array: main    │   └──┬──────┬───┘
-  │   (rtop) + replica   ├─rrep─┘      │         ┌──────────────┐
-  │   (rrep), cb[4:0]    │             └── inn ─►│ cmp: sampled │
-  └──────────▲───────────┘   rrep ─────── inp ──►│ input nets + │── cmpo
-             │ cb[4:0] = NOT code                │ StrongARM    │
-  ┌──────────┴──────────────────────────────┐    └──────▲───────┘
-  │ dio: kit standard cells re-drive every  │ cmp_clk   │
-  │ logic signal with real edges on vdd     │───────────┘   bias_ok ── por_n
-  └──────────▲──────────────────▲───────────┘   (core alive, then 8 to 16 us delay)
+        vdd ─────────┬──────────────┬────────────────┬──────────────┐
+                     │ pg, g1       │ g1             │ pg, g1       │
+  ┌──────────────────┴───┐   ┌──────┴──────┐   ┌─────┴───────┐      │
+  │ core (drawn in Magic,│   │ legs        │   │ omirror     │ iout1 ──► LNA
+  │ simulated extracted) │   │ own ref pgl │   │ self-casc.  │ iout2 ──► mixer
+  │  bmult  Mp1 Mp2      │   │ (Mn1 unit,  │   │ bias → pc   │
+  │    Mn1: 3 units (g1) │   │ steered),   │   └─────────────┘
+  │    Mn2: 14 units,    │   │ 2 x 2 I_core│
+  │    cascoded          │   │ orep   oext ├──────────────────── rext pin ── R_ext 20k
+  │  startup leg         │   └──┬──────┬───┘
+  │  trim_array: main    ├─rrep─┘      │         ┌──────────────┐
+  │   (rtop, cbm) and    │             └── inn ─►│ cmp: sampled │
+  │   replica (rrep, cbr)│   rrep ─────── inp ──►│ input nets + │── cmpo
+  └──────────▲───────────┘                       │ StrongARM    │
+             │ cbm = NOT code, cbr = NOT trial   └──────▲───────┘
+  ┌──────────┴──────────────────────────────┐ cmp_clk   │
+  │ dio: kit standard cells re-drive every  │───────────┘
+  │ logic signal with real edges on vdd     │◄── okb  (core alive)  ┐ bias_ok
+  └──────────▲──────────────────▲───────────┘◄── vokb (vdd in range)┘ (pg, g1)
              │ bridges           │
        ┌─────┴──────────────────┴───────┐
-       │ annex_fsm (SystemVerilog SAR,  │◄── clk (1 MHz), en, por_n, cmpo
-       │ d_cosim through Verilator)     │──► done, code[4:0] pins
+       │ annex_fsm (SystemVerilog SAR,  │◄── clk (1 MHz), en, por_n, vok, cmpo
+       │ d_cosim through Verilator)     │──► done, code[4:0] pins, trial[4:0]
        └────────────────────────────────┘
 ```
+
+The core (bmult, startup and trim_array) is drawn by `layout/core.tcl` in Magic and simulated
+from its extracted netlist with capacitance; the other blocks are hand-written schematics that
+carry estimated wire loads (capacitors named cw_*, with route length and metal), at the top
+level on every net between blocks and inside a block on its long nets.
+
+![drawn core](docs/core_layout.png)
 
 ## 2. Results
 
 The table below gives every row of the specification's locked limits, with the worst value
-over the corners it is judged at. Every figure comes from the schematic: first-cut transistors
-with the FSM under d_cosim, no layout yet. The figures come from `make test` (the whole
-`signoff run signoff/annex_gm.toml`) on a clean clone on 2026-12-25, at tt (27 C, 1.2 V),
-ss_cold (-40 C, 1.08 V) and ff_hot (85 C, 1.32 V); it ended SIGNOFF OPEN.
+over the corners it is judged at: tt (27 C, 1.2 V), ss_cold (-40 C, 1.08 V, passives wcs) and
+ff_hot (85 C, 1.32 V, passives bcs). The figures come from `signoff run
+signoff/annex_gm.toml` on 2026-12-25 at commit 3b94446; headroom comes from `signoff sim
+signoff/annex_gm.toml headroom --corner tt,ss_cold,ff_hot` at commit 9aaf278, whose bench runs
+again. "Extracted" means the whole circuit with the core from its layout (parasitic
+capacitance) and the other blocks as schematics with wire loads; "schematic" means a bench of
+blocks without the core's layout.
 
 | row | limit | worst value | at | status | from |
 |-----|-------|-------------|----|--------|------|
-| gmr: \|gm·R_ext − 1\| after calibration | <= 8 % | 2.79 % | ss_cold | met | schematic |
-| gmr_mismatch: mean +- 3 sigma, 30 samples | +-12 % | -7.45 to +11.27 % | tt | met | schematic |
-| trim_residual: \|R_trim/R_ext − 1\| | <= 3 % | 0.21 % | ff_hot | met | schematic |
-| done_time after the 10 us ramp | <= 50 us | 39.5 us | ss_cold | met | schematic |
-| supply_sensitivity: core current, 1.08 to 1.32 V | <= 6 % | 2.74 % | ss_cold | met | schematic |
-| loop_gain: t_dc | <= 0.8 | 0.578 | ff_hot | met | schematic |
-| supply_current after calibration, less the outputs | <= 30 uA | 11.3 uA | tt | met | schematic |
-| drift of gm·R_ext, -40 to 85 C, code frozen (stretch) | <= 10 % | 2.80 % | tt | met | schematic |
-| function_tt: worse output against 10 uA | <= 10 % | 0.35 % | tt | met | schematic |
-| function: worse output against 10 uA | <= 50 % | 29.5 % | ff_hot | met | schematic |
-| stability: largest \|T\| from 1 Hz to 10 GHz | <= 0.9 | 0.578 | ff_hot | met | schematic |
-| startup: core within 2 % from the ramp's start | <= 15 us | 9.25 us | ss_cold | met | schematic |
+| gmr: \|gm·R_ext − 1\| after calibration | <= 8 % | 1.26 % | ss_cold | met | extracted |
+| gmr_mismatch: mean +- 3 sigma, 30 samples | +-12 % | -4.28 to +5.61 % | tt | met | extracted |
+| trim_residual: \|R_trim/R_ext − 1\| | <= 3 % | 0.21 % | ff_hot | met | extracted |
+| done_time after the 10 us ramp's end | <= 50 us | 28.5 us | ss_cold | met | extracted |
+| supply_sensitivity: core current, 1.08 to 1.32 V | <= 6 % | 4.23 % | ss_cold | met | extracted |
+| loop_gain: t_dc | <= 0.8 | 0.588 | ff_hot | met | extracted |
+| supply_current after calibration, less the outputs | <= 30 uA | 15.6 uA | tt | met | extracted |
+| drift of gm·R_ext, -40 to 85 C, code frozen (stretch) | <= 10 % | 2.39 % | tt | met | extracted |
+| function_tt: worse output against 10 uA | <= 10 % | 0.13 % | tt | met | extracted |
+| function: worse output against 10 uA | <= 50 % | 31.6 % | ff_hot | met | extracted |
+| stability: largest \|T\| from 1 Hz to 10 GHz | <= 0.9 | 0.588 | ff_hot | met | extracted |
+| startup: core within 2 % from the ramp's start | <= 15 us | 9.30 us | ss_cold | met | extracted |
 | model_agreement | <= 2 pp | not built | | pending | model |
 | rtl_bench: failures | 0 | 0 | no corner | met | logic |
 | rtl_reset: unknown outputs | 0 | 0 | no corner | met | logic |
 | flow_slack | >= 0 ns | not built | | pending | flow |
 | flow_violations | 0 | not built | | pending | flow |
 
-After calibration at tt the code is 10000, gm·R_ext is 1.0265, both outputs carry 9.97 uA and
-done rises 34.5 us after the ramp ends. One whole-circuit calibration took 82 to 94 s of CPU
-in that run.
+After calibration at tt the code is 10000, gm·R_ext is 1.0017, both outputs carry 9.99 uA
+and done rises 26.5 us after the ramp ends; at ss_cold the code is 01010 (gm·R_ext 0.9874),
+at ff_hot 10111 (1.0051). One whole-circuit calibration took 120 to 123 s of CPU in that run.
 
-The design's own rows follow, from the same run.
+The design's own rows follow, from the same runs.
 
-| row | limit | worst value | at | status |
-|-----|-------|-------------|----|--------|
-| trim_span_low, R(code 0) against 20 kOhm | <= -20 % | -21.6 % | tt | met |
-| trim_span_high, R(code 31) against 20 kOhm | >= +20 % | +20.3 % | tt | met |
-| trim_reach, 20 kOhm inside the range | >= 5 % | 9.66 % | ff_hot | met |
-| trim steps, in LSB | 0.5 to 1.5 | 0.951 to 1.182 | ff_hot, ss_cold | met |
-| cmp_trip through the real input networks | <= 0.25 LSB | 0.07 LSB | ss_cold | met |
-| startup_injection after start-up | <= 0.3 % | 0.065 % | ff_hot | met |
-| headroom, least Vds − Vds,sat of the bias devices | >= 50 mV | -102 mV | ff_hot | missed, pending |
-| release_time of the logic's reset | <= 30 us | 23.1 us | ss_cold | met |
-| release_vdd, supply at that moment | >= 1.07 V | 1.080 V | ss_cold | met |
+| row | limit | worst value | at | status | from |
+|-----|-------|-------------|----|--------|------|
+| trim_span_low, R(code 0) against 20 kOhm | <= -20 % | -21.6 % | tt | met | extracted core |
+| trim_span_high, R(code 31) against 20 kOhm | >= +20 % | +20.3 % | tt | met | extracted core |
+| trim_reach, 20 kOhm inside the range | >= 5 % | 9.67 % | ff_hot | met | extracted core |
+| trim steps, in LSB | 0.5 to 1.5 | 0.951 to 1.183 | ff_hot, ss_cold | met | extracted core |
+| cmp_trip through the real input networks | <= 0.25 LSB | 0.05 LSB | ss_cold | met | extracted core |
+| cmp_offset, mean +- 3 sigma, 30 samples | +-10 mV | -9.33 to +9.21 mV | tt | met | schematic |
+| cmp_decision, clock edge to outp at 1 mV | <= 400 ns | 4.86 ns | ss_cold | met | schematic |
+| cmp_idle, clock stopped | <= 100 nA | 65 nA | ff_hot | met | schematic |
+| startup_injection after start-up | <= 0.3 % | 0.092 % | ff_hot | met | extracted core |
+| headroom, least Vds − Vds,sat of the bias devices | >= 50 mV | 60.6 mV | ss_cold | met | extracted core |
+| disturb_edge, outputs while the legs switch | <= 2 % | 0.73 % | ff_hot | met | extracted core |
+| disturb_shift, settled outputs, legs on and off | <= 0.1 % | 0.0004 % | ss_cold | met | extracted core |
+| release_time of the logic's resets, 10 us ramp | <= 30 us | 12.5 us | ss_cold | met | extracted core |
+| release_vdd, supply at that moment, 10 us ramp | >= 1.07 V | 1.080 V | ss_cold | met | extracted |
+| vok_rise, release in a 1 ms ramp | <= 1.05 V | 1.018 V | ff_hot | met | extracted core |
+| vok_fall, vokb in a droop to 0.95 V | >= 0.955 V | 0.978 V | tt | met | extracted core |
+| release_low, over 10 us, 100 us, 1 ms ramps and a dip | >= 0.95 V | 1.000 V | tt | met | extracted core |
+| dip_okb, okb falls on a dip to 0 V | >= 90 % | 97.0 % | ss_cold | met | extracted core |
+| droop_okb, okb stays through a droop to 0.95 V | >= 0.9 V | 0.95 V | ff_hot | met | extracted core |
+| droop_vokb and droop_back, vokb falls and returns | >= 90 % | 100 % | ff_hot | met | extracted core |
+| vok_rise_mismatch, mean + 3 sigma, 30 samples | <= 1.05 V | 1.022 V | tt | met | extracted core |
+| vok_fall_mismatch, mean − 3 sigma, 30 samples | >= 0.95 V | 0.968 V | tt | met | extracted core |
+| calibrate_cpu (stretch) | <= 180 s | 122.9 s | ss_cold | met | extracted |
+
+The drawn core is signed off on its own by `signoff run signoff/core.toml`: DRC (KLayout),
+LVS (netgen), extraction, area, the core's current at code 16 with its real loads, and the
+project's rule script `layout/rules.py` (LU.b and the wide-metal spacing rules). On
+2026-12-25 at commit 9aaf278 it ended SIGNOFF PASS: the core is 123.7 x 66.8 um (8267 um2),
+DRC and LVS are clean, Mn1's current at code 16 reads 5.051, 3.146 and 7.669 uA at tt,
+ss_cold and ff_hot (within 2 % of the schematic's), the rule script counts no violation, and
+the planted layout fault (tests/faults/switch_last_contact.patch) is caught.
 
 What is open is listed in `signoff/pending`, and `docs/review.md` tracks each finding of the
-design reviews.
+design reviews with the run that covers it.
 
 ## 3. Use
 
-The core-alive detector holds the logic in reset until the core has run for 8 to 16 us. A
-search then takes 26 clock cycles: two to synchronize en, eight of settling with the compare
+bias_ok gives the logic two resets. okb (core alive) rises once the core carries current and
+falls on any collapse of vdd; while it is low every register is cleared (code 10000, done 0).
+vokb (supply in range) rises at 1.00 to 1.03 V and falls 20 to 35 mV lower; while it is low a
+running search is abandoned (the last completed code restored, done low) and the next waits.
+After done, vokb changes nothing, so a droop never wipes a good code. Both good start a short
+delay (about 2 us at tt), so on any supply ramp the logic leaves reset below 1.05 V.
+
+A search then takes 26 clock cycles: two to synchronize en, eight of settling with the compare
 legs on, and three for each bit (set the trial bit, settle two cycles, one comparator
-evaluation). done then rises, the legs and the comparator clock stop, and the FSM gates its
-own clock. en is a level. en tied high calibrates once at power-up. done falls at once while
-en is low and the code holds; the next high en starts a new search. en must stay high until
-done, since a search cut short returns to the last completed code with done low. With R_ext
-open or shorted the code runs to 11111 or 00000 and done still rises. For a supply ramp slower
-than 10 us, raise en once vdd is in range.
+evaluation). The trial code drives the replica string only; the main string, and so the
+delivered currents, hold the last completed code until done. done then rises, the legs and
+the comparator clock stop, and the FSM gates its own clock. en is a level. en tied high
+calibrates once at power-up, at any supply ramp. done falls at once while en is low and the
+code holds; the next high en starts a new search. en must stay high until done, since a
+search cut short returns to the last completed code with done low. With R_ext open or
+shorted the code runs to 11111 or 00000 and done still rises.
 
 The main job, a whole-circuit calibration at the typical corner, prints the code, gm·R_ext,
 both currents and the done time:
 
     make calibrate
 
-The tests, as CI runs them (build from source, pytest, the whole sign-off, the open items and
-the time of each bench):
+The tests, as CI runs them (build from source, the drawn core, pytest, both sign-offs, the
+open items and the time of each bench):
 
     make test
+
+Recorded runs outside CI: `make crossings` (every block's short benches at the range's
+crossings), `make vwork` (searches at fixed low supplies), `make breakdown` (the mismatch
+spread by block), `make sweeps` (odd boards) and `make sweep-ramp` (a 1 ms supply ramp with en
+tied high). Their results are in `docs/review.md`.
 
 ## 4. Tools
 
 The project needs ngspice 45 with d_cosim and its vlnggen script, Verilator, Icarus Verilog,
-Python 3 with pytest, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off command
-installed on this machine. `.ci/run` installs the rest. The last line of `signoff run
-signoff/annex_gm.toml` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that every failing item is on the pending list.
+Magic with the kit's technology, netgen, KLayout's Python module (in $PYTHON_EXE or the
+project's venv), Python 3 with pytest, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the
+sign-off command installed on this machine. `.ci/run` installs the rest. The last line of
+`signoff run signoff/NAME.toml` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that every failing item is on the pending list.
 
 ## 5. Files
 
 | folder | contents |
 |--------|----------|
 | cells/ | one hand-written subcircuit a block (trim_array.sp is typed out by trim_array.py) |
-| top/ | the top level annex_gm, the blocks and the FSM's d_cosim instance |
-| rtl/, tb/ | the SAR FSM, its cosim wrapper, the Icarus bench, reference model and reset test |
-| benches/ | ngspice decks and the command benches with their Python library |
-| signoff/ | the configuration, the locked limits' copy and the pending list |
-| tests/ | pytest tests of the benches' measurements, cases, and planted faults |
-| docs/ | design notes, review findings, characterization table and plot |
+| top/ | the top level annex_gm, the blocks, the wire loads and the FSM's d_cosim instance |
+| rtl/, tb/ | the SAR FSM, its cosim wrapper, the Icarus bench, reference model, reset test and the cosim smoke deck |
+| benches/ | command benches and ngspice decks with their Python library; records.toml for the recorded runs |
+| layout/ | the core's drawing script (Magic), its finishing step and the rule script (KLayout) |
+| signoff/ | both configurations (annex_gm, core), the locked limits' copy and the pending list |
+| tests/ | pytest tests of the benches' measurements, the rule script and the cosim, cases, and planted faults |
+| docs/ | design notes, review findings, characterization table and plot, the core's layout plot |

@@ -274,3 +274,67 @@ Magic's generator takes w per finger when called directly, so the script divides
 and Magic writes drain and source in either order. After the cascodes were re-sized in the
 schematic, LVS refused the drawn xmmc1 (12 um against 10 um) and xmmc2 (l = 0.5 um against
 0.3 um) until the script's sizes followed.
+
+## 4. The crossings and the last runs
+
+Runs of this section were made on 2026-12-25 with `make crossings` (`signoff sim
+benches/records.toml ... --corner ss_cold,ff_hot_low,ss_passive_bcs,ff_passive_wcs,ss_hot_low,ff_cold_high`)
+unless a note names another command; the results are tabled in docs/review.md, section 5.
+
+**Registers left at 00000 when the core came alive early.** Symptom: at ff_hot_low (ff, 85 C,
+1.08 V) the whole-circuit calibration never ended: the code pins read 00000 from the start,
+the main string sat at code 0, the core carried about 11 uA and vokb never rose. Cause: okb
+rose while the supply ramp was still below half the final supply, so the first clock edge the
+FSM's bridges passed came after por_n was already high. A flop holds its asynchronous reset as
+a level, but the Verilator model acts on edges and starts every signal at 0, so with por_n low
+from time zero it never saw a negedge, and no clock edge came while por_n was low: the
+registers kept Verilator's zeros instead of 10000. Fix: the FSM library is built with
+`--x-initial-edge`, which gives the edge at time zero that an event simulator gives on x to 0.
+tests/test_cosim.py runs the cosim smoke deck with okb rising at 3.2 us and at 0.2 us (before
+the first clock edge); built without the option, the second gave 00000 before the search
+(hand run of the same deck). The calibration at ff_hot_low then ended on code 10111.
+
+**The headroom bench printed nothing.** Symptom: CI ended SIGNOFF FAIL: the sign-off reported
+that the headroom command never read $SIGNOFF_NETLIST. Cause: when the bench became a command
+bench that finds devices by their nets, its main function was lost, so the script defined its
+functions and exited 0 without simulating. Fix: the run restored; the sign-off's check of the
+netlist read is what caught it.
+
+**The loop-gain deck ran for over 10 minutes.** Symptom: at ff_hot_low the loop-gain bench hit
+its 10-minute time-out; at the sign-off's corners it took about 140 s. Cause: its three cores
+(codes 0, 16, 31) are extracted, and the default solver's operating point went into gmin
+stepping on a singular matrix, each step a slow factorization of the floating rppd bodies.
+Fix: KLU, as in the other decks; t_dc reads 0.576473, 0.564942 and 0.587672 at tt, ss_cold and
+ff_hot, the same six digits as before, in about 5 s a corner (`signoff sim
+signoff/annex_gm.toml loopgain --corner tt,ss_cold,ff_hot`), and 0.582 at ff_hot_low (hand run
+of the crossing's deck with KLU).
+
+**Levels read at the ramp's start.** Symptom: at four crossings the done time read -10 us (done
+'rose' 0.2 ns after the start), and at ss_hot_low the release read 0 V. Cause: the deck compared
+done and the reset receivers with half of the ramping vdd, so at the ramp's start, with every
+node a few nV above 0 V, any node read as high. Fix: both levels are compared with half the
+final supply (the bench rail), where the FSM's bridges switch.
+
+**The supply detector at the crossings.** The rising threshold reads 1.064 V at ss with low-end
+passives (ss_passive_bcs) and lies above 1.08 V at ss, 85 C, 1.08 V (ss_hot_low), where vokb
+never rises and the logic never leaves reset, so that corner never calibrates (gm*R_ext -12.1 %,
+code held at 10000). At ff with high-end passives and at ff, -40 C, 1.32 V the falling threshold
+lies below 0.95 V (rising 0.922 and 0.885 V), so a droop to 0.95 V no longer stops a search,
+which is harmless there since V_work lies far lower, and after a dip at ff_cold_high the logic
+leaves reset at 0.76 V on the 10 us ramp back. Cause: the threshold is Vsg + I R + Vgs at the
+core's current, so it carries the process spread of two thresholds, about 100 mV between ss
+and ff at 27 C, and rppd's +-10 % moves I R by about +-22 mV; the temperature balance that holds
+it within 0.98 to 1.03 V at tt, ss_cold and ff_hot only exists where process and temperature
+pull against each other. The window asked of it, rising at most 1.05 V and falling at least
+0.955 V at 3 sigma with 20 to 35 mV of hysteresis, leaves about 75 mV for process,
+temperature, passives and mismatch together, which no threshold built from the core's
+devices holds (this analysis; the earlier attempts are the diode stack and the present
+detector, above). What would: a reference that does not carry the MOS thresholds, such as a
+bandgap-style sum of a diode's voltage and a PTAT term, against a divided supply. Listed in
+signoff/pending.
+
+**Headroom at the crossings.** The output mirror's cascode bias sink (xomirror.xmsink, a Mn1
+unit) sits 68 mV below Vds,sat at ff_hot_low and 57 mV below it at ss_hot_low, with the main
+string at code 0; at ss_passive_bcs a core device keeps 17 mV. Code 0 is the bench's bound on
+the code; a calibrated part at those corners runs at codes near 23 (ff) and 10 (ss), where
+the core's current is lower. Listed in signoff/pending.
