@@ -232,24 +232,24 @@ def signoff_samples(corner, samples, jobs, reuse=False):
     With reuse, the samples of the last run are taken again, so more variants can follow."""
     folder = OUT / "signoff"
     if reuse:
-        runs = [folder / f"spec/calibrate/{corner}_sample_{sample}" for sample in range(1, samples + 1)]
-        for run in runs:
-            for name in ("header.spice", "cells.spice", "command.log"):
-                if not (run / name).is_file():
-                    raise BreakdownError(f"{run / name} is missing: run without --reuse first")
-        return folder / "spice", runs
+        return folder / "spice", sample_runs(folder, corner, samples, ": run without --reuse first")
     command = ["signoff", "sim", CONFIG, "calibrate", "--corner", corner, "--samples", str(samples), "-j", str(jobs),
                "--out", str(folder)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (OUT / "signoff.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise BreakdownError(f"{' '.join(command)} exit {done.returncode}: {done.stderr.strip()[-400:]}")
+    return folder / "spice", sample_runs(folder, corner, samples)
+
+
+def sample_runs(folder, corner, samples, hint=""):
+    """The run folders of the mismatch samples, each with its header, cells and log."""
     runs = [folder / f"spec/calibrate/{corner}_sample_{sample}" for sample in range(1, samples + 1)]
     for run in runs:
         for name in ("header.spice", "cells.spice", "command.log"):
             if not (run / name).is_file():
-                raise BreakdownError(f"{run / name} is missing")
-    return folder / "spice", runs
+                raise BreakdownError(f"{run / name} is missing{hint}")
+    return runs
 
 
 def calibrate(run, netlist, folder, spice_init):

@@ -502,22 +502,27 @@ vwire 2 $xs $Y_ROW $Y_TIE2; stack 1 2 $xs $Y_TIE2
 lappend sense_x $X_START
 set pg_left_x [list $xd]
 
+# A cascode's source/drain columns, 0 to MC_FINGERS, on Metal2 from the row up to
+# track t_even (even columns) or t_odd (odd columns), each landing on Metal3 there;
+# returns the x of the even columns and of the odd ones.
+proc to_tracks {info x t_even t_odd} {
+    set even {}; set odd {}
+    for {set k 0} {$k <= $::MC_FINGERS} {incr k} {
+        set xc [cx $info $x $k]
+        if {$k % 2 == 0} { set t $t_even; lappend even $xc } else { set t $t_odd; lappend odd $xc }
+        vwire 2 $xc $::Y_ROW $t; stack 2 3 $xc $t
+    }
+    return [list $even $odd]
+}
+
 # xmmc1: diode stacked on Mn1, gate joined to the middle drain
 set X_CASC [expr {[mnx [expr {$UNITS + 1}]] + $MN_L / 2.0 + 0.34 + 0.5}]
 set X_MC1  [expr {$X_CASC + 2.4}]
 set y [place_mos $mc1 xmmc1 $X_MC1 $Y_ROW]
 set yg [gy $mc1 $y]
-set casc_x [list $X_CASC]
-for {set k 0} {$k <= $MC_FINGERS} {incr k} {
-    set xc [cx $mc1 $X_MC1 $k]
-    if {$k % 2 == 0} {
-        vwire 2 $xc $Y_ROW $T_A; stack 2 3 $xc $T_A
-        lappend casc_x $xc
-    } else {
-        vwire 2 $xc $Y_ROW $B_A; stack 2 3 $xc $B_A
-        lappend g1_x $xc
-    }
-}
+lassign [to_tracks $mc1 $X_MC1 $T_A $B_A] even odd
+set casc_x [concat [list $X_CASC] $even]
+lappend g1_x {*}$odd
 set xg0 [expr {$X_MC1 + [dict get $mc1 gx]}]
 hwire 1 $yg [expr {$xg0 - 0.15}] [expr {$X_MC1 - [dict get $mc1 gx] + 0.15}] 0.16
 set xc [cx $mc1 $X_MC1 [expr {$MC_FINGERS / 2}]]
@@ -529,17 +534,8 @@ set X_MC2 [expr {$X_MC1 + 4.9}]
 tie p $X_LEFT [expr {$X_MC2 + 3.0}] $Y_TIE2 0.6
 set y [place_mos $mc2 xmmc2 $X_MC2 $Y_ROW]
 set yg [gy $mc2 $y]
-set pg_right_x {}
-for {set k 0} {$k <= $MC_FINGERS} {incr k} {
-    set xc [cx $mc2 $X_MC2 $k]
-    if {$k % 2 == 0} {
-        vwire 2 $xc $Y_ROW $T_C; stack 2 3 $xc $T_C
-        lappend pg_right_x $xc
-    } else {
-        vwire 2 $xc $Y_ROW $T_B; stack 2 3 $xc $T_B
-        lappend drain2_x $xc
-    }
-}
+lassign [to_tracks $mc2 $X_MC2 $T_C $T_B] pg_right_x odd
+lappend drain2_x {*}$odd
 set xg0 [expr {$X_MC2 + [dict get $mc2 gx]}]
 set X_MC2G [expr {$X_MC2 - 2.4}]
 hwire 1 $yg $X_MC2G [expr {$X_MC2 - [dict get $mc2 gx] + 0.15}] 0.16

@@ -1,56 +1,112 @@
 # Annex-gm design review findings
 
-The plan was reviewed before any circuit was drawn (findings R1 to R14), and a second review
-added S1 to S4. Each finding is covered by the test or run named in its row. Results are from
-the schematic (first-cut transistors, no layout yet) and were run on 2026-12-25 with
-`signoff sim signoff/annex_gm.toml BENCH --corner CORNER` unless the row names another command.
+The plan was reviewed before any circuit was drawn (findings R1 to R14), a second review added
+S1 to S4, the review of the first cut found F1 to F8, and the review of the revised plan P1 to
+P5. Each finding is covered by the test or run named in its row.
+
+Unless a row names another command, its result comes from `signoff run
+signoff/annex_gm.toml` on 2026-12-25 at commit 3b94446, at tt (27 C, 1.2 V), ss_cold (-40 C,
+1.08 V, passives wcs) and ff_hot (85 C, 1.32 V, passives bcs), in the order tt, ss_cold,
+ff_hot. Whole-circuit figures simulate the drawn core from its extracted netlist (capacitance)
+with the other blocks as schematics carrying wire loads ("extracted" below).
 
 ## 1. First review
 
-The following table lists each finding with its coverage and its result now.
-
 | id  | failing case in the plan | covered by | result now | left for later |
 |-----|--------------------------|------------|------------|----------------|
-| R1  | comparator kickback on unequal source networks walks the code to 00000 | cmp deck (trip point through the replica string and leg on inp, 20 kOhm with 0, 10, 30 pF on inn); calibrate at every corner; `make sweep-pin` (0 and 30 pF at tt) | trip_lsb 0.05, 0.07, 0.03 at tt, ss_cold, ff_hot (at tt -0.01, 0.01, 0.05 LSB for 0, 10, 30 pF); calibrate codes 16, 10, 23 at tt, ss_cold, ff_hot with trim residual 0.13, 0.03, 0.21 %; pin sweep in section 3 | rerun on the extracted core |
-| R2  | trim code polarity inverted | trim deck at 32 codes, both strings; RTL reference model with R(code) = R_base + code x R_lsb | monotonic, steps 0.95 to 1.18 LSB at all corners; span -21.6/+20.3 % at tt | none |
-| R3  | en low discarded the code; flops wake random under a ramp | rtl bench (en low after done, en high again, reset with en high at time 0); calibrate with en high from t = 0 at every corner; `make sweep-en` | rtl failures 0, reset_unknowns 0; done at every corner; en run in section 3 | none |
-| R4  | passive start-up leg keeps injecting | startup deck: settle_us and inject_pct at every corner | settle 8.8, 9.3, 8.6 us; injection 0.0022, 0.0000067, 0.065 % of I_core | none |
-| R5  | body effect holds gm*R below one | `make char`; calibrate at every corner | K = 5, L = 4 um, W = 3.8 um; gm*R_ext - 1 after calibration +2.65, +2.79, +1.79 % | model agreement (needs the model) |
-| R6  | headroom at 1.08 V, ss, -40 C | headroom bench, every bias device, legs on at codes 0 and 31, outputs loaded, at every corner | missed: least margin 15 mV at ss_cold (Mn2's cascode at code 0), 6 mV at tt and -102 mV at ff_hot (the cascode bias sink in omirror at code 0); listed in signoff/pending | mend the cascode bias and Mn2's cascode |
-| R7  | the search truncates | trim deck (replica offset), `make sweep-rext` (R_ext over +-1 LSB in quarter steps) | replica 0.50 LSB below main at every corner; Ron 15.5 to 17.9 Ohm; sweep in section 3 | none |
-| R8  | mismatch mean not budgeted | calibrate, 30 fixed-seed samples at tt (row gmr_mismatch) | mean +1.91 %, sigma 3.12 %, mean +- 3 sigma -7.45 to +11.27 % (limit +-12 %); the trim residual alone spreads with sigma 2.9 % | find and shrink the trim search's own mismatch |
-| R9  | supply sensitivity multiplied by the loop | supply bench at every corner; gds/Id in `make char` | 2.02, 2.74, 2.12 % (limit 6 %), after cascoding Mn2 | none |
-| R10 | a plain loop break unloads g1 | loopgain deck, Tian's double injection at the g1-g2 join, codes 0, 16, 31 | t_dc 0.570, 0.560, 0.578; t_peak the same (the largest |T| is at DC) | none |
-| R11 | one cycle of settling per bit | FSM with two settling cycles and a compare cycle per bit; calibrate trim residual at every corner | trim residual 0.13, 0.03, 0.21 % | none |
-| R12 | the drawn core needs a configuration of kind analog | not built yet | listed in signoff/pending (core_layout) | with the layout |
-| R13 | R_ext open or shorted | rtl bench (code to a rail, done rises); `make sweep-fault` on transistors | rtl: codes 11111 and 00000 with done; transistor run in section 3 | datasheet statement |
-| R14 | CI time unbudgeted | cpu_s printed by every calibrate run; `make test` prints the time of each bench | 72 to 120 s a whole-circuit run on this machine (budget 180 s) | none |
+| R1  | comparator kickback on unequal source networks walks the code to 00000 | cmp bench (trip point through the replica string and leg on inp, 20 kOhm with 0, 10, 30 pF on inn, extracted core); calibrate at every corner; `make sweep-pin` | trip_lsb 0.03, 0.05, 0.05; calibrate codes 16, 10, 23 with trim residual 0.13, 0.03, 0.21 %; pin sweep in section 3 | none |
+| R2  | trim code polarity inverted | trim bench at 32 codes, both strings, extracted core; RTL reference model with R(code) = R_base + code x R_lsb | monotonic, steps 0.951 to 1.183 LSB; span -21.6/+20.3 % at tt | none |
+| R3  | en low discarded the code; flops wake random under a ramp | rtl bench (en low after done, en high again, reset with en high at time 0); calibrate with en high from t = 0; `make sweep-en`; tests/test_cosim.py (okb before the first clock edge) | rtl failures 0, reset_unknowns 0; done at every corner; en run in section 3; cosim test passes | none |
+| R4  | passive start-up leg keeps injecting | startup bench (extracted core): settle_us and inject_pct | settle 8.46, 9.30, 7.94 us; injection 0.0032, 0.00001, 0.092 % of I_core | none |
+| R5  | body effect holds gm*R below one | `make char` (K = 14/3 in units, W = 1.2 um, L = 4 um); calibrate at every corner | gm*R_ext - 1 after calibration +0.17, -1.26, +0.51 % | model agreement (needs the model) |
+| R6  | headroom at 1.08 V, ss, -40 C | headroom bench, every bias device, legs on at codes 0 and 31, outputs loaded (`signoff sim signoff/annex_gm.toml headroom --corner tt,ss_cold,ff_hot`, commit 9aaf278) | least margin 98.4, 60.6, 68.5 mV (limit 50 mV) | crossings: section 5 |
+| R7  | the search truncates | trim bench (replica offset), `make sweep-rext` | replica 0.50 LSB below main; sweep in section 3 | none |
+| R8  | mismatch mean not budgeted | calibrate, 30 fixed-seed samples at tt (row gmr_mismatch); `make breakdown` (section 4, F3) | mean +0.67 %, sigma 1.65 %, mean +- 3 sigma -4.28 to +5.61 % (limit +-12 %, aim +-8 %); code 14 to 18, sigma 0.94 LSB | none |
+| R9  | supply sensitivity multiplied by the loop | supply bench at every corner (extracted core) | 2.84, 4.23, 2.32 % (limit 6 %) | none |
+| R10 | a plain loop break unloads g1 | loopgain bench, Tian's double injection at the g1-g2 join, codes 0, 16, 31, extracted core | t_dc 0.576, 0.565, 0.588; the largest \|T\| is at DC | none |
+| R11 | one cycle of settling per bit | FSM with two settling cycles and a compare cycle per bit; calibrate trim residual | trim residual 0.13, 0.03, 0.21 % | none |
+| R12 | the drawn core needs a configuration of kind analog | `signoff run signoff/core.toml` (commit 9aaf278): drc, lvs, pex, area, core current at code 16, rule script, planted layout fault | SIGNOFF PASS; 123.7 x 66.8 um; Mn1 5.051, 3.146, 7.669 uA against the schematic's +-2 %; rule script 0 on all six rules; fault switch_last_contact caught by lvs | none |
+| R13 | R_ext open or shorted | rtl bench (code to a rail, done rises); `make sweep-fault` on the extracted core | rtl: codes 11111 and 00000 with done; extracted core in section 3 | datasheet statement |
+| R14 | CI time unbudgeted | cpu_s of every calibrate run; `make test` prints the time of each bench | 120 to 123 s a whole-circuit run (budget 180 s); CI time in section 4, F7 | none |
 
 ## 2. Second review
-
-The following table lists the cases found in the second review.
 
 | id | failing case | covered by | result now |
 |----|--------------|------------|------------|
 | S1 | done stays high from the old calibration while a new search runs | rtl bench cases (en low after done, en high again, short en pulses); `make sweep-en` | fixed: done = done_q & en, done_q cleared while en is low and set only when a search completes; rtl failures 0 |
-| S2 | en dropped during a search leaves an untested trial code | rtl bench drops en at 12 points of a search and in the final cycle; planted fault trial_code_kept | fixed: the last completed code is stored and restored, done low; the planted fault gives 166 failures |
-| S3 | bias_ok trips at twice the leaker current, near vdd = 0.5 V, and the logic is clocked below 1.08 V | calibrate row release_vdd (vdd when the logic leaves reset) at every corner | fixed: a delay of 8 to 16 us after the core comes alive; release at 1.200, 1.080, 1.320 V; still open: after a supply dip at ss_cold the release comes again at 0.62 V (listed in signoff/pending) |
-| S4 | the required output-noise model has no bench | not built yet | listed in signoff/pending (model): .noise of core and omirror into the radio loads at each corner, printed as an estimate |
+| S2 | en dropped during a search leaves an untested trial code | rtl bench drops en at 12 points of a search and in the final cycle; planted fault trial_code_kept (tests/faults) | fixed: trial drives the replica only, the last completed code is kept and restored, done low; the faults check of the sign-off passes (the planted fault fails the rtl bench) |
+| S3 | bias_ok trips near vdd = 0.5 V, and the logic is clocked below 1.08 V | calibrate row release_vdd; bias_ok bench rows (ramps of 10 us, 100 us, 1 ms, a dip to 0 V, a droop to 0.95 V) | fixed: release at 1.200, 1.080, 1.320 V on the 10 us ramp; on a 1 ms ramp at 1.000, 1.010, 1.018 V; after a dip to 0 V and a 10 us ramp back the release comes at 1.200, 1.080, 1.212 V |
+| S4 | the required output-noise model has no bench | not built yet | listed in signoff/pending (model) |
 
 ## 3. Recorded runs on odd boards
 
-These runs are make targets, recorded here and not part of CI.
-Each ran on 2026-12-25 at tt through `signoff sim signoff/annex_gm.toml calibrate`, with the
-board condition given as a sign-off parameter.
+These runs are make targets, recorded here and not part of CI. The first four ran through
+`signoff sim signoff/annex_gm.toml calibrate` at tt with the board condition as a sign-off
+parameter, on the extracted core, on 2026-12-25 at commit 380bda1. signoff sim judges the
+specification's rows on each of them too, so `make sweep-fault` and `make sweep-ramp` exit
+non-zero on rows that do not apply to that board (gm*R_ext with R_ext shorted or open;
+release_vdd and calibrate_cpu, stated for the 10 us ramp, on a 1 ms ramp).
 
 | target | board | code | result |
 |--------|-------|------|--------|
-| `make sweep-rext` (R7) | R_ext = 20 kOhm + k/4 LSB, k = -4 to 4 (19730 to 20270 Ohm) | 15, 15, 15, 16, 16, 16, 16, 17, 17 | rounds to the nearest code; largest trim residual 0.78 % (0.58 LSB) at 19865 Ohm, against LSB/2 plus 0.25 LSB of comparator budget (1.0 %) |
-| `make sweep-fault` (R13) | R_ext shorted (1 Ohm), open | 0, 31 | done rises at 34.5 us after the ramp in both |
-| `make sweep-pin` (R1) | pin load 0 and 30 pF | 16, 16 | gm*R_ext 1.0265 and trim residual 0.13 % in both, as with 10 pF |
-| `make sweep-en` (R3, S1) | en low for 5 us from 5 us after done, then high | 16, then 16 | done falls at once (0.1 uV while en is low), a second search ends with the same code and done high |
+| `make sweep-rext` (R7) | R_ext = 20 kOhm + k/4 LSB, k = -4 to 4 (19730 to 20270 Ohm) | 15, 15, 15, 16, 16, 16, 16, 17, 17 | rounds to the nearest code; largest trim residual 0.78 % at 19865 Ohm, against LSB/2 plus 0.25 LSB of comparator budget (1.0 %); gm*R_ext - 1 within 0.97 % |
+| `make sweep-fault` (R13) | R_ext shorted (1 Ohm), open (1e12 Ohm) | 0, 31 | the code runs to the rail, done rises 26.5 us after the ramp in both; outputs 14.8 and 7.5 uA |
+| `make sweep-pin` (R1) | pin load 0 and 30 pF | 16, 16 | gm*R_ext 1.0017 and trim residual 0.13 % in both, as with 10 pF |
+| `make sweep-en` (R3, S1) | en low for 5 us from 49.5 us (after done), then high | 16, then 16 | done falls at once (0.12 uV while en is low), a second search ends on the same code with done high |
+| `make vwork` (F2) | one search at a fixed supply of 0.55 to 1.08 V, resets from the bench (`signoff sim benches/records.toml search`), tt, ss_cold, ff_hot; at commit 9aaf278, the deck's level change of 380bda1 coming in during the run, which reads the same at a fixed supply | tt 15 from 0.55 to 0.7 V, 16 from 0.75 V; ss_cold 24 at 0.55, 8 at 0.6, 9 at 0.65 and 0.7, 10 from 0.75 V; ff_hot 23 at every supply | V_work, the lowest supply at which the search ends within 1 LSB of its code at 1.08 V: 0.65 V at ss_cold, at most 0.55 V at tt and ff_hot. The falling threshold (0.978 V least, 0.968 V at mean - 3 sigma) lies 0.3 V above it |
+| `make sweep-ramp` (F2), CORNER=tt and ss_cold | a 1 ms supply ramp with en tied high, at commit 9aaf278 | 16, 10 | the same codes as after the 10 us ramp; the logic left reset at 0.9997 and 1.0102 V; gm*R_ext - 1 +0.17 and -1.26 %. Its done time was not read: that run's deck still compared done with half the ramping supply, which read as high at the ramp's start (fixed in 380bda1) |
 
-The mismatch run spreads the trim residual with a sigma of 2.9 % (R_trim from 18.96 to
-21.14 kOhm over 30 samples), far above the estimate from the comparator pair and the legs alone.
-The row is met, but that spread is the first thing to find when the corners and mismatch are
-closed.
+## 4. Review of the first cut (F1 to F8) and of the revised plan (P1 to P5)
+
+| id | failing case | covered by | result now |
+|----|--------------|------------|------------|
+| F1 | headroom: -102 mV at ff_hot (omirror's cascode-bias sink, code 0), 15 mV at ss_cold (Mn2's cascode) | headroom bench (commit 9aaf278); design notes, section 3 | met: 98.4, 60.6, 68.5 mV. The PMOS cascodes take their bias from a self-cascode fed by one Mn1 unit (its Vsd grows with current and temperature as the mirrors' Vds,sat does); mirror units 24u/4u; Mn2's cascode 8u/0.3u with xmmc1 10u/0.5u |
+| F2 | the logic left reset at 0.49 V (tt) on a 200 us ramp; codes one LSB off; a second release at 0.62 V after a dip; a README workaround | bias_ok bench with its loads at every corner (rows release_time, vok_rise, vok_fall, release_low, dip_okb, droop_okb, droop_vokb, droop_back); vok_threshold over 30 mismatch samples; rtl cases 11 to 17 (droop after done with en high and low, droop mid-search at each kind of cycle, en rising in a droop, short vok pulse, vok falling in the last cycle, dip to 0 V); calibrate release_vdd; `make vwork`; `make sweep-ramp` | two resets: okb (core alive) clears every register; vokb (supply in range, hysteresis) aborts or holds off a search and is ignored after done. Rising threshold 1.000, 1.010, 1.018 V on a 1 ms ramp, mean + 3 sigma 1.022 V (limit 1.05); falling 0.978, 0.995, 0.987 V, mean - 3 sigma 0.968 V (limit 0.95 at 3 sigma, 0.955 at the corners); release_time 10.5, 12.5, 9.2 us; done 26.5, 28.5, 26.5 us after the 10 us ramp (limit 35 us); rtl failures 0; V_work and the 1 ms whole-circuit ramp below. The README's workaround is gone |
+| F3 | mismatch: code 12 to 20 (sigma 2.1 LSB) with R_trim the same in every sample; gm*R_ext mean +1.9 %, +3 sigma +11.3 % | `make breakdown` (the 30 samples with mismatch on one group at a time); cmp_offset over 30 samples; gmr_mismatch | the comparator's latch was the term (breakdown on the first cut's core: comparator 2.13 LSB sigma, its latch 1.94, its pair 0.64, legs 0.41, core 0); latch resized (NMOS 4u/2u, PMOS 8u/0.5u); offset -9.33 to +9.21 mV at 3 sigma (limit +-10). Centred by the core's sizing (K = 14/3 in units): mean +0.67 %, mean +- 3 sigma -4.28 to +5.61 % (aim +-8 %). Breakdown on the final design: BREAKDOWN_TEXT |
+| F4 | no wire loads | cw_* capacitors, each named and commented with route length and metal: top/annex_gm.sp on pg, g1, pc, rrep, rext, cmp_clk, cmpo, on_b, okb, vokb, cbm4..0, cbr4..0; inside legs (pgl, orep, oext) and omirror on their long nets; the core has none (its extraction replaces them) | in every whole-circuit and block figure of this page |
+| F5 | decks read devices by name and typed the radio load as w=3.8u | startup, trim, loopgain, headroom, core_current as command benches: Mn1, Mn2, the start-up device and the trim switch found by their nets (drain and source either way), the radio loads sized as twice Mn1's units (tests/test_netfind.py) | all run on the extracted core, whose devices are renumbered |
+| F6 | one set of gates moved the core with every trial; pc dipped and iout1 spiked to 20 uA when the legs switched | separate gates cbm = NOT code and cbr = NOT trial (core, dio, FSM's trial output, cosim, rtl bench); disturb bench (core, legs, omirror, on_b from real edges): rows disturb_edge and disturb_shift | the main string holds the completed code through a search (cosim test: cbm4 low mid-search at code 10000); the legs mirror from a reference of their own (pgl), steered, so no core or output node moves: disturb_edge 0.56, 0.46, 0.73 % (limit 2 %, was 149 %), disturb_shift 0.0004 % (limit 0.1 %) |
+| F7 | CI took 16 min 40 s; calibrate_cpu 178 s against 180 s | bench times printed by `make test`; KLU in the whole-circuit and block decks and the loop-gain deck; only the figures' vectors saved | calibrate_cpu 120 to 123 s on the extracted core (334 s before KLU); the loop-gain bench 5 s a corner (140 s before); CI_TIME_TEXT |
+| F8 | the crossings never run | `make crossings`, section 5 | section 5; what misses there is listed in signoff/pending |
+| P1 | a supply detector window of 40 mV that no core-referred threshold holds | vok rows as in F2 | rising threshold at most 1.05 V at every corner and 3 sigma; falling above V_work plus margin and above 0.955 V at the three corners; at the crossings it misses (section 5) |
+| P2 | the core follows every trial code | as F6 | fixed, as F6 |
+| P3 | centring by the replica-to-main ratio breaks the trim row | centring by K = 14/3 in units (`make char`); trim_residual | trim residual 0.13, 0.03, 0.21 % (limit 3 %) with gm*R_ext - 1 at +0.17, -1.26, +0.51 % |
+| P4 | a shallow dip wipes a good code | two resets; rtl cases 11, 12 (droop after done, en high and low: code and done unchanged) and 17 (dip to 0 V: code 10000, done 0); bias_ok droop rows | rtl failures 0; okb stays above 0.95 V through the droop at the three corners |
+| P5 | offset remedies that cannot work; done budget | latch resized (F3); done_time | offset as F3; done 28.5 us worst after the ramp (limit 35 us) |
+
+## 5. The crossings
+
+`make crossings` (`signoff sim benches/records.toml trim startup loopgain supply headroom
+disturb cmp bias_ok calibrate --corner ss_cold,ff_hot_low,ss_passive_bcs,ff_passive_wcs,ss_hot_low,ff_cold_high`)
+ran on 2026-12-25 at commit 9aaf278, with the extracted core. The corners: ss_cold (ss, -40 C,
+1.08 V, passives wcs), ff_hot_low (ff, 85 C, 1.08 V, passives bcs), ss_passive_bcs (ss, -40
+C, 1.08 V, passives bcs), ff_passive_wcs (ff, 85 C, 1.32 V, passives wcs), and two more where
+process and temperature pull the same way: ss_hot_low (ss, 85 C, 1.08 V, passives wcs) and
+ff_cold_high (ff, -40 C, 1.32 V, passives bcs). The calibrate row comes from the same command for calibrate alone at commit 380bda1
+(`signoff sim benches/records.toml calibrate --corner ...`), after the done and release levels
+were moved to half the final supply (design notes, section 4); the loop-gain figure at
+ff_hot_low from `signoff sim benches/records.toml loopgain --corner ff_hot_low` once that deck
+ran on KLU. Everything else is from the first command. The supply detector's figures marked
+'below 0.95' are where vokb did not fall in the droop to 0.95 V, so the bench stopped without
+its other figures; they were read from its log.
+
+| bench | ss_cold | ff_hot_low | ss_passive_bcs | ff_passive_wcs | ss_hot_low | ff_cold_high |
+|-------|---------|------------|----------------|----------------|------------|--------------|
+| trim: span low / high % | -14.6 / +30.9 | -28.5 / +9.67 | -29.8 / +8.37 | -13 / +32.6 | -12.9 / +32.7 | -29.9 / +8.37 |
+| trim: steps, LSB | 0.952 to 1.18 | 0.94 to 1.22 | 0.944 to 1.22 | 0.959 to 1.13 | 0.943 to 1.22 | 0.96 to 1.15 |
+| startup: settle us, injection % | 9.3, 1.1e-05 | 8.74, 0.072 | 9.52, 7.1e-06 | 8.12, 0.14 | 9.38, 0.0056 | 8.5, 0.0011 |
+| loopgain: t_dc | 0.565 | 0.582 (run again on KLU) | 0.564 | 0.578 | 0.567 | 0.571 |
+| supply: core change % | 4.23 | 2.32 | 4.77 | 2.1 | 3.18 | 2.87 |
+| headroom: least margin mV | 60.6 | -68 | 17 | 57.7 | -57.3 | 87.5 |
+| disturb: edge %, shift % | 0.46, 0.0004 | 0.37, 0.0006 | 0.35, 0.0007 | 0.99, 0.0003 | 0.28, 0.0006 | 1.6, 0.0003 |
+| cmp: trip LSB | 0.05 | 0.05 | 0.07 | 0.03 | 0.03 | 0.05 |
+| bias_ok: rise / fall V (1 ms ramp, droop) | 1.01 / 0.9953 | 1.018 / 0.9973 | 1.064 / 1.05 | 0.922 / below 0.95 (vokb stays high) | never rises at 1.08 V / none | 0.885 / below 0.95 (vokb stays high) |
+| bias_ok: release V: 10 us ramp, after a dip | 1.08, 1.08 | 1.08, 1.08 | 1.08, 1.08 | 1.211, 1.211 | never, never | 1.167, 0.761 |
+| calibrate: code, gm*R_ext - 1, trim residual, done after the ramp | 10, -1.26 %, 0.034 %, 28.5 us | 23, -0.702 %, 0.2 %, 27.5 us | 24, -1.14 %, 0.095 %, 28.5 us | 9, 0.119 %, 0.21 %, 25.5 us | never leaves reset: 16 held, -12.1 %, 10.8 %, no done | 24, 4.24 %, 0.17 %, 25.5 us |
+
+What misses there stays listed in signoff/pending under records:spec:ROW, with its figure:
+the supply detector (the logic never leaves reset at ss_hot_low, so that corner never
+calibrates; rising threshold 1.064 V at ss_passive_bcs; falling below 0.95 V at ff_passive_wcs
+and ff_cold_high, and a release at 0.76 V after a dip at ff_cold_high), and headroom at code 0
+(-68 mV at ff_hot_low, -57 mV at ss_hot_low, 17 mV at ss_passive_bcs). The causes and what
+would mend them are in docs/design-notes.md, section 4.
