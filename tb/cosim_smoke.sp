@@ -3,7 +3,7 @@ Annex-gm cosim smoke: annex_fsm in d_cosim behind dio, one search
 * cosim_smoke.sp  annex_fsm (Verilator library) with dio at tt
 * ------------------------------------------------------------------
 * Needs build/cosim/annex_fsm_cosim.so (make cosim); $ROOT is the
-* project root, filled in with the kit models by the corner runner.
+* project root, filled in by tests/test_cosim.py, which runs this deck.
 * en tied high, okb rises at t_ok (3.2 us) and vokb at 5.2 us; the comparator
 * is a stand-in whose answers 1 0 1 0 1 for bits 4..0 give code 01010.
 * Expected: done rises 26 cycles after the first clock edge that sees
