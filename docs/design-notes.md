@@ -216,6 +216,11 @@ comparator and larger pairs and latches stopped ngspice with 'timestep too small
 near metastability in some runs (hand runs), so the committed sizes are the largest that passed
 every run. What is left, 3.1 mV against 1.9 mV from the thresholds alone, comes largely from the
 kit's length mismatch, 2 nm sigma at any size, which is 0.4 % of current at l = 0.5 um.
+On the final design (K = 14/3, the drawn core extracted; `make breakdown JOBS=6 REUSE=1
+VARIANTS="cmp legs core"` on the 30 samples of the sign-off run, 2026-12-25) the code's sigma
+is 0.94 LSB with all mismatch, 0.86 with the comparator's alone, 0.41 with the legs' alone and
+0 with the core's alone; gm*R_ext spreads with a sigma of 1.65 %, of which the core gives 1.09 %
+with the code fixed.
 
 **A breakdown loses its draws.** ngspice takes no random draw for a device with mm_ok=0, so
 every later device inherited its neighbour's draw and a breakdown's variants were other samples.
