@@ -47,17 +47,17 @@ level on every net between blocks and inside a block on its long nets.
 
 The table below gives every row of the specification's locked limits, with the worst value
 over the corners it is judged at: tt (27 C, 1.2 V), ss_cold (-40 C, 1.08 V, passives wcs) and
-ff_hot (85 C, 1.32 V, passives bcs). The figures come from `signoff run
-signoff/annex_gm.toml` on 2026-12-25 at commit 3b94446; headroom comes from `signoff sim
-signoff/annex_gm.toml headroom --corner tt,ss_cold,ff_hot` at commit 9aaf278, whose bench runs
-again. "Extracted" means the whole circuit with the core from its layout (parasitic
+ff_hot (85 C, 1.32 V, passives bcs). The figures come from the clean-clone CI run (`.ci/run`,
+which runs `make test`) of commit 80ded9d on 2026-12-25: `signoff run signoff/annex_gm.toml`
+ended SIGNOFF OPEN (only the rows of the model and the flow, not built yet, fail) and `signoff
+run signoff/core.toml` SIGNOFF PASS, in 21 min 51 s on 8 cores. "Extracted" means the whole circuit with the core from its layout (parasitic
 capacitance) and the other blocks as schematics with wire loads; "schematic" means a bench of
 blocks without the core's layout.
 
 | row | limit | worst value | at | status | from |
 |-----|-------|-------------|----|--------|------|
 | gmr: \|gm·R_ext − 1\| after calibration | <= 8 % | 1.26 % | ss_cold | met | extracted |
-| gmr_mismatch: mean +- 3 sigma, 30 samples | +-12 % | -4.28 to +5.61 % | tt | met | extracted |
+| gmr_mismatch: mean +- 3 sigma, 30 samples | +-12 % | -4.33 to +5.77 % | tt | met | extracted |
 | trim_residual: \|R_trim/R_ext − 1\| | <= 3 % | 0.21 % | ff_hot | met | extracted |
 | done_time after the 10 us ramp's end | <= 50 us | 28.5 us | ss_cold | met | extracted |
 | supply_sensitivity: core current, 1.08 to 1.32 V | <= 6 % | 4.23 % | ss_cold | met | extracted |
@@ -76,7 +76,10 @@ blocks without the core's layout.
 
 After calibration at tt the code is 10000, gm·R_ext is 1.0017, both outputs carry 9.99 uA
 and done rises 26.5 us after the ramp ends; at ss_cold the code is 01010 (gm·R_ext 0.9874),
-at ff_hot 10111 (1.0051). One whole-circuit calibration took 120 to 123 s of CPU in that run.
+at ff_hot 10111 (1.0051). One whole-circuit calibration took 185 to 242 s of CPU in that run,
+with every bench running at once (120 to 123 s in a run of the same circuit at commit 3b94446,
+150 to 180 s for one deck alone on this machine later the same day), so the stretch row
+calibrate_cpu (180 s) is missed there; it gates nothing and stands in signoff/pending.
 
 The design's own rows follow, from the same runs.
 
@@ -104,12 +107,12 @@ The design's own rows follow, from the same runs.
 | droop_vokb and droop_back, vokb falls and returns | >= 90 % | 100 % | ff_hot | met | extracted core |
 | vok_rise_mismatch, mean + 3 sigma, 30 samples | <= 1.05 V | 1.022 V | tt | met | extracted core |
 | vok_fall_mismatch, mean − 3 sigma, 30 samples | >= 0.95 V | 0.968 V | tt | met | extracted core |
-| calibrate_cpu (stretch) | <= 180 s | 122.9 s | ss_cold | met | extracted |
+| calibrate_cpu (stretch) | <= 180 s | 242.1 s | tt | missed, pending | extracted |
 
 The drawn core is signed off on its own by `signoff run signoff/core.toml`: DRC (KLayout),
 LVS (netgen), extraction, area, the core's current at code 16 with its real loads, and the
 project's rule script `layout/rules.py` (LU.b and the wide-metal spacing rules). On
-2026-12-25 at commit 9aaf278 it ended SIGNOFF PASS: the core is 123.7 x 66.8 um (8267 um2),
+2026-12-25 in the CI run named above it ended SIGNOFF PASS: the core is 123.7 x 66.8 um (8267 um2),
 DRC and LVS are clean, Mn1's current at code 16 reads 5.051, 3.146 and 7.669 uA at tt,
 ss_cold and ff_hot (within 2 % of the schematic's), the rule script counts no violation, and
 the planted layout fault (tests/faults/switch_last_contact.patch) is caught.

@@ -5,7 +5,8 @@ S1 to S4, the review of the first cut found F1 to F8, and the review of the revi
 P5. Each finding is covered by the test or run named in its row.
 
 Unless a row names another command, its result comes from `signoff run
-signoff/annex_gm.toml` on 2026-12-25 at commit 3b94446, at tt (27 C, 1.2 V), ss_cold (-40 C,
+signoff/annex_gm.toml` in the clean-clone CI run (`.ci/run`) of commit 80ded9d on 2026-12-25,
+at tt (27 C, 1.2 V), ss_cold (-40 C,
 1.08 V, passives wcs) and ff_hot (85 C, 1.32 V, passives bcs), in the order tt, ss_cold,
 ff_hot. Whole-circuit figures simulate the drawn core from its extracted netlist (capacitance)
 with the other blocks as schematics carrying wire loads ("extracted" below).
@@ -19,15 +20,15 @@ with the other blocks as schematics carrying wire loads ("extracted" below).
 | R3  | en low discarded the code; flops wake random under a ramp | rtl bench (en low after done, en high again, reset with en high at time 0); calibrate with en high from t = 0; `make sweep-en`; tests/test_cosim.py (okb before the first clock edge) | rtl failures 0, reset_unknowns 0; done at every corner; en run in section 3; cosim test passes | none |
 | R4  | passive start-up leg keeps injecting | startup bench (extracted core): settle_us and inject_pct | settle 8.46, 9.30, 7.94 us; injection 0.0032, 0.00001, 0.092 % of I_core | none |
 | R5  | body effect holds gm*R below one | `make char` (K = 14/3 in units, W = 1.2 um, L = 4 um); calibrate at every corner | gm*R_ext - 1 after calibration +0.17, -1.26, +0.51 % | model agreement (needs the model) |
-| R6  | headroom at 1.08 V, ss, -40 C | headroom bench, every bias device, legs on at codes 0 and 31, outputs loaded (`signoff sim signoff/annex_gm.toml headroom --corner tt,ss_cold,ff_hot`, commit 9aaf278) | least margin 98.4, 60.6, 68.5 mV (limit 50 mV) | crossings: section 5 |
+| R6  | headroom at 1.08 V, ss, -40 C | headroom bench, every bias device, legs on at codes 0 and 31, outputs loaded (also `signoff sim signoff/annex_gm.toml headroom --corner tt,ss_cold,ff_hot` at commit 9aaf278, the same figures) | least margin 98.4, 60.6, 68.5 mV (limit 50 mV) | crossings: section 5 |
 | R7  | the search truncates | trim bench (replica offset), `make sweep-rext` | replica 0.50 LSB below main; sweep in section 3 | none |
-| R8  | mismatch mean not budgeted | calibrate, 30 fixed-seed samples at tt (row gmr_mismatch); `make breakdown` (section 4, F3) | mean +0.67 %, sigma 1.65 %, mean +- 3 sigma -4.28 to +5.61 % (limit +-12 %, aim +-8 %); code 14 to 18, sigma 0.94 LSB | none |
+| R8  | mismatch mean not budgeted | calibrate, 30 fixed-seed samples at tt (row gmr_mismatch); `make breakdown` (section 4, F3) | mean +0.72 %, sigma 1.68 %, mean +- 3 sigma -4.33 to +5.77 % (limit +-12 %, aim +-8 %); code 14 to 18, sigma 0.94 LSB | none |
 | R9  | supply sensitivity multiplied by the loop | supply bench at every corner (extracted core) | 2.84, 4.23, 2.32 % (limit 6 %) | none |
 | R10 | a plain loop break unloads g1 | loopgain bench, Tian's double injection at the g1-g2 join, codes 0, 16, 31, extracted core | t_dc 0.576, 0.565, 0.588; the largest \|T\| is at DC | none |
 | R11 | one cycle of settling per bit | FSM with two settling cycles and a compare cycle per bit; calibrate trim residual | trim residual 0.13, 0.03, 0.21 % | none |
-| R12 | the drawn core needs a configuration of kind analog | `signoff run signoff/core.toml` (commit 9aaf278): drc, lvs, pex, area, core current at code 16, rule script, planted layout fault | SIGNOFF PASS; 123.7 x 66.8 um; Mn1 5.051, 3.146, 7.669 uA against the schematic's +-2 %; rule script 0 on all six rules; fault switch_last_contact caught by lvs | none |
+| R12 | the drawn core needs a configuration of kind analog | `signoff run signoff/core.toml` (the same CI run; also at commit 9aaf278 alone): drc, lvs, pex, area, core current at code 16, rule script, planted layout fault | SIGNOFF PASS; 123.7 x 66.8 um; Mn1 5.051, 3.146, 7.669 uA against the schematic's +-2 %; rule script 0 on all six rules; fault switch_last_contact caught by lvs | none |
 | R13 | R_ext open or shorted | rtl bench (code to a rail, done rises); `make sweep-fault` on the extracted core | rtl: codes 11111 and 00000 with done; extracted core in section 3 | datasheet statement |
-| R14 | CI time unbudgeted | cpu_s of every calibrate run; `make test` prints the time of each bench | 120 to 123 s a whole-circuit run (budget 180 s); CI time in section 4, F7 | none |
+| R14 | CI time unbudgeted | cpu_s of every calibrate run; `make test` prints the time of each bench | 185 to 242 s a whole-circuit run in the CI run (stretch row 180 s, missed there and listed in signoff/pending); CI time in section 4, F7 | none |
 
 ## 2. Second review
 
@@ -35,7 +36,7 @@ with the other blocks as schematics carrying wire loads ("extracted" below).
 |----|--------------|------------|------------|
 | S1 | done stays high from the old calibration while a new search runs | rtl bench cases (en low after done, en high again, short en pulses); `make sweep-en` | fixed: done = done_q & en, done_q cleared while en is low and set only when a search completes; rtl failures 0 |
 | S2 | en dropped during a search leaves an untested trial code | rtl bench drops en at 12 points of a search and in the final cycle; planted fault trial_code_kept (tests/faults) | fixed: trial drives the replica only, the last completed code is kept and restored, done low; the faults check of the sign-off passes (the planted fault fails the rtl bench) |
-| S3 | bias_ok trips near vdd = 0.5 V, and the logic is clocked below 1.08 V | calibrate row release_vdd; bias_ok bench rows (ramps of 10 us, 100 us, 1 ms, a dip to 0 V, a droop to 0.95 V) | fixed: release at 1.200, 1.080, 1.320 V on the 10 us ramp; on a 1 ms ramp at 1.000, 1.010, 1.018 V; after a dip to 0 V and a 10 us ramp back the release comes at 1.200, 1.080, 1.212 V |
+| S3 | bias_ok trips near vdd = 0.5 V, and the logic is clocked below 1.08 V | calibrate row release_vdd; bias_ok bench rows (ramps of 10 us, 100 us, 1 ms, a dip to 0 V, a droop to 0.95 V) | fixed: release at 1.200, 1.080, 1.212 V on the 10 us ramp; on a 1 ms ramp at 1.000, 1.010, 1.018 V; after a dip to 0 V and a 10 us ramp back the release comes at 1.200, 1.080, 1.212 V |
 | S4 | the required output-noise model has no bench | not built yet | listed in signoff/pending (model) |
 
 ## 3. Recorded runs on odd boards
@@ -60,13 +61,13 @@ release_vdd and calibrate_cpu, stated for the 10 us ramp, on a 1 ms ramp).
 
 | id | failing case | covered by | result now |
 |----|--------------|------------|------------|
-| F1 | headroom: -102 mV at ff_hot (omirror's cascode-bias sink, code 0), 15 mV at ss_cold (Mn2's cascode) | headroom bench (commit 9aaf278); design notes, section 3 | met: 98.4, 60.6, 68.5 mV. The PMOS cascodes take their bias from a self-cascode fed by one Mn1 unit (its Vsd grows with current and temperature as the mirrors' Vds,sat does); mirror units 24u/4u; Mn2's cascode 8u/0.3u with xmmc1 10u/0.5u |
-| F2 | the logic left reset at 0.49 V (tt) on a 200 us ramp; codes one LSB off; a second release at 0.62 V after a dip; a README workaround | bias_ok bench with its loads at every corner (rows release_time, vok_rise, vok_fall, release_low, dip_okb, droop_okb, droop_vokb, droop_back); vok_threshold over 30 mismatch samples; rtl cases 11 to 17 (droop after done with en high and low, droop mid-search at each kind of cycle, en rising in a droop, short vok pulse, vok falling in the last cycle, dip to 0 V); calibrate release_vdd; `make vwork`; `make sweep-ramp` | two resets: okb (core alive) clears every register; vokb (supply in range, hysteresis) aborts or holds off a search and is ignored after done. Rising threshold 1.000, 1.010, 1.018 V on a 1 ms ramp, mean + 3 sigma 1.022 V (limit 1.05); falling 0.978, 0.995, 0.987 V, mean - 3 sigma 0.968 V (limit 0.95 at 3 sigma, 0.955 at the corners); release_time 10.5, 12.5, 9.2 us; done 26.5, 28.5, 26.5 us after the 10 us ramp (limit 35 us); rtl failures 0; V_work and the 1 ms whole-circuit ramp below. The README's workaround is gone |
-| F3 | mismatch: code 12 to 20 (sigma 2.1 LSB) with R_trim the same in every sample; gm*R_ext mean +1.9 %, +3 sigma +11.3 % | `make breakdown` (the 30 samples with mismatch on one group at a time); cmp_offset over 30 samples; gmr_mismatch | the comparator's latch was the term (breakdown on the first cut's core: comparator 2.13 LSB sigma, its latch 1.94, its pair 0.64, legs 0.41, core 0); latch resized (NMOS 4u/2u, PMOS 8u/0.5u); offset -9.33 to +9.21 mV at 3 sigma (limit +-10). Centred by the core's sizing (K = 14/3 in units): mean +0.67 %, mean +- 3 sigma -4.28 to +5.61 % (aim +-8 %). Breakdown on the final design (`make breakdown JOBS=6 REUSE=1 VARIANTS="cmp legs core"`, the 30 samples of the sign-off run at commit 3b94446, at commit 9aaf278): code sigma 0.94 LSB with all mismatch, 0.86 with the comparator's alone, 0.41 with the legs' alone, 0 with the core's alone (the strings match); gm*R_ext sigma 1.65, 1.16, 0.61 and 1.09 % (the core moves gm*R_ext with the code fixed) |
+| F1 | headroom: -102 mV at ff_hot (omirror's cascode-bias sink, code 0), 15 mV at ss_cold (Mn2's cascode) | headroom bench; design notes, section 3 | met: 98.4, 60.6, 68.5 mV. The PMOS cascodes take their bias from a self-cascode fed by one Mn1 unit (its Vsd grows with current and temperature as the mirrors' Vds,sat does); mirror units 24u/4u; Mn2's cascode 8u/0.3u with xmmc1 10u/0.5u |
+| F2 | the logic left reset at 0.49 V (tt) on a 200 us ramp; codes one LSB off; a second release at 0.62 V after a dip; a README workaround | bias_ok bench with its loads at every corner (rows release_time, vok_rise, vok_fall, release_low, dip_okb, droop_okb, droop_vokb, droop_back); vok_threshold over 30 mismatch samples; rtl cases 11 to 17 (droop after done with en high and low, droop mid-search at each kind of cycle, en rising in a droop, short vok pulse, vok falling in the last cycle, dip to 0 V); calibrate release_vdd; `make vwork`; `make sweep-ramp` | two resets: okb (core alive) clears every register; vokb (supply in range, hysteresis) aborts or holds off a search and is ignored after done. Rising threshold 1.000, 1.010, 1.018 V on a 1 ms ramp, mean + 3 sigma 1.022 V (limit 1.05); falling 0.978, 0.995, 0.987 V, mean - 3 sigma 0.968 V (limit 0.95 at 3 sigma, 0.955 at the corners); release_time 10.5, 12.5, 9.2 us; done 26.5, 28.5, 25.5 us after the 10 us ramp (limit 35 us); rtl failures 0; V_work and the 1 ms whole-circuit ramp below. The README's workaround is gone |
+| F3 | mismatch: code 12 to 20 (sigma 2.1 LSB) with R_trim the same in every sample; gm*R_ext mean +1.9 %, +3 sigma +11.3 % | `make breakdown` (the 30 samples with mismatch on one group at a time); cmp_offset over 30 samples; gmr_mismatch | the comparator's latch was the term (breakdown on the first cut's core: comparator 2.13 LSB sigma, its latch 1.94, its pair 0.64, legs 0.41, core 0); latch resized (NMOS 4u/2u, PMOS 8u/0.5u); offset -9.33 to +9.21 mV at 3 sigma (limit +-10). Centred by the core's sizing (K = 14/3 in units): mean +0.72 %, mean +- 3 sigma -4.33 to +5.77 % (aim +-8 %). Breakdown on the final design (`make breakdown JOBS=6 REUSE=1 VARIANTS="cmp legs core"`, the 30 samples of the sign-off run at commit 3b94446, at commit 9aaf278): code sigma 0.94 LSB with all mismatch, 0.86 with the comparator's alone, 0.41 with the legs' alone, 0 with the core's alone (the strings match); gm*R_ext sigma 1.65, 1.16, 0.61 and 1.09 % (the core moves gm*R_ext with the code fixed) |
 | F4 | no wire loads | cw_* capacitors, each named and commented with route length and metal: top/annex_gm.sp on pg, g1, pc, rrep, rext, cmp_clk, cmpo, on_b, okb, vokb, cbm4..0, cbr4..0; inside legs (pgl, orep, oext) and omirror on their long nets; the core has none (its extraction replaces them) | in every whole-circuit and block figure of this page |
 | F5 | decks read devices by name and typed the radio load as w=3.8u | startup, trim, loopgain, headroom, core_current as command benches: Mn1, Mn2, the start-up device and the trim switch found by their nets (drain and source either way), the radio loads sized as twice Mn1's units (tests/test_netfind.py) | all run on the extracted core, whose devices are renumbered |
 | F6 | one set of gates moved the core with every trial; pc dipped and iout1 spiked to 20 uA when the legs switched | separate gates cbm = NOT code and cbr = NOT trial (core, dio, FSM's trial output, cosim, rtl bench); disturb bench (core, legs, omirror, on_b from real edges): rows disturb_edge and disturb_shift | the main string holds the completed code through a search (cosim test: cbm4 low mid-search at code 10000); the legs mirror from a reference of their own (pgl), steered, so no core or output node moves: disturb_edge 0.56, 0.46, 0.73 % (limit 2 %, was 149 %), disturb_shift 0.0004 % (limit 0.1 %) |
-| F7 | CI took 16 min 40 s; calibrate_cpu 178 s against 180 s | bench times printed by `make test`; KLU in the whole-circuit and block decks and the loop-gain deck; only the figures' vectors saved | calibrate_cpu 120 to 123 s on the extracted core (334 s before KLU); the loop-gain bench 5 s a corner (140 s before); CI_TIME_TEXT |
+| F7 | CI took 16 min 40 s; calibrate_cpu 178 s against 180 s | bench times printed by `make test`; KLU in the whole-circuit and block decks and the loop-gain deck; only the figures' vectors saved | calibrate_cpu 120 to 123 s on the extracted core at commit 3b94446 (334 s before KLU); the loop-gain bench 5 s a corner (140 s before); the clean-clone CI run of commit 80ded9d took 21 min 51 s on 8 cores (budget 30 min); calibrate_cpu read 185 to 242 s there with every bench running at once, over its 180 s stretch row, which gates nothing and stands in signoff/pending |
 | F8 | the crossings never run | `make crossings`, section 5 | section 5; what misses there is listed in signoff/pending |
 | P1 | a supply detector window of 40 mV that no core-referred threshold holds | vok rows as in F2 | rising threshold at most 1.05 V at every corner and 3 sigma; falling above V_work plus margin and above 0.955 V at the three corners; at the crossings it misses (section 5) |
 | P2 | the core follows every trial code | as F6 | fixed, as F6 |
