@@ -343,3 +343,12 @@ unit) sits 68 mV below Vds,sat at ff_hot_low and 57 mV below it at ss_hot_low, w
 string at code 0; at ss_passive_bcs a core device keeps 17 mV. Code 0 is the bench's bound on
 the code; a calibrated part at those corners runs at codes near 23 (ff) and 10 (ss), where
 the core's current is lower. Listed in signoff/pending.
+
+**A whole-circuit calibration costs more CPU under load.** Symptom: the stretch row
+calibrate_cpu (180 s) read 185 to 242 s in the clean-clone CI run of commit 80ded9d, against
+120 to 123 s in the sign-off run of the same circuit at commit 3b94446 a few hours earlier.
+Cause: the figure is the CPU time of one ngspice process, which on this machine moves with
+the load and the hour: the same deck alone took 150 to 180 s later that day, and a maximum step
+of 50 ns in place of 20 ns cut it by about 17 % with the same figures at tt (hand runs). Not
+changed: the step was tried at tt only. The row gates nothing; it stands in signoff/pending,
+and CI as a whole took 21 min 37 s to 21 min 51 s against its 30 minutes.
