@@ -10,7 +10,7 @@
 * 5 uA (a ratio of whole units, since the kit's width effects make a
 * wider device no K times a unit).
 
-.subckt bmult vdd vss pg g1 g2 rtop
+.subckt bmult vdd vss pg g1 g2 pc rtop hs hsb
 
 * PMOS mirror
 xmp1    cascode pg      vdd    vdd  sg13_lv_pmos w=24u l=4u ng=6  $ mirror unit: low Vsg leaves xmmc2 room at ss_cold

@@ -4,12 +4,12 @@
 * cbm drives the main string (the completed code), cbr the replica (the
 * code on trial), so the core's current holds still during a search.
 
-.subckt core vdd vss pg g1 g2 rtop rrep cbm4 cbm3 cbm2 cbm1 cbm0
+.subckt core vdd vss pg g1 g2 pc rtop rrep hs hsb cbm4 cbm3 cbm2 cbm1 cbm0
 + cbr4 cbr3 cbr2 cbr1 cbr0
 
-xbmult   vdd vss pg g1 g2 rtop bmult
+xbmult   vdd vss pg g1 g2 pc rtop hs hsb bmult
 xstartup vdd vss pg g1 startup
-xtrim    vss rtop rrep cbm4 cbm3 cbm2 cbm1 cbm0 cbr4 cbr3 cbr2 cbr1 cbr0
+xtrim    vdd vss rtop rrep hs cbm4 cbm3 cbm2 cbm1 cbm0 cbr4 cbr3 cbr2 cbr1 cbr0
 +        trim_array
 
 .ends core

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------
 * omirror.sp  cascode bias and two cascoded 10 uA outputs
 * ------------------------------------------------------------------
-.subckt omirror vdd vss pg g1 pc iout1 iout2
+.subckt omirror vdd vss pg g1 pc hs hsb iout1 iout2
 
 * cascode bias: a self-cascode of a short top device over a cascode unit
 * The top device sits in triode under the same gate as the cascode unit,

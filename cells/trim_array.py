@@ -24,7 +24,7 @@ HEAD = """\
 * that unit, so head resistance keeps the binary ratios. The replica's
 * base ends in two units in parallel instead of one: half an LSB shorter.
 
-.subckt trim_array vss rtop rrep cbm4 cbm3 cbm2 cbm1 cbm0 cbr4 cbr3 cbr2 cbr1 cbr0
+.subckt trim_array vdd vss rtop rrep hs cbm4 cbm3 cbm2 cbm1 cbm0 cbr4 cbr3 cbr2 cbr1 cbr0
 """
 
 

@@ -5,33 +5,33 @@
 * SAR FSM as a d_cosim instance between the kit-cell receivers and drivers of dio.
 * The FSM library is built by 'make cosim'; $ROOT is the project's root.
 
-.subckt annex_gm vdd vss clk en rext iout1 iout2 done code4 code3 code2 code1 code0
+.subckt annex_gm vdd vss clk en hi rext iout1 iout2 done code4 code3 code2 code1 code0
 
 * analog blocks
 * g1 and g2 join here; the loop-gain bench breaks the loop at this join
-xcore    vdd vss pg g1 g1 rtop rrep cbm4 cbm3 cbm2 cbm1 cbm0 cbr4 cbr3 cbr2 cbr1 cbr0
+xcore    vdd vss pg g1 g1 pc rtop rrep hs hsb cbm4 cbm3 cbm2 cbm1 cbm0 cbr4 cbr3 cbr2 cbr1 cbr0
 +        core
 xlegs    vdd vss g1 on_b rrep rext                         legs
 xcmp     vdd vss cmp_clk rrep rext cmpo                    cmp
-xomirror vdd vss pg g1 pc iout1 iout2                      omirror
+xomirror vdd vss pg g1 pc hs hsb iout1 iout2               omirror
 xbias_ok vdd vss pg g1 okb vokb                            bias_ok
 
 * logic interface
-xdio vdd vss clk en okb vokb cmpo
+xdio vdd vss clk en hi okb vokb cmpo
 +    fcode4 fcode3 fcode2 fcode1 fcode0 ftrial4 ftrial3 ftrial2 ftrial1 ftrial0
-+    fdone fcmpclk flegson clk_i en_i porn_i vok_i cmp_i
++    fdone fcmpclk flegson fhs clk_i en_i hi_i porn_i vok_i cmp_i
 +    code4 code3 code2 code1 code0 cbm4 cbm3 cbm2 cbm1 cbm0 cbr4 cbr3 cbr2 cbr1 cbr0
-+    done cmp_clk on_b
++    done cmp_clk on_b hs hsb
 +    dio
 
 * SAR FSM, vectors most significant bit first
-aadc [cmp_i vok_i porn_i en_i clk_i] [dcmp dvok dporn den dclk] fsm_in
-afsm [dcmp dvok dporn den dclk]
-+    [dlegson dcmpclk ddone dcode4 dcode3 dcode2 dcode1 dcode0
+aadc [hi_i cmp_i vok_i porn_i en_i clk_i] [dhi dcmp dvok dporn den dclk] fsm_in
+afsm [dhi dcmp dvok dporn den dclk]
++    [dhs dlegson dcmpclk ddone dcode4 dcode3 dcode2 dcode1 dcode0
 +     dtrial4 dtrial3 dtrial2 dtrial1 dtrial0] fsm
-adac [dlegson dcmpclk ddone dcode4 dcode3 dcode2 dcode1 dcode0
+adac [dhs dlegson dcmpclk ddone dcode4 dcode3 dcode2 dcode1 dcode0
 +     dtrial4 dtrial3 dtrial2 dtrial1 dtrial0]
-+    [flegson fcmpclk fdone fcode4 fcode3 fcode2 fcode1 fcode0
++    [fhs flegson fcmpclk fdone fcode4 fcode3 fcode2 fcode1 fcode0
 +     ftrial4 ftrial3 ftrial2 ftrial1 ftrial0] fsm_out
 
 * bridges at mid-rail; 100 ps edges into the kit cells, which give the real ones
@@ -54,7 +54,7 @@ adac [dlegson dcmpclk ddone dcode4 dcode3 dcode2 dcode1 dcode0
 *   +-------------------------------------------------------+
 *   | dio and annex_fsm cells, 300 x 60                     |
 *   +-------------------------------------------------------+
-*     clk  en  done  code4..code0        rext  iout1  iout2
+*     clk  en  hi  done  code4..code0    rext  iout1  iout2
 *
 * Every net runs on Metal2 at 0.2 um, taken as 0.15 fF/um: 18.2 aF/um2 of
 * area and 34.8 aF/um of fringe a side to substrate, and 41 aF/um a side
@@ -62,7 +62,7 @@ adac [dlegson dcmpclk ddone dcode4 dcode3 dcode2 dcode1 dcode0
 * extraction rules).
 cw_pg    pg       vss  35f   $ wire: 230 um of Metal2, core to legs, omirror and bias_ok
 cw_g1    g1       vss  30f   $ wire: 200 um of Metal2, core to omirror and bias_ok
-cw_pc    pc       vss  9f    $ wire: 60 um of Metal2, omirror to legs
+cw_pc    pc       vss  15f   $ wire: 100 um of Metal2, omirror to the core's mirror
 cw_rrep  rrep     vss  18f   $ wire: 120 um of Metal2, trim array to legs and cmp
 cw_rext  rext     vss  30f   $ wire: 200 um of Metal2, R_ext pad to legs and cmp
 cw_clk   cmp_clk  vss  27f   $ wire: 180 um of Metal2, dio to cmp
@@ -80,5 +80,7 @@ cw_cbr3  cbr3     vss  12f   $ wire: 80 um of Metal2, dio to trim array
 cw_cbr2  cbr2     vss  12f   $ wire: 80 um of Metal2, dio to trim array
 cw_cbr1  cbr1     vss  12f   $ wire: 80 um of Metal2, dio to trim array
 cw_cbr0  cbr0     vss  12f   $ wire: 80 um of Metal2, dio to trim array
+cw_hs    hs       vss  30f   $ wire: 200 um of Metal2, dio to trim array, Mn2 and omirror
+cw_hsb   hsb      vss  30f   $ wire: 200 um of Metal2, dio to Mn2 and omirror
 
 .ends annex_gm

@@ -26,6 +26,13 @@ def gates(code, trial=None):
             *ties(code, "cbm"), *ties(code if trial is None else trial, "cbr")]
 
 
+def range_ties(high):
+    """hs and hsb from kit tie cells: the high range while high, as dio drives them after done."""
+    return [f"* {'high' if high else 'low'} range",
+            f"xtie_hs hs vdd 0 {'sg13g2_tiehi' if high else 'sg13g2_tielo'}",
+            f"xtie_hsb hsb vdd 0 {'sg13g2_tielo' if high else 'sg13g2_tiehi'}"]
+
+
 def load_cells(netlist_text):
     """Includes of the core's load blocks that the netlist lacks (a configuration of the core alone
     hands a bench only the core): their schematics, as the whole circuit's configuration has them."""
@@ -34,9 +41,10 @@ def load_cells(netlist_text):
 
 
 def deck(title, header, netlist, supply, analysis, code=16, legs_on=False, extra=(), saved=(), drive=None,
-         source_ohm=2, rext_return="0"):
+         source_ohm=2, rext_return="0", high=False, range_drive=None):
     """supply: the source line of node vsrc; analysis: the .control body; drive: lines that set the
-    strings' gates (cbm4..0, cbr4..0) and on_b in place of the tie cells. vbias_ok reads the
+    strings' gates (cbm4..0, cbr4..0) and on_b in place of the tie cells; high: the range that the
+    tie cells on hs and hsb hold, or range_drive: lines that drive hs and hsb. vbias_ok reads the
     supply current of the core-alive detector. source_ohm = 0 puts the supply source straight
     onto vdd; rext_return is the node the external resistor returns to."""
     legs = "sg13g2_tielo" if legs_on else "sg13g2_tiehi"
@@ -54,12 +62,13 @@ def deck(title, header, netlist, supply, analysis, code=16, legs_on=False, extra
           ["* supply straight onto vdd", supply.replace(" vsrc ", " vdd ", 1)]),
         "",
         *(drive or [*gates(code), f"xtie_legs on_b vdd 0 {legs}"]),
+        *(range_drive or range_ties(high)),
         "",
         "* blocks as the top level joins them",
-        "xcore vdd 0 pg g1 g1 rtop rrep cbm4 cbm3 cbm2 cbm1 cbm0 cbr4 cbr3 cbr2 cbr1 cbr0 core",
+        "xcore vdd 0 pg g1 g1 pc rtop rrep hs hsb cbm4 cbm3 cbm2 cbm1 cbm0 cbr4 cbr3 cbr2 cbr1 cbr0 core",
         "xlegs vdd 0 g1 on_b rrep_leg rext legs",
         "vrep rrep_leg rrep 0",
-        "xomirror vdd 0 pg g1 pc iout1 iout2 omirror",
+        "xomirror vdd 0 pg g1 pc hs hsb iout1 iout2 omirror",
         "vbias_ok vdd vdd_ok 0",
         "xbias_ok vdd_ok 0 pg g1 okb vokb bias_ok",
         "",
