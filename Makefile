@@ -75,7 +75,7 @@ flow-plot:
 	test -f $(FLOW)/orfs/results/ihp-sg13g2/annex_fsm/base/6_final.gds || $(MAKE) flow
 	$(PYTHON_EXE) flow/plot.py $(FLOW)/orfs/results/ihp-sg13g2/annex_fsm/base/6_final.gds docs/fsm_layout.png
 
-calibrate: cosim
+calibrate: cosim layout
 	$(SIM) calibrate --corner tt --samples 0 --out $(BUILD)/signoff/calibrate
 
 char:
@@ -106,29 +106,31 @@ crossings: cosim layout
 JOBS     ?= 3
 VARIANTS ?=
 REUSE    ?=
-breakdown: cosim
+breakdown: cosim layout
 	python3 benches/breakdown.py --samples 30 --jobs $(JOBS) $(if $(REUSE),--reuse) $(VARIANTS)
 
 # R_ext over +-1 LSB in quarter steps (rounding), open and shorted pin,
-# pin load 0 and 30 pF, en dropped 5 us after done
+# pin loads (PINCAPS), en dropped 5 us after done
 sweeps: sweep-rext sweep-fault sweep-pin sweep-en
 
-sweep-rext: cosim
+sweep-rext: cosim layout
 	$(SIM) calibrate --corner tt --samples 0 --out $(BUILD)/signoff/sweep-rext \
 	  --at rext=$$(python3 -c "print(','.join(str(round(20000 + k * $(LSB) / 4)) for k in range(-4, 5)))")
 
-sweep-fault: cosim
-	$(SIM) calibrate --corner tt --samples 0 --out $(BUILD)/signoff/sweep-fault --at rext=1,1e12
+sweep-fault: cosim layout
+	signoff sim benches/board_fault.toml calibrate --corner tt --samples 0 --out $(BUILD)/signoff/sweep-fault
 
-sweep-pin: cosim
-	$(SIM) calibrate --corner tt --samples 0 --out $(BUILD)/signoff/sweep-pin --at pincap=0,3e-11
+# the largest pin load whose code equals the 10 pF code: PINCAPS in F
+PINCAPS ?= 0,1e-11,3e-11,5e-11,7e-11,1e-10,1.5e-10
+sweep-pin: cosim layout
+	$(SIM) calibrate --corner tt --samples 0 $(if $(JOBS),-j $(JOBS)) --out $(BUILD)/signoff/sweep-pin --at pincap=$(PINCAPS)
 
-sweep-en: cosim
+sweep-en: cosim layout
 	$(SIM) calibrate --corner tt --samples 0 --out $(BUILD)/signoff/sweep-en --at endrop=4.95e-5
 
 # en tied high through a slow ramp: the same code as after the 10 us ramp
-sweep-ramp: cosim
-	$(SIM) calibrate --corner $(CORNER) --samples 0 --out $(BUILD)/signoff/sweep-ramp-$(CORNER) --at ramp=1e-3
+sweep-ramp: cosim layout
+	signoff sim benches/board_ramp.toml calibrate --corner $(CORNER) --samples 0 --out $(BUILD)/signoff/sweep-ramp-$(CORNER)
 
 # V_work, the lowest supply at which a search ends within 1 LSB of its code at 1.08 V
 vwork: cosim layout

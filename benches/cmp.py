@@ -5,8 +5,9 @@
 drives inn, as in a search; the core, legs, output mirror and bias_ok are in place. The pin
 resistor returns to a stepped source, so inn moves by k LSB around the point where both drops are
 equal. Each step is a fresh 3 us run with three evaluations, read 0.4 us after the last rising
-edge. k climbs from -2 LSB in 0.5 LSB steps until outp falls, then again over that step in 0.1
-and then 0.02 LSB steps; the trip point is where outp flips, in LSB of inp - inn."""
+edge. The trip point is found by bisection of k over -2 to +2 LSB, eight runs a pin load, to
+1/64 LSB; it is where outp flips, in LSB of inp - inn. A bracket that never leaves an end of the
+range finds no trip point and reads 99 LSB."""
 import sys
 from pathlib import Path
 
@@ -15,9 +16,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from benchlib import blocks, ngspice, whole  # noqa: E402
 
 PINS = (0, 10, 30)
+SPAN_LSB = 2
+HALVINGS = 8
 
 # the search over k, in ngspice's control language
-CONTROL = """\
+CONTROL = f"""\
 op
 let vd0 = v(rrep) - v(rext)
 let lsbv = 0.013 * v(rext)
@@ -30,34 +33,30 @@ echo "lsb_mv = $&lsbmv"
 set worst = 0
 
 * pin load in pF; the names carry it, e.g. trip_lsb_pin30
-foreach pf 0 10 30
+foreach pf {' '.join(map(str, PINS))}
   let cval = $pf * 1e-12 + 1e-18
   alter cpin $&cval
-  set trip = 99
-  set k = -2
-  set step = 0.5
-  repeat 30
-    let vs = $vd0 + $k * $lsbv
+  set low = -{SPAN_LSB}
+  set high = {SPAN_LSB}
+  repeat {HALVINGS}
+    let middle = ($low + $high) / 2
+    set middle = $&middle
+    let vs = $vd0 + $middle * $lsbv
     alter vstep $&vs
     tran 5n 3u
     meas tran outread find v(outp) at=2.9u
     if outread < $half
-      if $step < 0.03
-        let found = $step / 2 - $k
-        set trip = $&found
-        break
-      end
-      let back = $k - $step
-      let finer = $step / 5
-      set k = $&back
-      set step = $&finer
-    end
-    let next = $k + $step
-    set k = $&next
-    if $k > 2.01
-      break
+      set high = $middle
+    else
+      set low = $middle
     end
   end
+  let found = -($low + $high) / 2
+  let stuck = ($low le -{SPAN_LSB - 0.001}) + ($high ge {SPAN_LSB - 0.001})
+  if stuck > 0
+    let found = 99
+  end
+  set trip = $&found
 
   * kickback: largest excursion of each input within 0.4 us of the first edge
   meas tran pre_p find v(rrep) at=0.49u

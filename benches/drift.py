@@ -17,7 +17,7 @@ def main():
     header, netlist, folder = whole.signoff_files()
     calibration = whole.deck("drift: calibration at 27 C", header, netlist, t_stop=T_STOP)
     calibration = calibration.replace(".control\n", ".control\noption temp=27\n", 1)
-    found = figures.calibration(ngspice.values(ngspice.run(calibration, folder, "calibrate27", minutes=12), whole.RAW),
+    found = figures.calibration(ngspice.values(ngspice.run(calibration, folder, "calibrate27"), whole.RAW),
                                 whole.RAMP_END, T_STOP)
     if not found["done_seen"]:
         raise SystemExit("the calibration at 27 C never raised done")
@@ -29,14 +29,17 @@ def main():
         analysis += [f"option temp={temp}", f"tran 50n {T_SETTLED:g} 0 200n", gm1_line]
         analysis += ngspice.measure(f"gm_{temp + 100}", f"find gm1 at={T_SETTLED - 1e-6:g}")
     supply = "vramp vsrc 0 pwl(0 0 10u {vdd})"
-    text = blocks.deck(f"drift: code {found['code']} frozen, -40 to 85 C", header, netlist, supply, analysis,
-                       code=found["code"], saved=gm1_vectors)
-    raw = ngspice.values(ngspice.run(text, folder, "drift"), names)
-    gmr = {temp: raw[f"raw_gm_{temp + 100}"] * figures.R_EXT for temp in TEMPERATURES}
     print(f"code = {found['code']}")
-    for temp in TEMPERATURES:
-        print(f"gmr_{'m' if temp < 0 else ''}{abs(temp)}c = {gmr[temp]:.6g}")
-    print(f"gmr_drift_pct = {measures.drift_pct(gmr):.6g}")
+    # gm R_ext in the low range, gm R_ext / 2 in the high range
+    for high, scale in ((False, 1), (True, 0.5)):
+        label, tail = ("high", "_hi") if high else ("low", "")
+        text = blocks.deck(f"drift: code {found['code']} frozen, -40 to 85 C, {label} range", header, netlist, supply,
+                           analysis, code=found["code"], saved=gm1_vectors, high=high)
+        raw = ngspice.values(ngspice.run(text, folder, f"drift{tail}"), names)
+        gmr = {temp: raw[f"raw_gm_{temp + 100}"] * figures.R_EXT * scale for temp in TEMPERATURES}
+        for temp in TEMPERATURES:
+            print(f"gmr{tail}_{'m' if temp < 0 else ''}{abs(temp)}c = {gmr[temp]:.6g}")
+        print(f"gmr{tail}_drift_pct = {measures.drift_pct(gmr):.6g}")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------
 # headroom.py  least Vds - Vds,sat over the bias devices
 # ------------------------------------------------------------------
-"""Legs on at codes 0 and 31, outputs into the radio's bias inputs, at the corner's supply.
+"""Legs on at codes 0 and 31 in each range, outputs into the radio's bias inputs, at the corner's supply.
 
 The bias devices are found by their nets: the core's mirror, Mn1, Mn2 and Mn2's cascode, and
 every device of the legs and the output mirror whose gate sits on a bias net (pg, pc, pgl, g1), but
@@ -53,24 +53,28 @@ def self_cascode_lower(devices):
 def main():
     header, netlist, folder = whole.signoff_files()
     devices = bias_devices(netlist.read_text())
-    results = []
-    for code in (0, 31):
-        names, analysis, saved = [], [f"tran 50n {T_SETTLED + 1e-6:g} 0 200n"], []
-        for index, (path, model) in enumerate(devices):
-            for quantity in ("vds", "vdss"):
-                vector = whole.op_vector(path.split(".", 1)[0], path.split(".", 1)[1], model, quantity)
-                saved.append(vector)
-                names.append(f"raw_{quantity}{index}")
-                analysis += ngspice.measure(f"{quantity}{index}", f"find {vector} at={T_SETTLED:g}")
-        supply = "vramp vsrc 0 pwl(0 0 10u {vdd})"
-        text = blocks.deck(f"headroom: bias devices at code {code}, legs on", header, netlist, supply, analysis,
-                           code=code, legs_on=True, saved=saved)
-        raw = ngspice.values(ngspice.run(text, folder, f"headroom{code}"), names)
-        results += [(f"{path} (code {code})", raw[f"raw_vds{index}"], raw[f"raw_vdss{index}"]) for index, (path, _) in enumerate(devices)]
-    margin, device = measures.headroom_mv(results)
-    print(f"note: the least margin is at {device}")
+    for high in (False, True):
+        results = []
+        for code in (0, 31):
+            names, analysis, saved = [], [f"tran 50n {T_SETTLED + 1e-6:g} 0 200n"], []
+            for index, (path, model) in enumerate(devices):
+                for quantity in ("vds", "vdss"):
+                    vector = whole.op_vector(path.split(".", 1)[0], path.split(".", 1)[1], model, quantity)
+                    saved.append(vector)
+                    names.append(f"raw_{quantity}{index}")
+                    analysis += ngspice.measure(f"{quantity}{index}", f"find {vector} at={T_SETTLED:g}")
+            supply = "vramp vsrc 0 pwl(0 0 10u {vdd})"
+            label = "high" if high else "low"
+            text = blocks.deck(f"headroom: bias devices at code {code}, legs on, {label} range", header, netlist, supply,
+                               analysis, code=code, legs_on=True, saved=saved, high=high)
+            raw = ngspice.values(ngspice.run(text, folder, f"headroom{code}{'_hi' if high else ''}"), names)
+            results += [(f"{path} (code {code}, {label} range)", raw[f"raw_vds{index}"], raw[f"raw_vdss{index}"])
+                        for index, (path, _) in enumerate(devices)]
+        margin, device = measures.headroom_mv(results)
+        tail = "_hi" if high else ""
+        print(f"note: the least margin in the {'high' if high else 'low'} range is at {device}")
+        print(f"margin{tail}_mv = {margin:.6g}")
     print(f"devices = {len(devices)}")
-    print(f"margin_mv = {margin:.6g}")
 
 
 if __name__ == "__main__":

@@ -27,15 +27,17 @@ def main():
     for step, time in enumerate(times):
         analysis += ngspice.measure(f"ids{step}", f"find ids1 at={time:g}")
         analysis += ngspice.measure(f"vdd{step}", f"find v(vdd) at={time:g}")
-    text = blocks.deck("supply: core current from 1.08 V to 1.32 V, code 16", header, netlist, supply, analysis, saved=ids1_vectors)
-    log = ngspice.run(text, folder, "supply")
     names = [f"raw_{kind}{step}" for step in range(len(LEVELS)) for kind in ("ids", "vdd")]
-    raw = ngspice.values(log, names)
-    currents = [raw[f"raw_ids{step}"] for step in range(len(LEVELS))]
-    supplies = [raw[f"raw_vdd{step}"] for step in range(len(LEVELS))]
-    print(f"core_ua_low = {currents[0] * 1e6:.6g}")
-    print(f"core_ua_high = {currents[-1] * 1e6:.6g}")
-    print(f"core_change_pct = {measures.change_pct(currents, supplies, LEVELS[0], LEVELS[-1]):.6g}")
+    for high in (False, True):
+        label, tail = ("high", "_hi") if high else ("low", "")
+        text = blocks.deck(f"supply: core current from 1.08 V to 1.32 V, code 16, {label} range", header, netlist, supply,
+                           analysis, saved=ids1_vectors, high=high)
+        raw = ngspice.values(ngspice.run(text, folder, f"supply{tail}"), names)
+        currents = [raw[f"raw_ids{step}"] for step in range(len(LEVELS))]
+        supplies = [raw[f"raw_vdd{step}"] for step in range(len(LEVELS))]
+        print(f"core{tail}_ua_low = {currents[0] * 1e6:.6g}")
+        print(f"core{tail}_ua_high = {currents[-1] * 1e6:.6g}")
+        print(f"core_change{tail}_pct = {measures.change_pct(currents, supplies, LEVELS[0], LEVELS[-1]):.6g}")
 
 
 if __name__ == "__main__":

@@ -95,7 +95,7 @@ def calibration_run(run, raw_path):
     raw_path.unlink(missing_ok=True)
     environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(init.parent), OPENBLAS_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", copy.name], cwd=copy.parent, env=environment, capture_output=True,
-                          text=True, timeout=20 * 60)
+                          text=True)
     log = done.stdout + done.stderr
     copy.with_suffix(".log").write_text(log)
     if done.returncode != 0 or ngspice.FATAL.search(log) or not raw_path.is_file():

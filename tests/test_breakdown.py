@@ -96,7 +96,7 @@ def threshold_shifts(netlist, folder):
         "xdut vdd 0 a b out top", ".control", "op",
         *(f'echo "{name} = $&@n.{path}[delvto]"' for name, path in PROBES.items()), ".endc", ".end", ""])
     (folder / "draws.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "draws.sp"], cwd=folder, capture_output=True, text=True, timeout=120,
+    done = subprocess.run(["ngspice", "-b", "draws.sp"], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
     found = dict(re.findall(r"^(x\w+) = (\S+)$", done.stdout, re.M))
     assert done.returncode == 0 and sorted(found) == sorted(PROBES), done.stdout[-2000:] + done.stderr[-2000:]

@@ -190,3 +190,88 @@ def test_a_run_too_short_or_a_garbled_one_fails(end):
         values[3] = float("nan")
     with pytest.raises(measures.MeasureError):
         measures.disturbance(times, values, 20e-6, 46e-6, 5e-6)
+
+
+def step_response(tau, start=10e-6, end=30e-6, before=10e-6, after=20e-6, points=2001):
+    times = [end * k / (points - 1) for k in range(points)]
+    values = [before if time < start else after + (before - after) * math.exp(-(time - start) / tau) for time in times]
+    return times, values
+
+
+def test_settle_after_known_answer():
+    # a first-order step from 10 to 20 settles within 2 % of 20 after tau ln(0.5 / 0.02) = 3.22 tau
+    times, values = step_response(1e-6)
+    assert measures.settle_after(times, values, 10e-6, 30e-6) == pytest.approx(3.22e-6, abs=0.03e-6)
+    times, values = step_response(2e-6)
+    assert measures.settle_after(times, values, 10e-6, 30e-6) == pytest.approx(6.44e-6, abs=0.03e-6)
+
+
+def test_settle_after_falling_step_and_tolerance():
+    times, values = step_response(1e-6, before=20e-6, after=10e-6)
+    # from 20 down to 10: within 2 % of 10 after tau ln(10 / 0.2)
+    assert measures.settle_after(times, values, 10e-6, 30e-6) == pytest.approx(math.log(50) * 1e-6, abs=0.03e-6)
+    assert measures.settle_after(times, values, 10e-6, 30e-6, tolerance=0.04) == pytest.approx(math.log(25) * 1e-6, abs=0.03e-6)
+
+
+def test_settle_after_a_value_still_moving_is_not_settled():
+    times, values = step_response(10e-6)
+    assert measures.settle_after(times, values, 10e-6, 30e-6) == math.inf
+
+
+def test_settle_after_no_change_reads_zero():
+    times = [k * 1e-7 for k in range(302)]
+    assert measures.settle_after(times, [5.0] * 302, 10e-6, 30e-6) == 0
+
+
+@pytest.mark.parametrize("change, end", [(10e-6, 40e-6), (-1e-6, 30e-6), (29e-6, 30e-6)])
+def test_settle_after_outside_the_run_fails(change, end):
+    times, values = step_response(1e-6)
+    with pytest.raises(measures.MeasureError):
+        measures.settle_after(times, values, change, end)
+
+
+def test_settle_after_garbled_input_fails():
+    times, values = step_response(1e-6)
+    with pytest.raises(measures.MeasureError):
+        measures.settle_after(times, values[:-1], 10e-6, 30e-6)
+    with pytest.raises(measures.MeasureError):
+        measures.settle_after(times, values[:-1] + [math.nan], 10e-6, 30e-6)
+
+
+def test_level_changes_counts_crossings_inside_the_window():
+    times = [float(k) for k in range(10)]
+    levels = [0, 0, 1.2, 1.2, 0, 0, 0, 1.2, 1.2, 1.2]
+    assert measures.level_changes(times, levels, 0.6, 0, 9) == 3
+    assert measures.level_changes(times, levels, 0.6, 3, 9) == 2
+    assert measures.level_changes(times, levels, 0.6, 5, 9) == 1
+    assert measures.level_changes(times, [1.2] * 10, 0.6, 0, 9) == 0
+
+
+def test_level_changes_bad_input_fails():
+    with pytest.raises(measures.MeasureError):
+        measures.level_changes([0.0, 1.0], [0.0], 0.6, 0, 1)
+    with pytest.raises(measures.MeasureError):
+        measures.level_changes([0.0, 1.0], [0.0, 1.2], 0.6, 0, 2)
+
+
+def test_half_error_known_answer_and_worst_code():
+    low = [16e3 + 270 * code for code in range(32)]
+    assert measures.half_error_pct(low, [value / 2 for value in low]) == pytest.approx(0, abs=1e-9)
+    # the copy string left out (range switch open) reads 100 %; both strings' full value in parallel with
+    # a third reads 33 %
+    assert measures.half_error_pct(low, low) == pytest.approx(100)
+    assert measures.half_error_pct(low, [value / 3 for value in low]) == pytest.approx(100 / 3)
+    high = [value / 2 for value in low]
+    high[5] *= 1.004
+    high[20] *= 0.998
+    assert measures.half_error_pct(low, high) == pytest.approx(0.4)
+    assert measures.half_error_pct(high, low) > 100
+
+
+def test_half_error_bad_input_fails():
+    with pytest.raises(measures.MeasureError):
+        measures.half_error_pct([1.0, 2.0], [0.5])
+    with pytest.raises(measures.MeasureError):
+        measures.half_error_pct([1.0, 2.0], [0.5, -1.0])
+    with pytest.raises(measures.MeasureError):
+        measures.half_error_pct([], [])

@@ -68,8 +68,7 @@ def klayout_python():
 
 
 def rules(*arguments):
-    return subprocess.run([klayout_python(), str(SCRIPT), *map(str, arguments)], capture_output=True, text=True,
-                          timeout=120)
+    return subprocess.run([klayout_python(), str(SCRIPT), *map(str, arguments)], capture_output=True, text=True)
 
 
 def figures(done):
@@ -82,7 +81,7 @@ def figures(done):
 @pytest.fixture(scope="module")
 def cases(tmp_path_factory):
     folder = tmp_path_factory.mktemp("rule_layouts")
-    done = subprocess.run([klayout_python(), str(GENERATOR), str(folder)], capture_output=True, text=True, timeout=120)
+    done = subprocess.run([klayout_python(), str(GENERATOR), str(folder)], capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert sorted(done.stdout.split()) == sorted(EXPECTED)
     return folder

@@ -62,7 +62,7 @@ def deck(title, header, netlist, supply, analysis, code=16, legs_on=False, extra
           ["* supply straight onto vdd", supply.replace(" vsrc ", " vdd ", 1)]),
         "",
         *(drive or [*gates(code), f"xtie_legs on_b vdd 0 {legs}"]),
-        *(range_drive or range_ties(high)),
+        *(range_ties(high) if range_drive is None else range_drive),
         "",
         "* blocks as the top level joins them",
         "xcore vdd 0 pg g1 g1 pc rtop rrep hs hsb cbm4 cbm3 cbm2 cbm1 cbm0 cbr4 cbr3 cbr2 cbr1 cbr0 core",

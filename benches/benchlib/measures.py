@@ -135,3 +135,45 @@ def disturbance(times, values, t_on, t_off, window):
     edge = max(abs(value / reference - 1) for value in near) * 100
     shift = max(abs(before(t_off) / reference - 1), abs(values[-1] / reference - 1)) * 100
     return {"edge_pct": edge, "shift_pct": shift}
+
+
+def settle_after(times, values, change, end, tolerance=0.02, still=0.002, still_time=2e-6):
+    """Time from a change at 'change' until the value stays within tolerance (a fraction) of its value
+    at 'end'. A value still moving by more than 'still' (a fraction) over the last still_time before
+    'end' has not settled, and reads as infinite."""
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError(f"{len(times)} times for {len(values)} values")
+    if not all(map(math.isfinite, [*times, *values])):
+        raise MeasureError("a sample is not finite")
+    if not (times[0] <= change < end - still_time and end <= times[-1]):
+        raise MeasureError(f"the run from {times[0]:g} to {times[-1]:g} s does not hold {change:g} to {end:g} s")
+    window = [(time, value) for time, value in zip(times, values) if change <= time <= end]
+    final = window[-1][1]
+    if final == 0:
+        raise MeasureError("the final value is zero")
+    tail = [value for time, value in window if time >= end - still_time]
+    if (max(tail) - min(tail)) > still * abs(final):
+        return math.inf
+    outside = [time for time, value in window if abs(value - final) > tolerance * abs(final)]
+    return max(outside, default=change) - change
+
+
+def level_changes(times, values, threshold, start, end):
+    """How often a logic level crosses the threshold between start and end."""
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError(f"{len(times)} times for {len(values)} values")
+    if not all(map(math.isfinite, [*times, *values])):
+        raise MeasureError("a sample is not finite")
+    if not (times[0] <= start < end <= times[-1]):
+        raise MeasureError(f"the run from {times[0]:g} to {times[-1]:g} s does not hold {start:g} to {end:g} s")
+    levels = [value > threshold for time, value in zip(times, values) if start <= time <= end]
+    return sum(earlier != later for earlier, later in zip(levels, levels[1:]))
+
+
+def half_error_pct(low, high):
+    """Largest |2 R_high / R_low - 1| over the codes, in %: the high range's resistor against half the low's."""
+    if len(low) != len(high) or not low:
+        raise MeasureError(f"{len(low)} low-range and {len(high)} high-range resistances")
+    if not all(math.isfinite(value) and value > 0 for value in [*low, *high]):
+        raise MeasureError("a resistance is not a finite positive number")
+    return max(abs(2 * upper / lower - 1) for lower, upper in zip(low, high)) * 100

@@ -24,19 +24,20 @@ def environment():
     return env
 
 
-def run(deck, folder, name, minutes=10):
-    """Write folder/name.sp, run it in ngspice and return its log text."""
+def run(deck, folder, name):
+    """Write folder/name.sp, run it in ngspice and return its log text.
+
+    No wall clock stops the run here: the sign-off's own bench minutes bound it, and a loaded
+    machine takes twice as long for the same deck."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment(), capture_output=True,
-                              text=True, timeout=minutes * 60)
+                              text=True)
     except FileNotFoundError as error:
         raise SimulationError(f"ngspice is not installed: {error}") from None
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{path} ran over {minutes} minutes") from None
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:

@@ -10,6 +10,8 @@ from . import netfind
 
 ROOT = Path(__file__).resolve().parents[2]
 RAMP_END = 10e-6
+HIGH_AFTER = 1e-6      # hi rises this long after the low range's figures are read
+HIGH_WINDOW = 0.5e-6   # the high range's currents are averaged over this window before the read
 
 
 def signoff_files():
@@ -32,7 +34,7 @@ def kit_cells():
     return f'.include "{path}"'
 
 
-TOP_PORTS = ".subckt annex_gm vdd vss clk en rext iout1 iout2 done code4 code3 code2 code1 code0"
+TOP_PORTS = ".subckt annex_gm vdd vss clk en hi rext iout1 iout2 done code4 code3 code2 code1 code0"
 
 
 def top_level(bench_resets=False):
@@ -57,9 +59,16 @@ def top_level(bench_resets=False):
 
 
 def core_devices(netlist_text):
-    """Mn1 and Mn2, each a list of its units, by their nets in the core."""
+    """Mn1 and Mn2, each a list of its units, by their nets in the core. Mn2 is every unit between
+    the drain of the units on g2 and rtop: the high range's units, whose gates switch, too."""
     mn1 = netfind.some(netlist_text, "core", "sg13_lv_nmos", d="g1", g="g1", s="vss")
-    mn2 = netfind.some(netlist_text, "core", "sg13_lv_nmos", g="g2", s="rtop")
+    on_g2 = netfind.terminals(netlist_text, "core", "sg13_lv_nmos", g="g2", s="rtop")
+    if not on_g2:
+        raise netfind.NetlistError("no device sg13_lv_nmos in core with g2 on its gate and rtop on its source")
+    drains = {nets["d"] if nets["s"] == "rtop" else nets["s"] for nets in on_g2.values()}
+    if len(drains) != 1:
+        raise netfind.NetlistError(f"the units on g2 have {len(drains)} drain nets: {sorted(drains)}")
+    mn2 = netfind.some(netlist_text, "core", "sg13_lv_nmos", d=drains.pop(), s="rtop")
     return mn1, mn2
 
 
@@ -69,10 +78,14 @@ def radio_loads(netlist_text):
     lines = ["* radio bias inputs: diode-connected NMOS at Mn1's current density (twice Mn1's units)"]
     for out in (1, 2):
         lines.append(f"viout{out} iout{out} load{out} 0")
-        for copy in range(2):
-            lines += [f"xload{out}_{copy}_{index} load{out} load{out} 0 0 sg13_lv_nmos w={w} l={l}"
-                      for index, (w, l) in enumerate(units)]
+        lines += [f"{name} load{out} load{out} 0 0 sg13_lv_nmos w={w} l={l}"
+                  for name, (w, l) in zip(load_names(len(units), out), units * 2)]
     return lines
+
+
+def load_names(units, out=1):
+    """Instance names of one output's radio load, units being Mn1's unit count."""
+    return [f"xload{out}_{copy}_{index}" for copy in range(2) for index in range(units)]
 
 
 def op_vector(instance, path, model, quantity):
@@ -86,9 +99,11 @@ def op_sum(name, instance, paths, model, quantity):
     return f"let {name} = {' + '.join(vectors)}", vectors
 
 
-def board(loads, r_ext="20k", pin_cap="10p", en="tied", ramp=RAMP_END, bench_resets=False):
+def board(loads, r_ext="20k", pin_cap="10p", en="tied", hi="low", ramp=RAMP_END, bench_resets=False):
     """Sources and loads of the board around xdut; the DUT supply ramps from 0 to vdd in 10 us unless told.
-    bench_resets: okb rises 2 us and vokb 3 us after the ramp, from kit buffers on the bench rail."""
+    en: "tied" high from t = 0, or a source's waveform; hi: "low" or "high" (tied from t = 0), or a
+    source's waveform. bench_resets: okb rises 2 us and vokb 3 us after the ramp, from kit buffers on
+    the bench rail."""
     lines = [
         "* supplies: bench rail for the drivers, DUT rail ramps through its source resistance",
         "vbench vbench 0 {vdd}",
@@ -107,6 +122,11 @@ def board(loads, r_ext="20k", pin_cap="10p", en="tied", ramp=RAMP_END, bench_res
     else:
         lines += ["* en from a kit buffer on the bench rail", f"ven en_gen 0 {en}", "xenable en_drv en_gen vbench 0 sg13g2_buf_2",
                   "ren en_drv en 200", "cen en 0 1p", ""]
+    if hi in ("low", "high"):
+        lines += [f"* hi tied {hi} from t = 0", "rhi vdd hi 1k" if hi == "high" else "rhi hi 0 1k", "chi hi 0 1p", ""]
+    else:
+        lines += ["* hi from a kit buffer on the bench rail", f"vhi hi_gen 0 {hi}", "xhi hi_drv hi_gen vbench 0 sg13g2_buf_2",
+                  "rhi hi_drv hi 200", "chi hi 0 1p", ""]
     if r_ext == "open":
         lines += ["* R_ext open: pin load only", f"cpin rext 0 {pin_cap}", ""]
     else:
@@ -117,7 +137,7 @@ def board(loads, r_ext="20k", pin_cap="10p", en="tied", ramp=RAMP_END, bench_res
         "* logic pins",
         *(f"c{pin} {pin} 0 2p" for pin in ("done", "code4", "code3", "code2", "code1", "code0")),
         "",
-        "xdut vdd 0 clk en rext iout1 iout2 done code4 code3 code2 code1 code0"
+        "xdut vdd 0 clk en hi rext iout1 iout2 done code4 code3 code2 code1 code0"
         + " okb vokb" * bench_resets + " annex_gm",
     ]
     if bench_resets:
@@ -129,20 +149,45 @@ def board(loads, r_ext="20k", pin_cap="10p", en="tied", ramp=RAMP_END, bench_res
     return "\n".join(lines)
 
 
-def deck(title, header, netlist, t_stop=64e-6, window=4e-6, extra=(), **board_options):
-    """The whole deck; the .control part prints raw_* figures at the end of the run, and extra control lines after."""
+def deck(title, header, netlist, t_stop=64e-6, window=4e-6, extra=(), high_read=None, **board_options):
+    """The whole deck; the .control part prints raw_* figures at the end of the run, and extra control lines after.
+
+    The low range's figures are read at t_stop (currents averaged over the window before it). With
+    high_read, hi rises 1 us after t_stop and the high range's figures (RAW_HIGH) are read high_read
+    later, averaged over the last 0.5 us."""
     text = netlist.read_text()
     mn1, mn2 = core_devices(text)
     model = "sg13_lv_nmos"
     gm1, gm1_vectors = op_sum("gm1", "xdut.xcore", mn1, model, "gm")
+    ids1, ids1_vectors = op_sum("ids1", "xdut.xcore", mn1, model, "ids")
     ids2, ids2_vectors = op_sum("ids2", "xdut.xcore", mn2, model, "ids")
+    client = [f"@n.{name}.{model}[gm]" for name in load_names(len(mn1))]
     saved = ["v(vdd)", "v(vbench)", "v(done)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)", "v(xdut.rtop)",
-             "v(xdut.porn_i)", "v(xdut.vok_i)", "i(vramp)", "i(viout1)", "i(viout2)", *gm1_vectors, *ids2_vectors]
+             "v(xdut.porn_i)", "v(xdut.vok_i)", "i(vramp)", "i(viout1)", "i(viout2)", *gm1_vectors, *ids1_vectors,
+             *ids2_vectors, *client]
     start = t_stop - window
     end = t_stop - 0.1e-6  # a find at the last time point is out of interval
+    run_end = t_stop
+    reads = []
+    if high_read is not None:
+        t_hi = t_stop + HIGH_AFTER
+        read = t_hi + high_read
+        run_end = read + 0.1e-6
+        board_options["hi"] = f"pwl(0 0 {t_hi:g} 0 {t_hi + 2e-9:g} {{vdd}})"
+        reads = [
+            f"meas tran m_gm1_hi find gm1 at={read:g}",
+            f"meas tran m_ids1_hi find ids1 at={read:g}",
+            f"meas tran m_ids2_hi find ids2 at={read:g}",
+            f"meas tran m_gml_hi find gml at={read:g}",
+            f"meas tran m_v_rtop_hi find v(xdut.rtop) at={read:g}",
+            f"meas tran m_iout1_hi avg i(viout1) from={read - HIGH_WINDOW:g} to={read:g}",
+            f"meas tran m_iout2_hi avg i(viout2) from={read - HIGH_WINDOW:g} to={read:g}",
+            f"meas tran m_idd_hi avg i(vramp) from={read - HIGH_WINDOW:g} to={read:g}",
+            *(f'echo "{name} = $&m_{name[4:]}"' for name in RAW_HIGH),
+        ]
     control = [
         ".control",
-        f"tran 10n {t_stop:g} 0 50n",
+        f"tran 10n {run_end:g} 0 50n",
         # a failed measure keeps the value set here, which the figures read as 'never'
         "let m_t_done = -1",
         # levels against half the final supply (node vbench), where the FSM's bridges switch: against
@@ -158,13 +203,18 @@ def deck(title, header, netlist, t_stop=64e-6, window=4e-6, extra=(), **board_op
         f"meas tran m_vdd find v(vdd) at={end:g}",
         gm1,
         f"meas tran m_gm1 find gm1 at={end:g}",
+        ids1,
+        f"meas tran m_ids1 find ids1 at={end:g}",
         ids2,
         f"meas tran m_ids2 find ids2 at={end:g}",
+        f"let gml = {' + '.join(client)}",
+        f"meas tran m_gml find gml at={end:g}",
         f"meas tran m_v_rtop find v(xdut.rtop) at={end:g}",
         f"meas tran m_iout1 avg i(viout1) from={start:g} to={t_stop:g}",
         f"meas tran m_iout2 avg i(viout2) from={start:g} to={t_stop:g}",
         f"meas tran m_idd avg i(vramp) from={start:g} to={t_stop:g}",
         *(f'echo "{name} = $&m_{name[4:]}"' for name in RAW),
+        *reads,
         *extra,
         ".endc",
     ]
@@ -178,4 +228,6 @@ def deck(title, header, netlist, t_stop=64e-6, window=4e-6, extra=(), **board_op
 
 
 RAW = ["raw_t_done", "raw_t_release", "raw_v_release", "raw_code4", "raw_code3", "raw_code2", "raw_code1", "raw_code0",
-       "raw_vdd", "raw_gm1", "raw_ids2", "raw_v_rtop", "raw_iout1", "raw_iout2", "raw_idd"]
+       "raw_vdd", "raw_gm1", "raw_ids1", "raw_ids2", "raw_gml", "raw_v_rtop", "raw_iout1", "raw_iout2", "raw_idd"]
+RAW_HIGH = ["raw_gm1_hi", "raw_ids1_hi", "raw_ids2_hi", "raw_gml_hi", "raw_v_rtop_hi", "raw_iout1_hi", "raw_iout2_hi",
+            "raw_idd_hi"]
