@@ -115,3 +115,15 @@ def test_drain_and_source_fit_either_way():
     netlist = ".subckt core vdd vss pg g1 g2 rtop rrep\nxm1 vss g1 g1 vss sg13_lv_nmos w=1.2u l=4u\n.ends\n"
     assert netfind.find(netlist, "core", "sg13_lv_nmos", d="g1", g="g1", s="vss") == ["xm1"]
     assert netfind.find(netlist, "core", "sg13_lv_nmos", d="g1", s="g1") == []
+
+
+def test_switched_mn2_unit_is_part_of_mn2():
+    mn1, mn2 = whole.core_devices(text("core_switched_mn2.sp"))
+    assert mn1 == ["xbmult.xmn1"]
+    assert sorted(mn2) == ["xbmult.xmn2a", "xbmult.xmn2b", "xbmult.xmn2x"]
+
+
+def test_units_on_g2_with_two_drains_fail():
+    netlist = text("core_switched_mn2.sp").replace("xmn2b rtop g2 d2", "xmn2b rtop g2 d3")
+    with pytest.raises(netfind.NetlistError, match="2 drain nets"):
+        whole.core_devices(netlist)
