@@ -8,6 +8,7 @@
 //   edge 0        en_s1 <= 1            synchronizer, first stage
 //   edge 1        en_s2 <= 1            synchronizer, second stage
 //   edge 2        legs_on <= 1, trial <= 10000      search starts
+//                 hs <= 0: the search runs in the low range
 //   edges 3..9    settling, 8 cycles at trial 10000 (cycles 2..9)
 //   edge 10+3j    trial bit b = 4-j set
 //   edge 11+3j    settling, second cycle
@@ -15,6 +16,7 @@
 //   edge 13+3j    cmp read: bit b cleared if cmp = 1; next trial set
 //   edge 25       bit 0 decided, final trial on the replica string
 //   edge 26       done <= 1, legs off, code <= trial, disarmed;
+//                 completed <= 1, hs <= hi_s2 (the high range if asked);
 //                 the clock gate closes from edge 27 on
 //
 // trial drives the replica string; code drives the main string and
@@ -36,9 +38,24 @@
 // register.
 // cmp = 1 means the replica drop is above the R_ext drop (R too large).
 //
+// Range. hi (a level) is synchronized on the free-running clk, never on
+// the gated one, and hs, the high range, is a flop on clk:
+//   hs <= hi_s2 & completed & no search running after the edge
+// completed is set by the edge that completes a search (edge 26; also
+// when en fell in the last cycle and done stays low) and is cleared
+// only by por_n. A search always runs in the low range: hs falls on
+// the edge that turns the legs on (edge 2) at the latest and stays low
+// until the edge that ends it. After done, hs follows hi whether the
+// clock gate is closed (en high) or not (en low): it rises on the third
+// edge after hi rises and falls on the second after hi falls. An
+// abandoned search (en or vok low) returns hs to hi_s2 & completed;
+// vok changes nothing after done; por_n low clears hs at once, and the
+// low range holds until the next done.
+//
 // Reset release is safe by construction: after por_n rises the
-// synchronizers hold en_s2 and vok_s2 low for at least two edges, so no
-// register but en_s1 and vok_s1 changes in the first cycle.
+// synchronizers hold en_s2, vok_s2 and hi_s2 low for at least two
+// edges, so no register but en_s1, vok_s1 and hi_s1 changes in the
+// first cycle.
 
 `timescale 1ns/1ps
 
@@ -48,11 +65,13 @@ module annex_fsm (
   input  logic       por_n,    // core-alive reset, active low, asynchronous
   input  logic       vok,      // supply in range, asynchronous
   input  logic       cmp,      // 1 = replica drop above R_ext drop
+  input  logic       hi,       // high range asked, a level
   output logic [4:0] code,     // last completed code, main string and pins
   output logic [4:0] trial,    // code on trial, replica string
   output logic       done,     // calibration complete
   output logic       cmp_clk,  // comparator clock, one pulse per bit
-  output logic       legs_on   // measurement legs enable
+  output logic       legs_on,  // measurement legs enable
+  output logic       hs        // high range on: range switch, Mn2 units, omirror
 );
 
   localparam logic [4:0] CODE_MID = 5'b10000;
@@ -102,6 +121,23 @@ module annex_fsm (
     else        vok_s2 <= vok_s1;
   end
 
+  // ---------------- hi synchronizer, the same way ----------------
+  logic hi_clr_n;
+  logic hi_s1;
+  logic hi_s2;
+
+  assign hi_clr_n = por_n & hi;
+
+  always_ff @(posedge clk or negedge hi_clr_n) begin
+    if (!hi_clr_n) hi_s1 <= 1'b0;
+    else           hi_s1 <= 1'b1;
+  end
+
+  always_ff @(posedge clk or negedge por_n) begin
+    if (!por_n) hi_s2 <= 1'b0;
+    else        hi_s2 <= hi_s1;
+  end
+
   // ---------------- clock gate ----------------
   // Latch transparent while clk is low, so the gated clock never
   // glitches. It opens at once on por_n low and within one cycle of
@@ -125,6 +161,7 @@ module annex_fsm (
   logic [2:0] bit_index;    // bit under trial, 4..0
   logic [1:0] phase;        // 0 set, 1 settle, 2 compare
   logic       done_q;
+  logic       completed;    // a search has completed since por_n
 
   state_t     state_d;
   logic [2:0] count_d;
@@ -135,6 +172,7 @@ module annex_fsm (
   logic       done_d;
   logic       cmp_clk_d;
   logic       legs_on_d;
+  logic       completed_d;
 
   always_comb begin
     state_d     = state;
@@ -196,9 +234,10 @@ module annex_fsm (
       endcase
     end
 
-    cmp_clk_d = (state_d == S_TRIAL) && (phase_d == 2'd2);
-    legs_on_d = (state_d == S_SETTLE) || (state_d == S_TRIAL) ||
-                (state_d == S_FINAL);
+    cmp_clk_d   = (state_d == S_TRIAL) && (phase_d == 2'd2);
+    legs_on_d   = (state_d == S_SETTLE) || (state_d == S_TRIAL) ||
+                  (state_d == S_FINAL);
+    completed_d = completed || ((state == S_FINAL) && (state_d == S_DONE));
   end
 
   always_ff @(posedge gclk or negedge por_n) begin
@@ -211,6 +250,7 @@ module annex_fsm (
       code      <= CODE_MID;
       cmp_clk   <= 1'b0;
       legs_on   <= 1'b0;
+      completed <= 1'b0;
     end else begin
       state     <= state_d;
       count     <= count_d;
@@ -220,6 +260,7 @@ module annex_fsm (
       code      <= code_d;
       cmp_clk   <= cmp_clk_d;
       legs_on   <= legs_on_d;
+      completed <= completed_d;
     end
   end
 
@@ -234,5 +275,16 @@ module annex_fsm (
   end
 
   assign done = done_q & en;
+
+  // ---------------- range ----------------
+  // A flop on the free-running clk, so hs is glitch-free and moves with
+  // hi while the sequencer's clock is gated. completed_d and legs_on_d
+  // are the sequencer's next state: they hold while its clock is gated,
+  // and on the edge that starts a search (taken by both clocks, the gate
+  // being open outside S_DONE) hs falls as legs_on rises.
+  always_ff @(posedge clk or negedge por_n) begin
+    if (!por_n) hs <= 1'b0;
+    else        hs <= hi_s2 & completed_d & ~legs_on_d;
+  end
 
 endmodule

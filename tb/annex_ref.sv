@@ -17,6 +17,11 @@
 //   vok          not seen high: a running search is abandoned (trial back
 //                to code, legs and comparator clock off) and the next one
 //                waits; once disarmed after done, vok is ignored
+//   hi, hs       hi is seen as en is; completed is set when a search
+//                reaches n = 24 and cleared only by por_n. After each edge
+//                hs = (hi as seen before the edge) & completed & no search
+//                running after it: low on the edge a search starts, low
+//                through it, high again on the edge it completes
 
 `timescale 1ns/1ps
 
@@ -26,11 +31,13 @@ module annex_ref (
   input  logic       por_n,
   input  logic       vok,
   input  logic       cmp,
+  input  logic       hi,
   output logic [4:0] code,
   output logic [4:0] trial,
   output logic       done,
   output logic       cmp_clk,
-  output logic       legs_on
+  output logic       legs_on,
+  output logic       hs
 );
 
   localparam int N_SETTLE = 8;
@@ -46,6 +53,10 @@ module annex_ref (
   bit         vok_high_at_edge;
   bit         vok_low_since;
   bit         vok_seen;
+  bit         hi_high_at_edge;
+  bit         hi_low_since;
+  bit         hi_seen;
+  bit         completed;
   bit         armed;
   bit         running;
   int         n;
@@ -64,6 +75,8 @@ module annex_ref (
 
   always @(negedge vok) vok_low_since = 1;
 
+  always @(negedge hi) hi_low_since = 1;
+
   always @(posedge clk or negedge por_n) begin
     if (!por_n) begin
       high_at_edge     = 0;
@@ -72,6 +85,11 @@ module annex_ref (
       vok_high_at_edge = 0;
       vok_low_since    = 1;
       vok_seen         = 0;
+      hi_high_at_edge  = 0;
+      hi_low_since     = 1;
+      hi_seen          = 0;
+      completed        = 0;
+      hs               = 0;
       armed            = 1;
       running          = 0;
       n                = 0;
@@ -111,19 +129,25 @@ module annex_ref (
         n       = n + 1;
         cmp_clk = compare_cycle(n);
         if (n == N_DONE) begin
-          running = 0;
-          done_r  = !low_since;   // not set if en fell in this cycle
-          code    = trial;
-          legs_on = 0;
+          running   = 0;
+          done_r    = !low_since;   // not set if en fell in this cycle
+          code      = trial;
+          legs_on   = 0;
+          completed = 1;
         end
       end
-      // en and vok sampling, for the next edge
+      // range, with hi as seen before this edge
+      hs = hi_seen && completed && !running;
+      // en, vok and hi sampling, for the next edge
       seen             = high_at_edge && !low_since;
       high_at_edge     = en;
       low_since        = !en;
       vok_seen         = vok_high_at_edge && !vok_low_since;
       vok_high_at_edge = vok;
       vok_low_since    = !vok;
+      hi_seen          = hi_high_at_edge && !hi_low_since;
+      hi_high_at_edge  = hi;
+      hi_low_since     = !hi;
     end
   end
 

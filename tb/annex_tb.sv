@@ -10,6 +10,10 @@
 // The main string (code) must hold the last completed code through a
 // search; a supply droop (vok low) aborts a search but never touches a
 // completed code or done.
+// Range rules, checked beside the model: hs is never high while legs_on
+// is, nor before a search has completed since por_n; after done, hs
+// follows hi within three clock edges, with the sequencer's clock gated
+// (en high) or not (en low).
 // The expected code of a search is the closed form
 //   floor((R_ext - R_rep(0)) / R_LSB), clamped to 0..31.
 // Every cycle the outputs of annex_fsm are compared with annex_ref at
@@ -31,16 +35,19 @@ module annex_tb;
   logic       por_n = 1'b0;
   logic       vok = 1'b0;
   logic       cmp = 1'b0;
+  logic       hi = 1'b0;
   wire  [4:0] code;
   wire  [4:0] trial;
   wire        done;
   wire        cmp_clk;
   wire        legs_on;
+  wire        hs;
   wire  [4:0] ref_code;
   wire  [4:0] ref_trial;
   wire        ref_done;
   wire        ref_cmp_clk;
   wire        ref_legs_on;
+  wire        ref_hs;
 
   real        r_ext = 20000.0;
   bit         toggle_cmp = 0;   // cmp toggles freely instead of comparing
@@ -50,15 +57,15 @@ module annex_tb;
   int         reported = 0;
 
   annex_fsm dut (
-    .clk (clk), .en (en), .por_n (por_n), .vok (vok), .cmp (cmp),
+    .clk (clk), .en (en), .por_n (por_n), .vok (vok), .cmp (cmp), .hi (hi),
     .code (code), .trial (trial), .done (done), .cmp_clk (cmp_clk),
-    .legs_on (legs_on)
+    .legs_on (legs_on), .hs (hs)
   );
 
   annex_ref model (
-    .clk (clk), .en (en), .por_n (por_n), .vok (vok), .cmp (cmp),
+    .clk (clk), .en (en), .por_n (por_n), .vok (vok), .cmp (cmp), .hi (hi),
     .code (ref_code), .trial (ref_trial), .done (ref_done),
-    .cmp_clk (ref_cmp_clk), .legs_on (ref_legs_on)
+    .cmp_clk (ref_cmp_clk), .legs_on (ref_legs_on), .hs (ref_hs)
   );
 
   always #(T_CLK/2) clk = ~clk;
@@ -93,9 +100,9 @@ module annex_tb;
   task automatic fail(input string what);
     failures++;
     if (reported < 20) begin
-      $display("FAIL at %0t: %s (code %b trial %b done %b cmp_clk %b legs_on %b; model %b %b %b %b %b)",
-               $time, what, code, trial, done, cmp_clk, legs_on,
-               ref_code, ref_trial, ref_done, ref_cmp_clk, ref_legs_on);
+      $display("FAIL at %0t: %s (code %b trial %b done %b cmp_clk %b legs_on %b hs %b; model %b %b %b %b %b %b)",
+               $time, what, code, trial, done, cmp_clk, legs_on, hs,
+               ref_code, ref_trial, ref_done, ref_cmp_clk, ref_legs_on, ref_hs);
       reported++;
     end
   endtask
@@ -108,8 +115,8 @@ module annex_tb;
   // cycle by cycle against the reference model
   always @(negedge clk) begin
     if (check_on) begin
-      check({code, trial, done, cmp_clk, legs_on} ===
-            {ref_code, ref_trial, ref_done, ref_cmp_clk, ref_legs_on},
+      check({code, trial, done, cmp_clk, legs_on, hs} ===
+            {ref_code, ref_trial, ref_done, ref_cmp_clk, ref_legs_on, ref_hs},
             "outputs differ from the reference model");
       if (!legs_on)
         check(trial === code, "trial differs from code with no search running");
@@ -128,6 +135,26 @@ module annex_tb;
   always @(negedge clk) begin
     if (check_on && legs_on)
       check(code === code_at_start, "code moved during a search");
+  end
+
+  // rule: a search runs in the low range, and the high range waits for
+  // a completed search after por_n (done marks one in every case here);
+  // checked mid-cycle and 1 ns after every rising edge
+  bit done_since_reset = 0;
+  always @(negedge por_n) done_since_reset = 0;
+  always @(posedge done) done_since_reset = 1;
+
+  task automatic range_rules();
+    if (check_on) begin
+      check(!(hs === 1'b1 && legs_on === 1'b1), "hs high while legs_on is high");
+      check(!(hs === 1'b1 && !done_since_reset), "hs high before a done since por_n");
+    end
+  endtask
+
+  always @(negedge clk) range_rules();
+  always @(posedge clk) begin
+    #1;
+    range_rules();
   end
 
   // gated clock edges, counted in windows
@@ -210,6 +237,32 @@ module annex_tb;
     cycles(3);
   endtask
 
+  // hi set to v after done: hs must follow within three rising edges,
+  // with code, done and the search outputs untouched, then hold n cycles
+  task automatic follow(input logic v, input int n, input string name);
+    logic [4:0] c;
+    logic       d;
+    int         k;
+    c = code;
+    d = done;
+    to_slot();
+    hi = v;
+    k = 0;
+    while (hs !== v && k < 5) begin
+      @(posedge clk);
+      #1;
+      k++;
+    end
+    check(hs === v && k <= 3,
+          $sformatf("%s: hs %b after %0d edges, hi %b", name, hs, k, v));
+    for (int i = 0; i < n; i++) begin
+      cycles(1);
+      check(hs === v && code === c && trial === c && done === d &&
+            legs_on === 1'b0 && cmp_clk === 1'b0,
+            {name, ": hs, code or done moved after the change"});
+    end
+  endtask
+
   // ---------------- the sequence of tests ----------------
   logic [4:0] held;
   int         e;
@@ -227,18 +280,25 @@ module annex_tb;
 
   initial begin
     $timeformat(-9, 0, " ns", 12);
-    // power-up: por_n low with en low
+    // power-up: por_n low with en low, hi tied high from the start; the
+    // high range waits for the first done
     por_n = 1'b0;
     en    = 1'b0;
+    hi    = 1'b1;
     #(3 * T_CLK + 130);
     check(code === 5'b10000 && done === 1'b0 && legs_on === 1'b0 &&
-          cmp_clk === 1'b0, "reset values");
+          cmp_clk === 1'b0 && hs === 1'b0, "reset values");
     por_n = 1'b1;
     vok   = 1'b1;
     check_on = 1;
     cycles(3);
 
-    // 1. every code, at the centre of its step and near both edges
+    hold(10, 5'b10000, 1'b0, "hi high from power-up, en low: search or range before done");
+    check(hs === 1'b0, "hi high from power-up: hs high before any search");
+
+    // 1. every code, at the centre of its step and near both edges, hi
+    // high: each search drops hs from its start to its done, en low
+    // between them keeps the high range
     for (int c = 0; c < 32; c++) begin
       search(R_BASE + R_LSB * c, $sformatf("centre %0d", c));
       rearm();
@@ -258,7 +318,10 @@ module annex_tb;
     search(30000.0, "R_ext 30 kOhm");
     rearm();
     search(12000.0, "R_ext 12 kOhm");
+    check(hs === 1'b1, "hi high: hs low after done");
     rearm();
+    check(hs === 1'b1, "hi high, en low: hs low");
+    follow(1'b0, 3, "hi falling with en low");
 
     // 3. en tied high after done: one calibration, clock gated, code held
     search(21000.0, "before gating");
@@ -520,6 +583,161 @@ module annex_tb;
     por_n = 1'b1;
     hold(8, 5'b10000, 1'b0, "after a dip: search before vok");
     vok_back(23500.0, "search after a dip");
+    held = code;
+
+    // 18. hi rising and falling after done with en high: the sequencer's
+    // clock is gated, hs follows hi all the same
+    toggle_cmp = 1;
+    cycles(2);
+    gclk_edges = 0;
+    follow(1'b1, 20, "hi rising after done, en high");
+    follow(1'b0, 20, "hi falling after done, en high");
+    follow(1'b1, 5, "hi rising again after done, en high");
+    // a short hi low pulse: hs drops for one cycle, then returns
+    to_slot();
+    hi = 1'b0;
+    #40;
+    hi = 1'b1;
+    cycles(4);
+    check(hs === 1'b1, "short hi low pulse after done: hs not back");
+    check(gclk_edges == 0,
+          $sformatf("hi after done: %0d gated clock edges", gclk_edges));
+    check(code === held && done === 1'b1, "hi after done, en high: code or done moved");
+    toggle_cmp = 0;
+
+    // 19. hi after done with en low: the high range holds with no search
+    to_slot();
+    en = 1'b0;
+    toggle_cmp = 1;
+    cycles(3);
+    check(hs === 1'b1 && done === 1'b0, "en low after done, hi high: not in the high range");
+    follow(1'b0, 20, "hi falling after done, en low");
+    follow(1'b1, 20, "hi rising after done, en low");
+    toggle_cmp = 0;
+
+    // 20. en high with hi high: the search runs in the low range, from the
+    // edge that turns the legs on, and done returns to the high range
+    to_slot();
+    r_ext = 20100.0;
+    en = 1'b1;
+    @(posedge clk);
+    t0 = $time;
+    @(posedge legs_on);
+    #1;
+    check(hs === 1'b0 && $time - t0 == 2 * T_CLK + 1,
+          $sformatf("search start: legs on %0t after the first edge, hs %b",
+                    $time - t0 - 1, hs));
+    finish(t0, 20100.0, "search with hi high");
+    check(hs === 1'b1, "hi high: hs not back high at done");
+    held = code;
+
+    // 21. hi toggled mid-search, at each kind of cycle: hs stays low
+    // through the search; after done it follows hi
+    for (int i = 0; i < 12; i++) begin
+      rearm();
+      hi = (i % 2) ? 1'b0 : 1'b1;
+      cycles(3);
+      r_ext = (i % 3 == 0) ? 21700.0 : 18300.0;
+      to_slot();
+      en = 1'b1;
+      @(posedge clk);
+      t0 = $time;
+      #(T_CLK/4);
+      cycles(drop_point(i) - 1);
+      case (i % 4)
+        0, 1: hi = ~hi;
+        default: begin
+          // a short pulse of the other level
+          hi = ~hi;
+          #40;
+          hi = ~hi;
+        end
+      endcase
+      finish(t0, r_ext, $sformatf("hi changed %0d cycles into a search", drop_point(i)));
+      cycles(3);
+      check(hs === hi, $sformatf("hi changed %0d cycles into a search: hs %b after done, hi %b",
+                                 drop_point(i), hs, hi));
+    end
+    hi = 1'b1;
+    cycles(3);
+    check(hs === 1'b1, "hi high after the mid-search cases: hs low");
+    held = code;
+
+    // 22. okb dip with hi high, en high: low range at once, a new search
+    // after release, the high range again only at its done
+    to_slot();
+    por_n = 1'b0;
+    #1;
+    check(hs === 1'b0 && code === 5'b10000 && done === 1'b0,
+          "okb dip, hi high: hs or code not reset at once");
+    cycles(3);
+    to_slot();
+    por_n = 1'b1;
+    r_ext = 22300.0;
+    @(posedge clk);
+    t0 = $time;
+    e = 0;
+    forever begin
+      @(posedge clk);
+      #1;
+      e++;
+      if (done === 1'b1 || e >= N_SEARCH + 10) break;
+      check(hs === 1'b0, "okb dip, hi high: hs high before the next done");
+    end
+    check(done === 1'b1 && e == N_SEARCH && code == expected_code(22300.0),
+          $sformatf("okb dip, hi high, en high: done %0d edges after release, code %0d",
+                    e, code));
+    check(hs === 1'b1, "okb dip, hi high: hs not high at the next done");
+    // with en low: the low range holds until a search completes
+    held = code;
+    to_slot();
+    en = 1'b0;
+    cycles(3);
+    to_slot();
+    por_n = 1'b0;
+    #1;
+    check(hs === 1'b0, "okb dip, hi high, en low: hs not low at once");
+    cycles(2);
+    to_slot();
+    por_n = 1'b1;
+    hold(30, 5'b10000, 1'b0, "okb dip, hi high, en low: code moved or search");
+    check(hs === 1'b0, "okb dip, hi high, en low: hs high with no done");
+    search(19200.0, "search after an okb dip with en low");
+    check(hs === 1'b1, "okb dip, en low: hs not high at the done after it");
+    held = code;
+
+    // 23. vok droop with hi high: after done nothing moves, en high and
+    // en low; mid-search the search is abandoned and the last completed
+    // code's range returns until vok is back
+    toggle_cmp = 1;
+    cycles(2);
+    gclk_edges = 0;
+    vok = 1'b0;
+    hold(20, held, 1'b1, "droop after done, hi high, en high: code or done moved");
+    check(hs === 1'b1, "droop after done, hi high, en high: hs moved");
+    vok = 1'b1;
+    hold(10, held, 1'b1, "droop after done, hi high, en high: code or done moved after");
+    check(hs === 1'b1 && gclk_edges == 0, "droop after done, hi high: hs moved or clock ran");
+    to_slot();
+    en = 1'b0;
+    cycles(3);
+    vok = 1'b0;
+    hold(20, held, 1'b0, "droop after done, hi high, en low: code moved or search");
+    check(hs === 1'b1, "droop after done, hi high, en low: hs moved");
+    vok = 1'b1;
+    cycles(3);
+    toggle_cmp = 0;
+    r_ext = 17900.0;
+    to_slot();
+    en = 1'b1;
+    cycles(13);
+    check(hs === 1'b0 && legs_on === 1'b1, "droop mid-search, hi high: not searching in the low range");
+    vok = 1'b0;
+    cycles(3);
+    hold(5, held, 1'b0, "droop mid-search, hi high: completed code not restored");
+    check(hs === 1'b1, "droop mid-search, hi high: the completed code's range not back");
+    vok_back(17900.0, "search after a droop, hi high");
+    check(hs === 1'b1, "search after a droop, hi high: hs not high at done");
 
     cycles(5);
     check_on = 0;
