@@ -4,14 +4,14 @@
 //
 // vlnggen orders the ports of the library by its own rules, so the
 // d_cosim instance sees exactly two vectors, most significant bit first:
-//   d_in  [cmp vok por_n en clk]
-//   d_out [legs_on cmp_clk done code4 .. code0 trial4 .. trial0]
+//   d_in  [hi cmp vok por_n en clk]
+//   d_out [hs legs_on cmp_clk done code4 .. code0 trial4 .. trial0]
 
 `timescale 1ns/1ps
 
 module annex_fsm_cosim (
-  input  [4:0]  din,    // {cmp, vok, por_n, en, clk}
-  output [12:0] dout    // {legs_on, cmp_clk, done, code[4:0], trial[4:0]}
+  input  [5:0]  din,    // {hi, cmp, vok, por_n, en, clk}
+  output [13:0] dout    // {hs, legs_on, cmp_clk, done, code[4:0], trial[4:0]}
 );
 
   annex_fsm u_fsm (
@@ -20,11 +20,13 @@ module annex_fsm_cosim (
     .por_n   (din[2]),
     .vok     (din[3]),
     .cmp     (din[4]),
+    .hi      (din[5]),
     .trial   (dout[4:0]),
     .code    (dout[9:5]),
     .done    (dout[10]),
     .cmp_clk (dout[11]),
-    .legs_on (dout[12])
+    .legs_on (dout[12]),
+    .hs      (dout[13])
   );
 
 endmodule

@@ -7,6 +7,8 @@ deck that does not print its figures fails.
 okb rising at 3.2 us is seen low by three clock edges; at 0.2 us it
 rises before the first edge the model sees, so only the low level from
 time zero can have reset the registers (code 10000, not 00000).
+hi rises after done, with the FSM's clock gated (en tied high), and
+falls again: hs follows through the library and dio, hsb opposite.
 """
 import os
 import re
@@ -33,7 +35,9 @@ def run_smoke(tmp_path: Path, t_ok: str, source: Path = DECK) -> dict:
     out = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, env=env,
                          capture_output=True, text=True, timeout=600).stdout
     figures = {}
-    for name in ("done_cycles", "code", "code4_in_reset", "cbm4_mid_v", "cbr4_v"):
+    for name in ("done_cycles", "code", "code4_in_reset", "cbm4_mid_v", "cbr4_v",
+                 "hs_max_before_v", "hs_rise_edges", "hs_fall_edges", "hs_high_v", "hsb_high_v",
+                 "hs_low_v", "hs_skew_rise_ns", "hs_skew_fall_ns", "code_after_hi", "done_after_hi"):
         found = re.findall(rf"^{name} = (\S+)$", out, flags=re.M)
         assert len(found) == 1, f"{name} printed {len(found)} times:\n{out[-2000:]}"
         figures[name] = float(found[0])
@@ -47,6 +51,15 @@ def test_search_after_reset(tmp_path, t_ok):
     assert f["cbm4_mid_v"] < 0.1, "main string left the completed code 10000 during the search"
     assert f["code"] == 10, "stand-in comparator answers 1 0 1 0 1 give 01010"
     assert f["done_cycles"] == pytest.approx(26, abs=0.05)
+    # the range: low range from reset through the search, hs after done
+    # on the third edge after hi rises and the second after it falls
+    assert f["hs_max_before_v"] < 0.1, "hs high before done or before hi"
+    assert f["hs_rise_edges"] == 3
+    assert f["hs_fall_edges"] == 2
+    assert f["hs_high_v"] > 1.1 and f["hsb_high_v"] < 0.1, "hs high and hsb low not reached with hi high"
+    assert f["hs_low_v"] < 0.1, "hs not back low after hi fell"
+    assert abs(f["hs_skew_rise_ns"]) < 2 and abs(f["hs_skew_fall_ns"]) < 2, "hs and hsb apart by ns"
+    assert f["code_after_hi"] == 10 and f["done_after_hi"] == 1, "hi moved the code or done"
 
 
 def test_missing_param_fails(tmp_path):
