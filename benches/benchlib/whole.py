@@ -161,7 +161,7 @@ def deck(title, header, netlist, t_stop=64e-6, window=4e-6, extra=(), high_read=
     gm1, gm1_vectors = op_sum("gm1", "xdut.xcore", mn1, model, "gm")
     ids1, ids1_vectors = op_sum("ids1", "xdut.xcore", mn1, model, "ids")
     ids2, ids2_vectors = op_sum("ids2", "xdut.xcore", mn2, model, "ids")
-    client = [f"@n.{name}.{model}[gm]" for name in load_names(len(mn1))]
+    client = [f"@n.{name}.n{model}[gm]" for name in load_names(len(mn1))]
     saved = ["v(vdd)", "v(vbench)", "v(done)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)", "v(xdut.rtop)",
              "v(xdut.porn_i)", "v(xdut.vok_i)", "i(vramp)", "i(viout1)", "i(viout2)", *gm1_vectors, *ids1_vectors,
              *ids2_vectors, *client]
