@@ -13,7 +13,9 @@
    check_gmr_ekv95_pp, 2026-12-25).
 2. Trim: R(code) of both strings, as simulated, and as R_base + code x R_lsb + switches.
 3. Search: the SAR over the replica string against I_ext * R_ext plus the comparison's offset.
-4. gm*R_ext after calibration.
+4. gm*R_ext after calibration, and in the high range gm*R_ext / 2: the same code, the main
+   string's copy in parallel (R_hi(code), as simulated) and K_hi = the Mn2 units of the high
+   range over Mn1's, with the core's I_spec and theta as fitted in the low range.
 5. Output current noise of iout1, a hand equation against ngspice .noise.
 
 Sources
@@ -33,7 +35,7 @@ Sources
 Parameters come from the model bench (benches/model.py), which writes them to
 model_params.json in its run folder; load() refuses a file with any parameter missing or garbled.
 
-Usage:  python3 model/annex_gm.py PARAMS.json [--rext OHM]
+Usage:  python3 model/annex_gm.py PARAMS.json [--rext OHM] [--range low|hi]
 """
 
 import argparse
@@ -188,8 +190,13 @@ class Core:
             raise ParameterError(f"core parameter theta = {theta!r} is not a number")
         self.ispec1, self.theta, self.n1, self.n2, self.k, self.law = ispec, theta, n1, n2, k, law
         self.ispec2 = k * ispec * n2 / n1
+        self.temp_c = temp_c
         self.ut = thermal_voltage(temp_c)
         self.a = 2 * theta * self.ut
+
+    def with_k(self, k):
+        """The same devices with K units of Mn2 (the high range's)."""
+        return Core(self.ispec1, self.theta, self.n1, self.n2, k, self.temp_c, self.law)
 
     def x_at(self, current, ispec):
         x = self.law.x_at(current / ispec, self.a)
@@ -357,9 +364,21 @@ def calibration(params, r_ext=None, core=None):
     code = search(replica, threshold)
     point = core.operating_point(main[code])
     gmr = point["gmr"] * r_ext / main[code]
-    return {"code": code, "gmr": gmr, "gmr_err_pct": 100 * (gmr - 1), "gmr_abs_err_pct": 100 * abs(gmr - 1),
-            "r_trim": main[code], "trim_err_pct": 100 * (main[code] / r_ext - 1), "i_core": point["i"],
-            "threshold": threshold, "core": core}
+    found = {"code": code, "gmr": gmr, "gmr_err_pct": 100 * (gmr - 1), "gmr_abs_err_pct": 100 * abs(gmr - 1),
+             "r_trim": main[code], "trim_err_pct": 100 * (main[code] / r_ext - 1), "i_core": point["i"],
+             "threshold": threshold, "core": core}
+    if "high" in params:
+        found.update(high_range(params["high"], core, code, r_ext))
+    return found
+
+
+def high_range(high, core, code, r_ext):
+    """gm R_ext / 2 in the high range at the calibrated code: K_hi units of Mn2 on R_hi(code)."""
+    r_hi = high["r_main"][code]
+    point = core.with_k(high["k"]).operating_point(r_hi)
+    gmr = point["gm1"] * r_ext / 2
+    return {"gmr_hi": gmr, "gmr_hi_err_pct": 100 * (gmr - 1), "gmr_hi_abs_err_pct": 100 * abs(gmr - 1),
+            "r_trim_hi": r_hi, "trim_hi_err_pct": 100 * (2 * r_hi / r_ext - 1), "i_core_hi": point["i"]}
 
 
 # ------------------------------------------------------------------
@@ -483,6 +502,14 @@ def check(raw):
                                   "flicker": _flicker(raw, ["noise", "string", "units", index, "flicker"])}
                                  for index in range(len(_list(noise, "string", "units")))]},
         }
+    if "high" in raw:
+        if not isinstance(raw["high"], dict) or not isinstance(raw["high"].get("r_main"), list) \
+                or len(raw["high"]["r_main"]) != CODES:
+            raise ParameterError(f"parameter high.r_main is not a table of {CODES} resistances")
+        params["high"] = {"k": _number(raw, ["high", "k"], positive=True),
+                          "r_main": [_number(raw, ["high", "r_main", code], positive=True) for code in range(CODES)]}
+    if "transistor_hi" in raw:
+        params["transistor_hi"] = {name: _number(raw, ["transistor_hi", name], positive=True) for name in ("gmr", "gm1", "r_trim")}
     if "transistor" in raw:
         params["transistor"] = {name: _number(raw, ["transistor", name], positive=name != "code", allow_zero=True)
                                 for name in ("code", "gmr", "gm1", "r_trim")}
@@ -531,12 +558,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="gm*R_ext and iout1 noise of Annex-gm on a board")
     parser.add_argument("params", help="model_params.json written by the model bench")
     parser.add_argument("--rext", type=float, help="external resistor, Ohm (default: the bench's)")
+    parser.add_argument("--range", choices=("low", "hi"), default="low", help="the gm range whose figures are printed")
     args = parser.parse_args(argv)
     try:
         params = load(args.params)
+        if args.range == "hi" and "high" not in params:
+            raise ParameterError("the parameters hold no high range")
         found = calibration(params, args.rext)
     except (ParameterError, ModelError) as error:
         raise SystemExit(f"annex_gm: {error}")
+    if args.range == "hi":
+        return print_high(params, found, args.rext)
     print(f"corner {params['corner']}, {params['temp_c']:g} C, {params['vdd']:g} V, "
           f"R_ext {args.rext or params['r_ext']:g} Ohm")
     print(f"code            {found['code']:2d} ({found['code']:05b})")
@@ -559,6 +591,21 @@ def main(argv=None):
             print(f"  {'at 1 kHz':<14} {sim['spot_1k']:.3g} A/sqrt(Hz)")
             print(f"  {'at 1 MHz':<14} {sim['spot_1m']:.3g} A/sqrt(Hz)")
             print(f"  {'1 kHz..10 MHz':<14} {sim['rms']:.3g} A rms, {sim['rppd_pct']:.1f} % of the power from the trim array")
+    return 0
+
+
+def print_high(params, found, r_ext):
+    """The high range's figures for one board."""
+    print(f"corner {params['corner']}, {params['temp_c']:g} C, {params['vdd']:g} V, "
+          f"R_ext {r_ext or params['r_ext']:g} Ohm, high range (K_hi {params['high']['k']:.4g})")
+    print(f"code            {found['code']:2d} ({found['code']:05b}), found in the low range")
+    print(f"gm*R_ext/2      {found['gmr_hi']:.4f} ({found['gmr_hi_err_pct']:+.2f} %)")
+    print(f"R_trim,hi       {found['r_trim_hi']:.0f} Ohm ({found['trim_hi_err_pct']:+.2f} % of R_ext / 2)")
+    print(f"I_core,hi       {found['i_core_hi'] * 1e6:.3f} uA")
+    if "transistor_hi" in params and r_ext in (None, params["r_ext"]):
+        transistor = params["transistor_hi"]
+        print(f"transistors     gm*R_ext/2 {transistor['gmr']:.4f} ({(transistor['gmr'] - 1) * 100:+.2f} %): "
+              "the bench's search, then the high range at its code")
     return 0
 
 

@@ -180,6 +180,57 @@ def test_calibrated_gmr_scales_with_r_ext_over_r_trim():
     assert found["gmr"] == pytest.approx(expected)
 
 
+def board_high(k_hi=15 / 3, halve=True):
+    params = board()
+    params["high"] = {"k": k_hi, "r_main": [value / 2 if halve else value for value in params["r_main"]]}
+    return params
+
+
+def test_high_range_known_answer():
+    found = model.calibration(model.check(board_high()))
+    core_hi = found["core"].with_k(15 / 3)
+    assert found["r_trim_hi"] == pytest.approx(10000)
+    assert found["gmr_hi"] == pytest.approx(core_hi.operating_point(10000)["gm1"] * 10000)
+    assert found["trim_hi_err_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_high_range_without_the_copy_string_reads_near_half():
+    halved = model.calibration(model.check(board_high()))
+    whole = model.calibration(model.check(board_high(halve=False)))
+    # the resistor left at R_ext: gm about halves, so gm R_ext / 2 reads about 50 % low
+    assert whole["gmr_hi"] / halved["gmr_hi"] == pytest.approx(0.5, abs=0.1)
+    assert whole["trim_hi_err_pct"] == pytest.approx(100)
+
+
+def test_high_range_k_moves_gm_up():
+    lower = model.calibration(model.check(board_high(k_hi=14 / 3)))["gmr_hi"]
+    higher = model.calibration(model.check(board_high(k_hi=16 / 3)))["gmr_hi"]
+    assert higher > lower
+
+
+@pytest.mark.parametrize("change", [
+    lambda p: p["high"].pop("k"),
+    lambda p: p["high"].update(r_main=p["high"]["r_main"][:31]),
+    lambda p: p["high"]["r_main"].__setitem__(2, -5.0),
+    lambda p: p.update(high=[1, 2]),
+    lambda p: p.update(transistor_hi={"gmr": 1.0, "gm1": 1e-4}),
+])
+def test_a_garbled_high_range_fails(change):
+    params = board_high()
+    change(params)
+    with pytest.raises(model.ParameterError):
+        model.check(params)
+
+
+def test_printing_the_high_range_without_one_fails(tmp_path):
+    path = tmp_path / "model_params.json"
+    path.write_text(json.dumps(board()))
+    with pytest.raises(SystemExit, match="no high range"):
+        model.main([str(path), "--range", "hi"])
+    path.write_text(json.dumps(board_high()))
+    assert model.main([str(path), "--range", "hi"]) == 0
+
+
 # ---- parameters ----
 
 def test_parameters_load_from_a_file(tmp_path):
