@@ -1,44 +1,69 @@
 * ------------------------------------------------------------------
-* bmult.sp  cascoded beta-multiplier, K = 14/3
+* bmult.sp  cascoded beta-multiplier, K = 14/3, K_hi = 16/3
 * ------------------------------------------------------------------
-* The lv NMOS in moderate inversion gains about 3% of current per 0.1 V
-* of drain voltage even at l = 4u, so Mn2's drain is cascoded: without
-* xmmc2 the core current moves 7 to 10% over the supply range.
-* xmmc1 stacks on the Mn1 diode to set the cascode gate.
+* Mirror count: Mp1 and Mp2 are two mirror units each (w=24u l=4u ng=6),
+* each unit with one cascode unit (w=8u l=1u ng=2) on pc, the output
+* mirror's own pair. Two units lift pg about 50 mV at ss, -40 C, where
+* the high range's Mn2 side (Mp2, xmmc2, Mn2, I R_trim / 2) has no room
+* with one.
+* Mp1 and Mp2 see the outputs' Vsd: Mp1's cascode feeds the Mn1 diode,
+* which sits at the radio load's voltage, and Mp2 is a low-voltage
+* cascode mirror with pg on its cascode's drain.
 * Every NMOS on g1 is built from one unit, w = 1.2u l = 4u: Mn1 is three
-* units and Mn2 fourteen, K = 14/3, which puts gm*R within 1% of one at
-* 5 uA (a ratio of whole units, since the kit's width effects make a
-* wider device no K times a unit).
+* units and Mn2 fourteen, K = 14/3; the high range gates in two more
+* (K_hi = 16/3), which puts its gm*R within 1.3 % of one on 10 kOhm at
+* about 3.4 times the current.
 
 .subckt bmult vdd vss pg g1 g2 pc rtop hs hsb
 
-* PMOS mirror
-xmp1    cascode pg      vdd    vdd  sg13_lv_pmos w=24u l=4u ng=6  $ mirror unit: low Vsg leaves xmmc2 room at ss_cold
-xmp2    pg      pg      vdd    vdd  sg13_lv_pmos w=24u l=4u ng=6  $ mirror unit, diode
+* PMOS mirror, Mn1 side
+xmp1_1   s1      pg      vdd    vdd  sg13_lv_pmos w=24u l=4u ng=6   $ mirror unit
+xmp1_2   s1      pg      vdd    vdd  sg13_lv_pmos w=24u l=4u ng=6   $ mirror unit
+xmpc1_1  g1      pc      s1     s1   sg13_lv_pmos w=8u  l=1u ng=2   $ cascode unit, own well
+xmpc1_2  g1      pc      s1     s1   sg13_lv_pmos w=8u  l=1u ng=2   $ cascode unit, own well
 
-* NMOS cascodes
-xmmc1   cascode cascode g1     vss  sg13_lv_nmos w=10u l=0.5u     $ Mn2 50 mV above Vds,sat at ff_hot
-xmmc2   pg      cascode drain2 vss  sg13_lv_nmos w=8u  l=0.3u     $ short: itself 50 mV above at ss_cold
+* PMOS mirror, Mn2 side: low-voltage cascode, pg on the cascode's drain
+xmp2_1   s2      pg      vdd    vdd  sg13_lv_pmos w=24u l=4u ng=6   $ mirror unit
+xmp2_2   s2      pg      vdd    vdd  sg13_lv_pmos w=24u l=4u ng=6   $ mirror unit
+xmpc2_1  pg      pc      s2     s2   sg13_lv_pmos w=8u  l=1u ng=2   $ cascode unit, own well
+xmpc2_2  pg      pc      s2     s2   sg13_lv_pmos w=8u  l=1u ng=2   $ cascode unit, own well
+
+* Mn2's cascode, its gate a PMOS follower's Vsg above rtop
+* Mn2's drain then rides on I R_trim, which sets most of what Mn2 needs
+* as the code and the range move the current; a bias from vss could not
+* hold both Mn2 and xmmc2 saturated over both ranges.
+xmmc2    pg      cb      drain2 vss  sg13_lv_nmos w=8u  l=0.3u       $ wide and short: low Vds,sat
+xmpb     cb      pg      vdd    vdd  sg13_lv_pmos w=8u  l=4u ng=2   $ a third of a mirror unit, I_core / 6
+xmpf     vss     rtop    cb     cb   sg13_lv_pmos w=1u  l=4u         $ follower, own well: low range
+xmpfh    fx      rtop    cb     cb   sg13_lv_pmos w=1.9u l=4u         $ joins in the high range; evens Mn2 and xmmc2 at ss_cold
+xmsf     fx      hs      vss    vss  sg13_lv_nmos w=1u  l=0.13u      $ range switch of the follower
 
 * Mn1 diode, three units, 14.4 um2
-xmn1_1  g1      g1      vss    vss  sg13_lv_nmos w=1.2u l=4u      $ unit
-xmn1_2  g1      g1      vss    vss  sg13_lv_nmos w=1.2u l=4u      $ unit
-xmn1_3  g1      g1      vss    vss  sg13_lv_nmos w=1.2u l=4u      $ unit
+xmn1_1   g1      g1      vss    vss  sg13_lv_nmos w=1.2u l=4u        $ unit
+xmn1_2   g1      g1      vss    vss  sg13_lv_nmos w=1.2u l=4u        $ unit
+xmn1_3   g1      g1      vss    vss  sg13_lv_nmos w=1.2u l=4u        $ unit
 
 * Mn2, fourteen units
-xmn2_1   drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u      $ unit
-xmn2_2   drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u      $ unit
-xmn2_3   drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u      $ unit
-xmn2_4   drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u      $ unit
-xmn2_5   drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u      $ unit
-xmn2_6   drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u      $ unit
-xmn2_7   drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u      $ unit
-xmn2_8   drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u      $ unit
-xmn2_9   drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u      $ unit
-xmn2_10  drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u      $ unit
-xmn2_11  drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u      $ unit
-xmn2_12  drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u      $ unit
-xmn2_13  drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u      $ unit
-xmn2_14  drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u      $ unit
+xmn2_1   drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u        $ unit
+xmn2_2   drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u        $ unit
+xmn2_3   drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u        $ unit
+xmn2_4   drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u        $ unit
+xmn2_5   drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u        $ unit
+xmn2_6   drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u        $ unit
+xmn2_7   drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u        $ unit
+xmn2_8   drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u        $ unit
+xmn2_9   drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u        $ unit
+xmn2_10  drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u        $ unit
+xmn2_11  drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u        $ unit
+xmn2_12  drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u        $ unit
+xmn2_13  drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u        $ unit
+xmn2_14  drain2  g2      rtop   vss  sg13_lv_nmos w=1.2u l=4u        $ unit
+
+* K_hi: two more Mn2 units, switched by their gates only
+xmnk_1   drain2  gk      rtop   vss  sg13_lv_nmos w=1.2u l=4u        $ unit
+xmnk_2   drain2  gk      rtop   vss  sg13_lv_nmos w=1.2u l=4u        $ unit
+xmgn     gk      hs      g2     vss  sg13_lv_nmos w=1u  l=0.5u       $ passes g2 in the high range
+xmgp     gk      hsb     g2     vdd  sg13_lv_pmos w=1u  l=0.5u       $ passes g2 in the high range
+xmgoff   gk      hsb     vss    vss  sg13_lv_nmos w=1u  l=0.5u       $ holds the gates at vss in the low range
 
 .ends bmult

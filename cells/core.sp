@@ -8,7 +8,7 @@
 + cbr4 cbr3 cbr2 cbr1 cbr0
 
 xbmult   vdd vss pg g1 g2 pc rtop hs hsb bmult
-xstartup vdd vss pg g1 startup
+xstartup vdd vss pg g1 pc startup
 xtrim    vdd vss rtop rrep hs cbm4 cbm3 cbm2 cbm1 cbm0 cbr4 cbr3 cbr2 cbr1 cbr0
 +        trim_array
 
