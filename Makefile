@@ -15,7 +15,7 @@
 # make curves      the datasheet's curves: docs/calibration.png, docs/iout_supply.png (recorded, not in CI)
 # make flow        annex_fsm through the kit's OpenROAD flow into build/flow, timed
 # make flow-plot   docs/fsm_layout.png from the routed block of make flow
-# make model       gm*R_ext, code and iout1 noise for one board (R_EXT, TEMP_C, VDD, CORNER)
+# make model       gm*R_ext, code and iout1 noise for one board (R_EXT, TEMP_C, VDD, CORNER, RANGE=low or hi)
 # make model-records  the model at tt, ss_cold, ff_hot: build/model/*.csv, docs/gmr_*.png, docs/noise.png
 # Build outputs go to build/ (not committed).
 
@@ -156,12 +156,13 @@ curves: cosim layout
 # and 'signoff sim' exits 1; the figures are printed all the same, and a run that left no
 # parameters stops the printing step.
 R_EXT ?= 20000
+RANGE ?= low
 TEMP_C ?= 27
 VDD   ?= 1.2
 model: layout
 	-$(SIM) model --corner $(CORNER) --samples 0 --at rext=$(R_EXT) --at temp=$(TEMP_C) --at vdd=$(VDD) \
 	  --out $(BUILD)/model/board
-	python3 model/annex_gm.py $(BUILD)/model/board/spec/model/*/model_params.json
+	python3 model/annex_gm.py $(BUILD)/model/board/spec/model/*/model_params.json --range $(RANGE)
 
 # The model bench at the three corners, swept over R_ext, temperature and supply through
 # 'signoff sim --at' (JOBS runs at once), then tables and plots by model/records.py, which needs

@@ -3,7 +3,8 @@
 # ------------------------------------------------------------------
 """Legs on at codes 0 and 31 in each range, outputs into the radio's bias inputs, at the corner's supply.
 
-The bias devices are found by their nets: the core's mirror, Mn1, Mn2 and Mn2's cascode, and
+The bias devices are found by their nets: the core's mirror and its cascodes, Mn1, Mn2 (the high range's
+units too, off in the low range) and Mn2's cascode, and
 every device of the legs and the output mirror whose gate sits on a bias net (pg, pc, pgl, g1), but
 the lower half of a self-cascode, which works in triode by design.
 """
@@ -23,9 +24,9 @@ def bias_devices(text):
     mn1, mn2 = whole.core_devices(text)
     found = [(f"xcore.{unit}", NMOS) for unit in (*mn1, *mn2)]
     found += [(f"xcore.{path}", PMOS) for path in netfind.some(text, "core", PMOS, g="pg", s="vdd")]
-    # Mn2's cascode (drain on pg) and the diode that biases it (source on g1)
+    # the mirror's cascodes on pc, and Mn2's cascode (drain on pg)
+    found += [(f"xcore.{path}", PMOS) for path in netfind.find(text, "core", PMOS, g="pc")]
     found += [(f"xcore.{path}", NMOS) for path in netfind.find(text, "core", NMOS, d="pg")]
-    found += [(f"xcore.{path}", NMOS) for path in netfind.find(text, "core", NMOS, s="g1")]
     for cell, instance in (("legs", "xlegs"), ("omirror", "xomirror")):
         for model in (NMOS, PMOS):
             every = netfind.terminals(text, cell, model)

@@ -4,18 +4,21 @@
 """Everything the model (model/annex_gm.py) needs, simulated at the corner, and the transistors' answer.
 
 1. op: both strings at each of the 32 codes, legs on: Mn1 and Mn2 (I, gm, gmb, found by their
-   nets), R_main, R_rep, the legs' ratio I_ext / I_rep and gain I_rep / I_core.
+   nets), R_main, R_rep, the legs' ratio I_ext / I_rep and gain I_rep / I_core; then the 32 codes
+   again in the high range: R_main,hi and Mn1's gm there.
 2. trip: the comparator alone through its input networks, fed as in a search at code 16
    (currents into R_rep and into R_ext with the pin's 10 pF); one evaluation a run, bisection.
 3. search: core, legs and comparator at a fixed supply, no FSM: for bit 4..0 the replica
    string takes the trial code, one clock through a kit buffer, outp keeps or clears the bit;
-   then the main string at the code found, legs off, and an op: gm(Mn1) x R_ext.
+   then the main string at the code found, legs off, and an op: gm(Mn1) x R_ext; and one more op
+   in the high range: gm(Mn1) x R_ext / 2.
 4. noise: core and omirror into the radio loads at that code, legs off, no clock, without KLU
    (KLU breaks .noise); iout1 through a 0 V ammeter into a 1 Ohm current-controlled source.
 5. units: each device of the hand equation as a lone unit at its own bias, for its flicker.
 
-The model is fitted at code 16 and checked at every code; its calibration is compared with
-the transistors' search. Parameters and results go to model_params.json in the run folder.
+The model is fitted at code 16 in the low range and checked at every code in both ranges; its
+calibration is compared with the transistors' search in both ranges. The noise is the low
+range's. Parameters and results go to model_params.json in the run folder.
 R_ext comes from 'signoff sim ... --at rext=OHM' (default 20 kOhm).
 """
 import json
@@ -43,6 +46,7 @@ REPLICA_CAP = 0.25e-12
 # nine searches (tt, R_ext 16 kOhm), and 2 ns passed there
 EVALUATION = "tran 5n 1.2u 0 2n"
 OP_NAMES = ("ids1", "gm1", "gmb1", "ids2", "gm2", "gmb2", "vr", "vrep", "irep", "iext")
+HIGH_NAMES = ("ids1", "gm1", "ids2", "vr")
 
 
 def parameter(name, default):
@@ -52,6 +56,10 @@ def parameter(name, default):
 
 def bits(code):
     return [(bit, (code >> bit) & 1) for bit in range(4, -1, -1)]
+
+
+RANGE_DRIVE = ["* the range from a source through two kit inverters, as dio drives hs and hsb",
+               "vrange range 0 0", "xirange hsb range vdd 0 sg13g2_inv_1", "xihs hs hsb vdd 0 sg13g2_inv_1"]
 
 
 def drivers(main, replica, vdd, legs_on=True):
@@ -88,13 +96,27 @@ def for_noise(text):
 # the devices, by their nets
 # ------------------------------------------------------------------
 
+def mirror(text):
+    """Mp1 and Mp2, {path: parameters} each: the units on pg whose drains feed g1 and pg through the
+    mirror's cascodes on pc (pg also straight, as a plain diode)."""
+    on_pg = netfind.parameters(text, "core", PMOS, g="pg", s="vdd")
+    drains = netfind.terminals(text, "core", PMOS, g="pg", s="vdd")
+    cascodes = netfind.terminals(text, "core", PMOS, g="pc").values()
+
+    def feeding(node):
+        inner = {nets["s"] if nets["d"] == node else nets["d"] for nets in cascodes if node in (nets["d"], nets["s"])}
+        return {path: on_pg[path] for path, nets in drains.items()
+                if (nets["s"] if nets["d"] == "vdd" else nets["d"]) in inner | ({node} - {"g1"})}
+
+    mp1, mp2 = feeding("g1"), feeding("pg")
+    if not mp1 or len(mp1) != len(mp2):
+        raise SystemExit(f"the core's PMOS mirror has {len(mp1)} units of Mp1 and {len(mp2)} of Mp2")
+    return mp1, mp2
+
+
 def devices(text):
     """{name: (instance, {path: parameters})} of every device of the hand equation."""
-    on_pg = netfind.parameters(text, "core", PMOS, g="pg", s="vdd")
-    mp2 = netfind.parameters(text, "core", PMOS, g="pg", d="pg", s="vdd")
-    mp1 = {path: values for path, values in on_pg.items() if path not in mp2}
-    if len(mp1) != len(mp2):
-        raise SystemExit(f"the core's PMOS mirror has {len(mp1)} units of Mp1 and {len(mp2)} of Mp2")
+    mp1, mp2 = mirror(text)
     cascodes = netfind.terminals(text, "omirror", PMOS, d="iout1")
     inner = {net for nets in cascodes.values() for net in (nets["d"], nets["s"]) if net != "iout1"}
     if len(inner) != 1:
@@ -102,7 +124,7 @@ def devices(text):
     out = netfind.parameters(text, "omirror", PMOS, g="pg", d=inner.pop(), s="vdd")
     return {
         "mn1": ("xcore", netfind.parameters(text, "core", NMOS, d="g1", g="g1", s="vss")),
-        "mn2": ("xcore", netfind.parameters(text, "core", NMOS, g="g2", s="rtop")),
+        "mn2": ("xcore", netfind.parameters(text, "core", NMOS, g="g2", s="rtop")),  # the low range's units
         "mp1": ("xcore", mp1),
         "mp2": ("xcore", mp2),
         "out": ("xomirror", out),
@@ -137,22 +159,32 @@ def op_analysis(text, vdd):
                 vectors += used
         for name, vector in (("vr", "v(rtop)"), ("vrep", "v(rrep)"), ("irep", "i(vrep)"), ("iext", "i(vext)")):
             lines += [f"let {name} = {vector}", f'echo "raw_{name}_{code} = $&{name}"']
+    lines.append(f"alter vrange dc = {vdd:g}")
+    for code in CODES:
+        lines += [f"alter vcm{bit} dc = {vdd * value:g}" for bit, value in bits(code)]
+        lines.append("op")
+        for device, paths, quantity in (("1", mn1, "ids"), ("1", mn1, "gm"), ("2", mn2, "ids")):
+            line, _ = whole.op_sum(f"{quantity}{device}", "xcore", paths, NMOS, quantity)
+            lines += [line, f'echo "raw_{quantity}{device}_{code}_hi = $&{quantity}{device}"']
+        lines += ["let vr = v(rtop)", f'echo "raw_vr_{code}_hi = $&vr"']
     return lines, sorted(set(vectors))
 
 
 def run_op(header, netlist, folder, text, vdd, r_ext):
     analysis, saved = op_analysis(text, vdd)
-    deck = blocks.deck("model: op of core and legs at every code, both strings alike, legs on", header, netlist,
-                       "vsupply vsrc 0 {vdd}", analysis, drive=drivers(FIT_CODE, FIT_CODE, vdd),
-                       extra=["* ammeter in R_ext's return", "vext rext_return 0 0"], rext_return="rext_return",
-                       saved=saved)
+    deck = blocks.deck("model: op of core and legs at every code, both strings alike, legs on, both ranges", header,
+                       netlist, "vsupply vsrc 0 {vdd}", analysis, drive=drivers(FIT_CODE, FIT_CODE, vdd),
+                       range_drive=RANGE_DRIVE, extra=["* ammeter in R_ext's return", "vext rext_return 0 0"],
+                       rext_return="rext_return", saved=saved)
     raw = ngspice.values(ngspice.run(with_rext(deck, r_ext), folder, "model_op"),
-                         [f"raw_{name}_{code}" for code in CODES for name in OP_NAMES])
+                         [f"raw_{name}_{code}" for code in CODES for name in OP_NAMES]
+                         + [f"raw_{name}_{code}_hi" for code in CODES for name in HIGH_NAMES])
     table = [{name: raw[f"raw_{name}_{code}"] for name in OP_NAMES} for code in CODES]
+    high = [{name: raw[f"raw_{name}_{code}_hi"] for name in HIGH_NAMES} for code in CODES]
     for code, row in enumerate(table):
-        if min(row["ids1"], row["ids2"], row["irep"], row["iext"]) <= 0:
-            raise SystemExit(f"code {code}: the core or a leg carries no current: {row}")
-    return table
+        if min(row["ids1"], row["ids2"], row["irep"], row["iext"], high[code]["ids1"], high[code]["ids2"]) <= 0:
+            raise SystemExit(f"code {code}: the core or a leg carries no current: {row}, high range {high[code]}")
+    return table, high
 
 
 # ------------------------------------------------------------------
@@ -225,6 +257,10 @@ def search_analysis(text, vdd):
         lines += more
         vectors += used
     lines += ["let final_vr = v(rtop)", 'echo "raw_final_vr = $&final_vr"']
+    lines += ["* the high range at the code found", f"alter vrange dc = {vdd:g}", "op"]
+    for name, paths, quantities in (("mn1hi", mn1, ("ids", "gm")), ("mn2hi", mn2, ("ids",))):
+        lines += sums(name, "xcore", paths, NMOS, quantities)[0]
+    lines += ["let final_vr_hi = v(rtop)", 'echo "raw_final_vr_hi = $&final_vr_hi"']
     return lines, vectors
 
 
@@ -236,8 +272,9 @@ def run_search(header, netlist, folder, text, vdd, r_ext, table):
              "xcmp vdd 0 clk rrep rext outp cmp", "xoutload fsm_in outp vdd 0 sg13g2_buf_1"]
     deck = blocks.deck("model: search of core, legs and comparator, no FSM, main string at code 16", header, netlist,
                        "vsupply vsrc 0 {vdd}", analysis, extra=extra, drive=drivers(FIT_CODE, 0, vdd),
-                       saved=["v(outp)", "v(rtop)", *vectors])
-    names = ["raw_code", "raw_mn1_ids", "raw_mn1_gm", "raw_mn2_ids", "raw_final_vr", *(f"raw_out{bit}" for bit in range(5))]
+                       range_drive=RANGE_DRIVE, saved=["v(outp)", "v(rtop)", *vectors])
+    names = ["raw_code", "raw_mn1_ids", "raw_mn1_gm", "raw_mn2_ids", "raw_final_vr", *(f"raw_out{bit}" for bit in range(5)),
+             "raw_mn1hi_ids", "raw_mn1hi_gm", "raw_mn2hi_ids", "raw_final_vr_hi"]
     raw = ngspice.values(ngspice.run(with_rext(deck, r_ext), folder, "model_search"), names)
     for bit in range(5):
         level = raw[f"raw_out{bit}"]
@@ -248,8 +285,11 @@ def run_search(header, netlist, folder, text, vdd, r_ext, table):
     if abs(raw["raw_mn1_ids"] / table[code]["ids1"] - 1) > 0.01:
         raise SystemExit(f"the final op at code {code} is not the core's: I(Mn1) {raw['raw_mn1_ids']:.4g} A, "
                          f"{table[code]['ids1']:.4g} A in the op at every code")
-    return {"code": code, "gm1": raw["raw_mn1_gm"], "ids1": raw["raw_mn1_ids"], "ids2": raw["raw_mn2_ids"],
-            "v_r": raw["raw_final_vr"], "gmr": raw["raw_mn1_gm"] * r_ext, "r_trim": raw["raw_final_vr"] / raw["raw_mn2_ids"]}
+    low = {"code": code, "gm1": raw["raw_mn1_gm"], "ids1": raw["raw_mn1_ids"], "ids2": raw["raw_mn2_ids"],
+           "v_r": raw["raw_final_vr"], "gmr": raw["raw_mn1_gm"] * r_ext, "r_trim": raw["raw_final_vr"] / raw["raw_mn2_ids"]}
+    high = {"gm1": raw["raw_mn1hi_gm"], "gmr": raw["raw_mn1hi_gm"] * r_ext / 2,
+            "r_trim": raw["raw_final_vr_hi"] / raw["raw_mn2hi_ids"]}
+    return low, high
 
 
 # ------------------------------------------------------------------
@@ -376,15 +416,16 @@ def run_fixtures(header, folder, found, raw, string_current, text):
     return flicker
 
 
-def string_counts(text, code):
+def string_counts(text, code, strings):
     """Units of the main string that carry its current at code: its base units, one head unit and
-    code LSB units (cells/trim_array.sp); a shorted segment carries next to nothing."""
+    code LSB units (cells/trim_array.sp); a shorted segment carries next to nothing. strings: how
+    many strings share the base units (main, replica, and the high range's copy)."""
     cells = netfind.parse(text)
     units = string_units(text)
     base = sum(1 for _, _, child, values in _all(cells, "core") if child == "rppd" and (values["w"], values["l"]) == units["base"])
-    if base % 2:
-        raise SystemExit(f"{base} base units in the core, not two strings' worth")
-    return {"base": base // 2, "lsb": 1 + code}
+    if base % strings:
+        raise SystemExit(f"{base} base units in the core, not {strings} strings' worth")
+    return {"base": base // strings, "lsb": 1 + code}
 
 
 def _all(cells, name, depth=0):
@@ -408,20 +449,25 @@ def main():
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     r_ext = parameter("rext", 20e3)
     mn1, mn2 = whole.core_devices(text)
-    if len(set(netfind.sizes(text, "core", NMOS, d="g1", g="g1", s="vss")) | set(netfind.sizes(text, "core", NMOS, g="g2", s="rtop"))) != 1:
+    low_units = netfind.find(text, "core", NMOS, g="g2", s="rtop")
+    on_rtop = netfind.parameters(text, "core", NMOS, s="rtop")
+    sizes = set(netfind.sizes(text, "core", NMOS, d="g1", g="g1", s="vss"))
+    sizes |= {(on_rtop[path]["w"], on_rtop[path]["l"]) for path in mn2}
+    if len(sizes) != 1:
         raise SystemExit("Mn1 and Mn2 are not built from one unit: K is no ratio of unit counts")
-    k = len(mn2) / len(mn1)
+    k, k_hi = len(low_units) / len(mn1), len(mn2) / len(mn1)
 
-    table = run_op(header, netlist, folder, text, vdd, r_ext)
+    table, high = run_op(header, netlist, folder, text, vdd, r_ext)
+    r_main_hi = [row["vr"] / row["ids2"] for row in high]
     r_main = [row["vr"] / row["ids2"] for row in table]
     r_rep = [row["vrep"] / row["irep"] for row in table]
     fit_row = table[FIT_CODE]
     trip = run_trip(header, netlist, folder, fit_row, r_rep[FIT_CODE], r_ext)
-    transistors = run_search(header, netlist, folder, text, vdd, r_ext, table)
+    transistors, transistors_hi = run_search(header, netlist, folder, text, vdd, r_ext, table)
     found = devices(text)
     raw, total, sources, spectrum = run_noise(header, netlist, folder, text, transistors["code"], r_ext, found)
     flicker = run_fixtures(header, folder, found, raw, raw["raw_mn2_ids"], text)
-    counts = string_counts(text, transistors["code"])
+    counts = string_counts(text, transistors["code"], 3 if k_hi != k else 2)
 
     params = {
         "corner": os.environ.get("SIGNOFF_CORNER", ""), "temp_c": temp, "vdd": vdd, "r_ext": r_ext, "k": k,
@@ -437,6 +483,9 @@ def main():
                        "units": [{"count": counts[unit], "flicker": flicker[unit]} for unit in ("base", "lsb")]},
         },
         "transistor": transistors,
+        "high": {"k": k_hi, "r_main": r_main_hi},
+        "transistor_hi": transistors_hi,
+        "check_hi": [{"gm1": row["gm1"], "ids1": row["ids1"]} for row in high],
         "noise_sim": {"spot_1k": raw["raw_spot_1k"], "spot_1m": raw["raw_spot_1m"], "rms": total,
                       "rppd_pct": noise.share_pct(total, sources, r"n\.xcore\..*\.nr1_"), "spectrum": spectrum},
     }
@@ -480,6 +529,22 @@ def report(model, params, transistors, trip, r_ext):
         "trip_mv": trip * 1e3,
         "trip_lsb": trip / (model["legs_gain"] * model["op"][FIT_CODE]["ids1"] * lsb),
     }
+    core_hi = core.with_k(model["high"]["k"])
+    checks_hi = []
+    for code in CODES:
+        r = model["high"]["r_main"][code]
+        checks_hi.append(abs(core_hi.operating_point(r)["gmr"] - params["check_hi"][code]["gm1"] * r) * 100)
+    transistor_hi_err = (model["transistor_hi"]["gmr"] - 1) * 100
+    figures.update({
+        "gmr_hi_delta_pp": abs(found["gmr_hi_err_pct"] - transistor_hi_err),
+        "model_gmr_hi_err_pct": found["gmr_hi_err_pct"],
+        "model_gmr_hi_abs_err_pct": found["gmr_hi_abs_err_pct"],
+        "gmr_hi_err_pct": transistor_hi_err,
+        "gmr_hi_abs_err_pct": abs(transistor_hi_err),
+        "k_hi": model["high"]["k"],
+        "check_gmr_hi_pp": max(checks_hi),
+        "loop_gain_hi": core_hi.loop_gain(model["high"]["r_main"][FIT_CODE]),
+    })
     for name, table in (("main", model["r_main"]), ("rep", model["r_rep"])):
         ladder = annex_gm.fit_ladder(table)
         figures.update({f"{name}_r_base_ohm": ladder["r_base"], f"{name}_r_lsb_ohm": ladder["r_lsb"],

@@ -367,6 +367,18 @@ def test_device_parameters_by_nets():
 DECK = "* title\n.option klu\n.include x\nrext rext 0 20k\ncpin rext 0 10p\n.save v(vdd)\n.end\n"
 
 
+def test_mirror_through_its_cascodes():
+    mp1, mp2 = bench().mirror((CASES / "core_cascoded_mirror.sp").read_text())
+    assert sorted(mp1) == ["xmp1_1", "xmp1_2"]
+    assert sorted(mp2) == ["xmp2_1", "xmp2_2"]
+
+
+def test_mirror_with_unequal_sides_fails():
+    text = (CASES / "core_cascoded_mirror.sp").read_text().replace("xmp1_2 vdd pg s1", "xmp1_2 vdd pg sx")
+    with pytest.raises(SystemExit, match="1 units of Mp1 and 2 of Mp2"):
+        bench().mirror(text)
+
+
 def test_bench_sets_r_ext_and_strips_a_deck_for_noise():
     module = bench()
     assert "rext rext 0 21500\n" in module.with_rext(DECK, 21500)
@@ -391,7 +403,9 @@ xc n2 vss vss rppd w=2u l=1.84u
 def test_bench_finds_the_string_units_by_length():
     module = bench()
     assert module.string_units(TRIM.format(more="")) == {"lsb": ("2u", "1.84u"), "base": ("2u", "19.5u")}
-    assert module.string_counts(TRIM.format(more=""), 5) == {"base": 1, "lsb": 6}
+    assert module.string_counts(TRIM.format(more=""), 5, 2) == {"base": 1, "lsb": 6}
+    with pytest.raises(SystemExit, match="not 3 strings"):
+        module.string_counts(TRIM.format(more=""), 5, 3)
     with pytest.raises(SystemExit):
         module.string_units(TRIM.format(more="xd n2 vss vss rppd w=1u l=3u\n"))
 
