@@ -521,6 +521,15 @@ def report(rows, built):
               f"{row['I_core_uA']:8.2f} {row['gmR']:7.4f} {row['iout1_ratio']:8.4f} "
               f"{row['head_own_min_mV']:8.1f} {row['head_own_min_device']:>5s} "
               f"{row['pair_mp1_mV']:9.1f} {row['pair_mp2_mV']:9.1f}")
+    columns = [column for column, *_ in STACKED]
+    print("  headroom of every stacked device, mV above Vds,sat")
+    print(f"  {'corner':8s} {'range':5s} {'resistor':14s} " + " ".join(f"{column:>6s}" for column in columns))
+    for row in rows:
+        if row["gated_units"] != (built if row["range"] == "high" else 0):
+            continue
+        print(f"  {row['corner']:8s} {row['range']:5s} {row['resistor']:14s} "
+              + " ".join(f"{row[f'head_{column}_mV']:6.0f}" if row[f"head_{column}_mV"] != "" else f"{'':6s}"
+                         for column in columns))
     print("high range on 10 kOhm against the low range on 20 kOhm, gm*R - 1 in %:")
     for corner in CORNERS:
         low = next(r for r in rows if r["corner"] == corner and r["resistor"] == f"R_trim {R_LOW}")
