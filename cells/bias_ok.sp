@@ -10,7 +10,7 @@
 * holds the search off until vdd is in range. Below about 0.6 V, where
 * the kit's cells work in weak inversion, okb and vokb can read high for
 * a moment as vdd comes back after a dip (0.55 V at ss, -40 C).
-xdp      det    pg     vdd    vdd    sg13_lv_pmos w=1.5u l=8u    $ about I_core / 32
+xdp      det    pg     vdd    vdd    sg13_lv_pmos w=3u   l=8u    $ about I_core / 32: a mirror unit carries I_core / 2
 xdn      det    g1     vss    vss    sg13_lv_nmos w=0.3u l=20u   $ about I_core / 64
 xdl      det    vss    vss    vss    sg13_lv_nmos w=1u   l=0.13u $ leaker, off-state leakage
 xdi      detb   det    vdd    vss    sg13g2_inv_1
