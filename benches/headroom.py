@@ -1,7 +1,9 @@
 # ------------------------------------------------------------------
 # headroom.py  least Vds - Vds,sat over the bias devices
 # ------------------------------------------------------------------
-"""Legs on at codes 0 and 31 in each range, outputs into the radio's bias inputs, at the corner's supply.
+"""Codes 0 and 31 in each range, outputs into the radio's bias inputs, at the corner's supply. The
+legs are on in the low range, where a search runs, and off in the high range, where none does:
+their devices carry no current there and are left out.
 
 The bias devices are found by their nets: the core's mirror and its cascodes, Mn1, Mn2 (the high range's
 units too, off in the low range) and Mn2's cascode, and
@@ -56,9 +58,10 @@ def main():
     devices = bias_devices(netlist.read_text())
     for high in (False, True):
         results = []
+        judged = [(path, model) for path, model in devices if not (high and path.startswith("xlegs."))]
         for code in (0, 31):
             names, analysis, saved = [], [f"tran 50n {T_SETTLED + 1e-6:g} 0 200n"], []
-            for index, (path, model) in enumerate(devices):
+            for index, (path, model) in enumerate(judged):
                 for quantity in ("vds", "vdss"):
                     vector = whole.op_vector(path.split(".", 1)[0], path.split(".", 1)[1], model, quantity)
                     saved.append(vector)
@@ -66,11 +69,11 @@ def main():
                     analysis += ngspice.measure(f"{quantity}{index}", f"find {vector} at={T_SETTLED:g}")
             supply = "vramp vsrc 0 pwl(0 0 10u {vdd})"
             label = "high" if high else "low"
-            text = blocks.deck(f"headroom: bias devices at code {code}, legs on, {label} range", header, netlist, supply,
-                               analysis, code=code, legs_on=True, saved=saved, high=high)
+            text = blocks.deck(f"headroom: bias devices at code {code}, legs {'off' if high else 'on'}, {label} range",
+                               header, netlist, supply, analysis, code=code, legs_on=not high, saved=saved, high=high)
             raw = ngspice.values(ngspice.run(text, folder, f"headroom{code}{'_hi' if high else ''}"), names)
             results += [(f"{path} (code {code}, {label} range)", raw[f"raw_vds{index}"], raw[f"raw_vdss{index}"])
-                        for index, (path, _) in enumerate(devices)]
+                        for index, (path, _) in enumerate(judged)]
         margin, device = measures.headroom_mv(results)
         tail = "_hi" if high else ""
         print(f"note: the least margin in the {'high' if high else 'low'} range is at {device}")
