@@ -483,7 +483,7 @@ def main():
                        "units": [{"count": counts[unit], "flicker": flicker[unit]} for unit in ("base", "lsb")]},
         },
         "transistor": transistors,
-        "high": {"k": k_hi, "r_main": r_main_hi},
+        "high": {"k": k_hi, "r_main": r_main_hi, "mirror": high[FIT_CODE]["ids2"] / high[FIT_CODE]["ids1"]},
         "transistor_hi": transistors_hi,
         "check_hi": [{"gm1": row["gm1"], "ids1": row["ids1"]} for row in high],
         "noise_sim": {"spot_1k": raw["raw_spot_1k"], "spot_1m": raw["raw_spot_1m"], "rms": total,
@@ -529,7 +529,7 @@ def report(model, params, transistors, trip, r_ext):
         "trip_mv": trip * 1e3,
         "trip_lsb": trip / (model["legs_gain"] * model["op"][FIT_CODE]["ids1"] * lsb),
     }
-    core_hi = core.with_k(model["high"]["k"])
+    core_hi = core.with_k(model["high"]["k"], model["high"]["mirror"])
     checks_hi = []
     for code in CODES:
         r = model["high"]["r_main"][code]

@@ -71,10 +71,15 @@ def string(name, short, top, prefix, replica):
     return lines
 
 
+RANGE_SWITCH = "sg13_lv_nmos w=80u l=0.13u ng=16"
+
+
 def range_switches():
-    return ["", "* range switch and its always-on twin in the main string",
-            f"xsdummy  rtop     vdd   main_t vss  {SWITCH}  $ trim switch, 27 Ohm at ss, -40 C, 16 uA",
-            f"xsrange  rtop     hs    copy_t vss  {SWITCH}  $ trim switch; off, leaks 32 nA at ff, 85 C"]
+    return ["", "* range switch and its always-on twin in the main string, each two in series",
+            f"xsdummy_a rtop     vdd   main_m vss  {RANGE_SWITCH}  $ twice the trim switch: the pair's Ron is one trim switch's",
+            f"xsdummy_b main_m   vdd   main_t vss  {RANGE_SWITCH}  $ as xsdummy_a",
+            f"xsrange_a rtop     hs    copy_m vss  {RANGE_SWITCH}  $ as xsdummy_a; off, the pair's middle rises and",
+            f"xsrange_b copy_m   hs    copy_t vss  {RANGE_SWITCH}  $ shuts the upper device's channel leakage"]
 
 
 def main():

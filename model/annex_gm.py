@@ -161,7 +161,8 @@ EKV95_LAW, CHARGE_LAW = Interpolation("ekv95"), Interpolation("charge")
 
 
 class Core:
-    """Mn1 (diode, source on vss) and Mn2 (K units of Mn1's size, source on the trim string at V_R).
+    """Mn1 (diode, source on vss) and Mn2 (K units of Mn1's size, source on the trim string at V_R),
+    Mn2 carrying m times Mn1's current (the PMOS mirror's ratio, Mp1 cascoded and Mp2 a diode).
 
     Each device carries I = I_spec IC(x) / D, D = 1 + theta 2 U_T x, with x the inversion
     variable of the interpolation: 2 U_T x is V_P - V_S in strong inversion and zero in weak
@@ -174,29 +175,29 @@ class Core:
 
         V_R = U_T (n1 v1 - n2 v2) / n2
 
-    which with n1 = n2 is the bulk-referenced U_T (v1 - v2) [EKV95]. With both devices at the
-    same current I, I R = V_R fixes I for a given R, and gm(Mn1) follows as
+    which with n1 = n2 is the bulk-referenced U_T (v1 - v2) [EKV95]. With Mn1 at I and Mn2 at m I,
+    m I R = V_R fixes I for a given R, and gm(Mn1) follows as
 
         gm1 n1 U_T / I = (IC'/IC - D'/D) / v'      (' = d/dx)
 
     which is (1 - exp(-sqrt(IC))) / sqrt(IC) [EKV95] or 1 / (1 + q) [EV06] at theta = 0.
     """
 
-    def __init__(self, ispec, theta, n1, n2, k, temp_c, law=CHARGE_LAW):
-        for name, value in (("ispec", ispec), ("n1", n1), ("n2", n2), ("k", k)):
+    def __init__(self, ispec, theta, n1, n2, k, temp_c, law=CHARGE_LAW, m=1.0):
+        for name, value in (("ispec", ispec), ("n1", n1), ("n2", n2), ("k", k), ("m", m)):
             if not (math.isfinite(value) and value > 0):
                 raise ParameterError(f"core parameter {name} = {value!r} is not a positive number")
         if not math.isfinite(theta):
             raise ParameterError(f"core parameter theta = {theta!r} is not a number")
-        self.ispec1, self.theta, self.n1, self.n2, self.k, self.law = ispec, theta, n1, n2, k, law
+        self.ispec1, self.theta, self.n1, self.n2, self.k, self.law, self.m = ispec, theta, n1, n2, k, law, m
         self.ispec2 = k * ispec * n2 / n1
         self.temp_c = temp_c
         self.ut = thermal_voltage(temp_c)
         self.a = 2 * theta * self.ut
 
-    def with_k(self, k):
-        """The same devices with K units of Mn2 (the high range's)."""
-        return Core(self.ispec1, self.theta, self.n1, self.n2, k, self.temp_c, self.law)
+    def with_k(self, k, m=None):
+        """The same devices with K units of Mn2 (the high range's), and the mirror's ratio there."""
+        return Core(self.ispec1, self.theta, self.n1, self.n2, k, self.temp_c, self.law, self.m if m is None else m)
 
     def x_at(self, current, ispec):
         x = self.law.x_at(current / ispec, self.a)
@@ -210,35 +211,37 @@ class Core:
         return (law.dic(x) / law.ic(x) - self.a / (1 + self.a * x)) / law.dv(x)
 
     def v_r(self, current):
-        """Drop on the trim string that the two devices need to carry current each."""
+        """Drop on the trim string that Mn1 needs to carry current and Mn2 m times it."""
         v1 = self.law.v(self.x_at(current, self.ispec1))
-        v2 = self.law.v(self.x_at(current, self.ispec2))
+        v2 = self.law.v(self.x_at(self.m * current, self.ispec2))
         return self.ut * (self.n1 * v1 - self.n2 * v2) / self.n2
 
     def gm1(self, current):
         return self.gm_ratio(self.x_at(current, self.ispec1)) * current / (self.n1 * self.ut)
 
     def gm2(self, current):
-        return self.gm_ratio(self.x_at(current, self.ispec2)) * current / (self.n2 * self.ut)
+        """Mn2's gm with Mn1 at current."""
+        mine = self.m * current
+        return self.gm_ratio(self.x_at(mine, self.ispec2)) * mine / (self.n2 * self.ut)
 
     def operating_point(self, r):
-        """The current that R sets, I R = V_R(I), by bisection in log I; gm1 and gm1 R there."""
+        """Mn1's current that R sets, m I R = V_R(I), by bisection in log I; gm1 and gm1 R there."""
         if not (math.isfinite(r) and r > 0):
             raise ModelError(f"R = {r!r} is not a positive resistance")
         low, high = math.log(1e-10), math.log(1e-3)
-        excess = lambda log_i: self.v_r(math.exp(log_i)) - math.exp(log_i) * r  # noqa: E731
+        excess = lambda log_i: self.v_r(math.exp(log_i)) - self.m * math.exp(log_i) * r  # noqa: E731
         if not (excess(low) > 0 > excess(high)):
             raise ModelError(f"no core current between 0.1 nA and 1 mA for R = {r:g} Ohm")
         current = math.exp(falling_root(excess, low, high))
         gm1 = self.gm1(current)
         return {"i": current, "gm1": gm1, "gmr": gm1 * r, "ic1": self.law.ic(self.x_at(current, self.ispec1)),
-                "ic2": self.law.ic(self.x_at(current, self.ispec2))}
+                "ic2": self.law.ic(self.x_at(self.m * current, self.ispec2))}
 
     def loop_gain(self, r):
-        """DC gain around the positive loop, gm2 / (gm1 (1 + gms2 R)) with gms2 = n2 gm2."""
+        """DC gain around the positive loop, gm2 / (m gm1 (1 + gms2 R)) with gms2 = n2 gm2."""
         current = self.operating_point(r)["i"]
         gm2 = self.gm2(current)
-        return gm2 / (self.gm1(current) * (1 + self.n2 * gm2 * r))
+        return gm2 / (self.m * self.gm1(current) * (1 + self.n2 * gm2 * r))
 
 
 def falling_root(excess, low, high, steps=100):
@@ -255,12 +258,13 @@ def falling_root(excess, low, high, steps=100):
 def fit_core(op, k, temp_c, law=CHARGE_LAW):
     """I_spec and theta from the core's op at one code: Mn1's gm and current, and the drop V_R.
 
-    op: ids1, gm1, gmb1 (Mn1), ids2, gm2, gmb2 (Mn2), v_r. n = 1 + gmb / gm of each device.
-    For a trial theta, Mn1's gm n1 U_T / I fixes its inversion level and so I_spec; theta is
-    then found where the equation's V_R meets the simulated one (bisection).
+    op: ids1, gm1, gmb1 (Mn1), ids2, gm2, gmb2 (Mn2), v_r. n = 1 + gmb / gm of each device and
+    m = ids2 / ids1. For a trial theta, Mn1's gm n1 U_T / I fixes its inversion level and so
+    I_spec; theta is then found where the equation's V_R meets the simulated one (bisection).
     """
     n1 = 1 + op["gmb1"] / op["gm1"]
     n2 = 1 + op["gmb2"] / op["gm2"]
+    m = op["ids2"] / op["ids1"]
     ut = thermal_voltage(temp_c)
     measured = op["gm1"] * n1 * ut / op["ids1"]
 
@@ -279,13 +283,13 @@ def fit_core(op, k, temp_c, law=CHARGE_LAW):
         return op["ids1"] * (1 + probe.a * x) / law.ic(x)
 
     def excess(theta):
-        return Core(ispec_for(theta), theta, n1, n2, k, temp_c, law).v_r(op["ids2"]) - op["v_r"]
+        return Core(ispec_for(theta), theta, n1, n2, k, temp_c, law, m).v_r(op["ids1"]) - op["v_r"]
 
     low, high = -0.5, 10.0
     if not (excess(low) > 0 > excess(high)):
         raise ModelError(f"no theta in {low:g} to {high:g} /V meets V_R = {op['v_r']:.4g} V")
     theta = falling_root(excess, low, high)
-    return Core(ispec_for(theta), theta, n1, n2, k, temp_c, law)
+    return Core(ispec_for(theta), theta, n1, n2, k, temp_c, law, m)
 
 
 # ------------------------------------------------------------------
@@ -375,7 +379,7 @@ def calibration(params, r_ext=None, core=None):
 def high_range(high, core, code, r_ext):
     """gm R_ext / 2 in the high range at the calibrated code: K_hi units of Mn2 on R_hi(code)."""
     r_hi = high["r_main"][code]
-    point = core.with_k(high["k"]).operating_point(r_hi)
+    point = core.with_k(high["k"], high.get("mirror")).operating_point(r_hi)
     gmr = point["gm1"] * r_ext / 2
     return {"gmr_hi": gmr, "gmr_hi_err_pct": 100 * (gmr - 1), "gmr_hi_abs_err_pct": 100 * abs(gmr - 1),
             "r_trim_hi": r_hi, "trim_hi_err_pct": 100 * (2 * r_hi / r_ext - 1), "i_core_hi": point["i"]}
@@ -507,6 +511,7 @@ def check(raw):
                 or len(raw["high"]["r_main"]) != CODES:
             raise ParameterError(f"parameter high.r_main is not a table of {CODES} resistances")
         params["high"] = {"k": _number(raw, ["high", "k"], positive=True),
+                          "mirror": _number(raw, ["high", "mirror"], positive=True),
                           "r_main": [_number(raw, ["high", "r_main", code], positive=True) for code in range(CODES)]}
     if "transistor_hi" in raw:
         params["transistor_hi"] = {name: _number(raw, ["transistor_hi", name], positive=True) for name in ("gmr", "gm1", "r_trim")}

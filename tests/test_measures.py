@@ -218,6 +218,13 @@ def test_settle_after_a_value_still_moving_is_not_settled():
     assert measures.settle_after(times, values, 10e-6, 30e-6) == math.inf
 
 
+def test_settle_after_a_short_spike_at_the_end_is_no_movement():
+    times, values = step_response(1e-6)
+    values = list(values)
+    values[-50] *= 1.01   # a 1 % spike of one sample, 0.25 us before the end
+    assert measures.settle_after(times, values, 10e-6, 30e-6) == pytest.approx(3.22e-6, abs=0.03e-6)
+
+
 def test_settle_after_no_change_reads_zero():
     times = [k * 1e-7 for k in range(302)]
     assert measures.settle_after(times, [5.0] * 302, 10e-6, 30e-6) == 0

@@ -84,14 +84,26 @@ def synthetic_op(core, r):
     point = core.operating_point(r)
     current = point["i"]
     gm2 = core.gm2(current)
-    return {"ids1": current, "gm1": point["gm1"], "gmb1": (core.n1 - 1) * point["gm1"], "ids2": current,
-            "gm2": gm2, "gmb2": (core.n2 - 1) * gm2, "v_r": current * r}
+    return {"ids1": current, "gm1": point["gm1"], "gmb1": (core.n1 - 1) * point["gm1"], "ids2": core.m * current,
+            "gm2": gm2, "gmb2": (core.n2 - 1) * gm2, "v_r": core.m * current * r}
+
+
+def test_mirror_ratio_known_answer_in_weak_inversion():
+    # V_R = U_T ln(K m): Mn2 at m times Mn1's current needs ln(m) U_T less drop than at equal currents
+    for m in (1.0, 0.9):
+        core = model.Core(1e-3, 0.0, 1.0, 1.0, 4.0, 27, m=m)
+        assert core.v_r(1e-9) == pytest.approx(UT * math.log(4 / m), rel=1e-3)
+    # m I R = U_T ln(K / m) and gm1 = I / (n U_T): gm1 R = ln(K / m) / (n m)
+    for m in (1.0, 0.9, 1.1):
+        core = model.Core(1e-3, 0.0, 1.3, 1.3, 4.0, 27, m=m)
+        assert core.operating_point(3e5)["gmr"] == pytest.approx(math.log(4 / m) / (1.3 * m), rel=2e-3)
 
 
 @pytest.mark.parametrize("law", LAWS, ids=lambda law: law.name)
 @pytest.mark.parametrize("theta", [0.0, 0.8, 2.5])
-def test_fit_gives_back_i_spec_and_theta(law, theta):
-    truth = model.Core(0.75e-6, theta, 1.135, 1.13, 14 / 3, 27, law)
+@pytest.mark.parametrize("m", [1.0, 0.97])
+def test_fit_gives_back_i_spec_and_theta(law, theta, m):
+    truth = model.Core(0.75e-6, theta, 1.135, 1.13, 14 / 3, 27, law, m)
     fitted = model.fit_core(synthetic_op(truth, 20e3), 14 / 3, 27, law)
     assert fitted.theta == pytest.approx(theta, abs=1e-4)
     assert fitted.ispec1 == pytest.approx(0.75e-6, rel=1e-4)
@@ -182,13 +194,13 @@ def test_calibrated_gmr_scales_with_r_ext_over_r_trim():
 
 def board_high(k_hi=15 / 3, halve=True):
     params = board()
-    params["high"] = {"k": k_hi, "r_main": [value / 2 if halve else value for value in params["r_main"]]}
+    params["high"] = {"k": k_hi, "mirror": 1.0, "r_main": [value / 2 if halve else value for value in params["r_main"]]}
     return params
 
 
 def test_high_range_known_answer():
     found = model.calibration(model.check(board_high()))
-    core_hi = found["core"].with_k(15 / 3)
+    core_hi = found["core"].with_k(15 / 3, 1.0)
     assert found["r_trim_hi"] == pytest.approx(10000)
     assert found["gmr_hi"] == pytest.approx(core_hi.operating_point(10000)["gm1"] * 10000)
     assert found["trim_hi_err_pct"] == pytest.approx(0, abs=1e-9)

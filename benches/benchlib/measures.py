@@ -139,8 +139,9 @@ def disturbance(times, values, t_on, t_off, window):
 
 def settle_after(times, values, change, end, tolerance=0.02, still=0.002, still_time=2e-6):
     """Time from a change at 'change' until the value stays within tolerance (a fraction) of its value
-    at 'end'. A value still moving by more than 'still' (a fraction) over the last still_time before
-    'end' has not settled, and reads as infinite."""
+    at 'end'. A value whose mean over the last still_time before 'end' moves by more than 'still' (a
+    fraction) from its first half to its second has not settled, and reads as infinite; a spike of a
+    sample or two (a clock edge on the supply) moves those means little."""
     if len(times) != len(values) or len(times) < 2:
         raise MeasureError(f"{len(times)} times for {len(values)} values")
     if not all(map(math.isfinite, [*times, *values])):
@@ -151,8 +152,11 @@ def settle_after(times, values, change, end, tolerance=0.02, still=0.002, still_
     final = window[-1][1]
     if final == 0:
         raise MeasureError("the final value is zero")
-    tail = [value for time, value in window if time >= end - still_time]
-    if (max(tail) - min(tail)) > still * abs(final):
+    first = [value for time, value in window if end - still_time <= time < end - still_time / 2]
+    second = [value for time, value in window if time >= end - still_time / 2]
+    if not first or not second:
+        raise MeasureError(f"no samples in the last {still_time:g} s before {end:g} s")
+    if abs(sum(second) / len(second) - sum(first) / len(first)) > still * abs(final):
         return math.inf
     outside = [time for time, value in window if abs(value - final) > tolerance * abs(final)]
     return max(outside, default=change) - change
