@@ -46,7 +46,7 @@ REPLICA_CAP = 0.25e-12
 # nine searches (tt, R_ext 16 kOhm), and 2 ns passed there
 EVALUATION = "tran 5n 1.2u 0 2n"
 OP_NAMES = ("ids1", "gm1", "gmb1", "ids2", "gm2", "gmb2", "vr", "vrep", "irep", "iext")
-HIGH_NAMES = ("ids1", "gm1", "ids2", "vr")
+HIGH_NAMES = ("ids1", "gm1", "gmb1", "ids2", "gm2", "gmb2", "vr")
 
 
 def parameter(name, default):
@@ -163,9 +163,10 @@ def op_analysis(text, vdd):
     for code in CODES:
         lines += [f"alter vcm{bit} dc = {vdd * value:g}" for bit, value in bits(code)]
         lines.append("op")
-        for device, paths, quantity in (("1", mn1, "ids"), ("1", mn1, "gm"), ("2", mn2, "ids")):
-            line, _ = whole.op_sum(f"{quantity}{device}", "xcore", paths, NMOS, quantity)
-            lines += [line, f'echo "raw_{quantity}{device}_{code}_hi = $&{quantity}{device}"']
+        for device, paths in (("1", mn1), ("2", mn2)):
+            for quantity in ("ids", "gm", "gmb"):
+                line, _ = whole.op_sum(f"{quantity}{device}", "xcore", paths, NMOS, quantity)
+                lines += [line, f'echo "raw_{quantity}{device}_{code}_hi = $&{quantity}{device}"']
         lines += ["let vr = v(rtop)", f'echo "raw_vr_{code}_hi = $&vr"']
     return lines, sorted(set(vectors))
 
@@ -483,7 +484,9 @@ def main():
                        "units": [{"count": counts[unit], "flicker": flicker[unit]} for unit in ("base", "lsb")]},
         },
         "transistor": transistors,
-        "high": {"k": k_hi, "r_main": r_main_hi, "mirror": high[FIT_CODE]["ids2"] / high[FIT_CODE]["ids1"]},
+        "high": {"k": k_hi, "r_main": r_main_hi,
+                 "op": {**{name: high[FIT_CODE][name] for name in ("ids1", "gm1", "gmb1", "ids2", "gm2", "gmb2")},
+                        "v_r": high[FIT_CODE]["vr"]}},
         "transistor_hi": transistors_hi,
         "check_hi": [{"gm1": row["gm1"], "ids1": row["ids1"]} for row in high],
         "noise_sim": {"spot_1k": raw["raw_spot_1k"], "spot_1m": raw["raw_spot_1m"], "rms": total,
@@ -529,7 +532,7 @@ def report(model, params, transistors, trip, r_ext):
         "trip_mv": trip * 1e3,
         "trip_lsb": trip / (model["legs_gain"] * model["op"][FIT_CODE]["ids1"] * lsb),
     }
-    core_hi = core.with_k(model["high"]["k"], model["high"]["mirror"])
+    core_hi = annex_gm.fit_core(model["high"]["op"], model["high"]["k"], model["temp_c"])
     checks_hi = []
     for code in CODES:
         r = model["high"]["r_main"][code]
@@ -542,6 +545,7 @@ def report(model, params, transistors, trip, r_ext):
         "gmr_hi_err_pct": transistor_hi_err,
         "gmr_hi_abs_err_pct": abs(transistor_hi_err),
         "k_hi": model["high"]["k"],
+        "theta_hi_per_v": core_hi.theta,
         "check_gmr_hi_pp": max(checks_hi),
         "loop_gain_hi": core_hi.loop_gain(model["high"]["r_main"][FIT_CODE]),
     })

@@ -15,7 +15,9 @@
 3. Search: the SAR over the replica string against I_ext * R_ext plus the comparison's offset.
 4. gm*R_ext after calibration, and in the high range gm*R_ext / 2: the same code, the main
    string's copy in parallel (R_hi(code), as simulated) and K_hi = the Mn2 units of the high
-   range over Mn1's, with the core's I_spec and theta as fitted in the low range.
+   range over Mn1's, with I_spec, theta, n and the mirror's ratio fitted again on the high
+   range's op at code 16: theta fitted at the low range's current moved the high range's gm*R
+   by up to 10 pp at ss, -40 C (model bench, 2026-12-26).
 5. Output current noise of iout1, a hand equation against ngspice .noise.
 
 Sources
@@ -372,14 +374,16 @@ def calibration(params, r_ext=None, core=None):
              "r_trim": main[code], "trim_err_pct": 100 * (main[code] / r_ext - 1), "i_core": point["i"],
              "threshold": threshold, "core": core}
     if "high" in params:
-        found.update(high_range(params["high"], core, code, r_ext))
+        found.update(high_range(params["high"], params["temp_c"], code, r_ext))
     return found
 
 
-def high_range(high, core, code, r_ext):
-    """gm R_ext / 2 in the high range at the calibrated code: K_hi units of Mn2 on R_hi(code)."""
+def high_range(high, temp_c, code, r_ext, core=None):
+    """gm R_ext / 2 in the high range at the calibrated code: K_hi units of Mn2 on R_hi(code), the
+    core fitted on the high range's op unless given."""
     r_hi = high["r_main"][code]
-    point = core.with_k(high["k"], high.get("mirror")).operating_point(r_hi)
+    core = core or fit_core(high["op"], high["k"], temp_c)
+    point = core.operating_point(r_hi)
     gmr = point["gm1"] * r_ext / 2
     return {"gmr_hi": gmr, "gmr_hi_err_pct": 100 * (gmr - 1), "gmr_hi_abs_err_pct": 100 * abs(gmr - 1),
             "r_trim_hi": r_hi, "trim_hi_err_pct": 100 * (2 * r_hi / r_ext - 1), "i_core_hi": point["i"]}
@@ -511,7 +515,7 @@ def check(raw):
                 or len(raw["high"]["r_main"]) != CODES:
             raise ParameterError(f"parameter high.r_main is not a table of {CODES} resistances")
         params["high"] = {"k": _number(raw, ["high", "k"], positive=True),
-                          "mirror": _number(raw, ["high", "mirror"], positive=True),
+                          "op": {key: _number(raw, ["high", "op", key], positive=True) for key in OP_KEYS},
                           "r_main": [_number(raw, ["high", "r_main", code], positive=True) for code in range(CODES)]}
     if "transistor_hi" in raw:
         params["transistor_hi"] = {name: _number(raw, ["transistor_hi", name], positive=True) for name in ("gmr", "gm1", "r_trim")}

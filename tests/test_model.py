@@ -194,15 +194,17 @@ def test_calibrated_gmr_scales_with_r_ext_over_r_trim():
 
 def board_high(k_hi=15 / 3, halve=True):
     params = board()
-    params["high"] = {"k": k_hi, "mirror": 1.0, "r_main": [value / 2 if halve else value for value in params["r_main"]]}
+    core_hi = model.Core(0.75e-6, 0.8, 1.135, 1.13, k_hi, 27)
+    params["high"] = {"k": k_hi, "op": synthetic_op(core_hi, 10000.0),
+                      "r_main": [value / 2 if halve else value for value in params["r_main"]]}
     return params
 
 
 def test_high_range_known_answer():
     found = model.calibration(model.check(board_high()))
-    core_hi = found["core"].with_k(15 / 3, 1.0)
+    core_hi = model.Core(0.75e-6, 0.8, 1.135, 1.13, 15 / 3, 27)
     assert found["r_trim_hi"] == pytest.approx(10000)
-    assert found["gmr_hi"] == pytest.approx(core_hi.operating_point(10000)["gm1"] * 10000)
+    assert found["gmr_hi"] == pytest.approx(core_hi.operating_point(10000)["gm1"] * 10000, rel=1e-5)
     assert found["trim_hi_err_pct"] == pytest.approx(0, abs=1e-9)
 
 
@@ -222,6 +224,7 @@ def test_high_range_k_moves_gm_up():
 
 @pytest.mark.parametrize("change", [
     lambda p: p["high"].pop("k"),
+    lambda p: p["high"]["op"].pop("gmb2"),
     lambda p: p["high"].update(r_main=p["high"]["r_main"][:31]),
     lambda p: p["high"]["r_main"].__setitem__(2, -5.0),
     lambda p: p.update(high=[1, 2]),
