@@ -441,3 +441,131 @@ ss_cold, with either detector, while the kit's cells work in weak inversion, and
 near 0.65 V until the real release at 1.08 V. The bench prints that first rise (first_dip_vdd)
 beside the release. A search needs 26 cycles, and vok falling aborts one, so the glitch starts
 no search that completes; it is not simulated with the logic.
+
+## 7. The high range
+
+Runs of this section were made on 2026-12-26 on the schematics, with `make char` (which now runs
+`python3 benches/char/char.py` for the unit sweep and the two ranges, tables in
+`docs/char_gmr.csv` and `docs/char_range.csv`) and `signoff sim signoff/annex_gm.toml BENCH
+--corner tt,ss_cold,ff_hot --samples 0 --schematic`, on scratch copies of the cells for the
+variants, unless a note names another run.
+
+The high range holds gm(Mn1) = 2 / R_ext. A copy of the main string on the same gates joins it in
+parallel through a range switch (hs), and an always-on twin of that switch sits in series with
+the main string, so R_hi = R_lo / 2 to the units' matching and one calibration serves both
+ranges. The core current rises about 3.3 times (16.4 uA at tt, 9.7 uA at ss_cold, 26.2 uA at
+ff_hot at code 16), and gm*R moves with the inversion level. Two more Mn2 units, switched by
+their gates only (a transmission gate to g2, a pull-down to vss), give K_hi = 16/3. The table
+gives gm*R on the bench resistor in each range (low 20 kOhm, high 10 kOhm) as the characterization
+read it before the mirror's last change below, and the high range's gm*R - 1 less the low
+range's, by the number of gated units.
+
+| corner  | I_core low | gm*R low | I_core high | gm*R high | 0 units | 1 unit | 2 units | 3 units |
+|---------|------------|----------|-------------|-----------|---------|--------|---------|---------|
+| tt      | 5.11 uA    | 1.0084   | 17.48 uA    | 1.0124    | -5.29 pp | -2.30 pp | +0.40 pp | +2.86 pp |
+| ss_cold | 3.57 uA    | 0.9864   | 12.07 uA    | 1.0065    | -4.06 pp | -0.88 pp | +2.01 pp | +4.63 pp |
+| ff_hot  | 6.79 uA    | 1.0170   | 23.72 uA    | 1.0110    | -6.00 pp | -3.16 pp | -0.60 pp | +1.73 pp |
+
+**The radio's device read less than Mn1 (G3).** iout1 / I(Mn1) was 1.975 to 1.980: the output
+units ran at 0.19 to 0.37 V of Vsd against Mp1's 0.30 to 0.70 V. Mp1 now sits under the output
+mirror's cascode unit on pc, as each output unit does, so the outputs copy Mp1 at its own Vsd.
+Mp2 stays a plain diode (below). The calibrate bench reads iout / (2 I(Mn1)) - 1 within 0.004,
+0.001 and 0.11 % in the low range and 0.14, 0.18 and 0.08 % in the high range at tt, ss_cold and
+ff_hot (rows mirror_ratio, mirror_ratio_hi), and the radio's device (six Mn1 units on iout1)
+reads gm R_ext / 2 within 0.47, 3.60 and 1.40 % of one (row client_gmr).
+
+**Mp2 as a low-voltage cascode mirror.** Symptom: with Mp2 cascoded on pc and pg on the cascode's
+drain, Mp2 and its cascode together lacked 20 mV at ff_hot in the low range for any pc. Cause: the
+two share Vsg(Mp2), and Vsg - Vds,sat of a mirror unit is only about 0.2 V at ff, 85 C. Fix: Mp2 a
+plain diode. Its Vsd no longer matches Mp1's, which moves only the intrinsic gm*R (ss_cold
+0.961 against 0.986), and the calibration takes that out: gm*R_ext - 1 after calibration reads
+-0.47, -3.60 and +1.33 % at tt, ss_cold and ff_hot.
+
+**Mn2's cascode from vss.** Symptom: no diode bias referred to vss (single diodes, a stack on a Mn1
+replica, range-switched stacks) held both Mn2 and its cascode 50 mV above Vds,sat over both ranges.
+Cause: the drain that Mn2 needs rides on I R_trim, 0.07 to 0.3 V over codes and ranges. Fix: the
+cascode's gate is a PMOS follower's Vsg above rtop (fed by a sixth of Mp2's current), widened in
+the high range by a second follower that hs switches in.
+
+**The output mirror's bias in the high range (H3).** Symptom: the old self-cascode bias left its sink
+92 mV (ss_cold) and 305 mV (ff_hot) below Vds,sat at code 0 in the high range. Cause: its top
+device in strong inversion drops more with the square root of the current and with temperature,
+while the pc that the mirror units need lies about 0.1 V below pg at every current. Fix: a wide
+short cascode unit (32u/0.5u in eight fingers) near weak inversion, a self-cascode at a few times
+the mirror's density with a minimum-length replica whose falling threshold offsets the top's rising
+drop, a top that hs widens, and a sink at a quarter of Mn1's density.
+
+**The outputs' edges with wide cascodes.** Symptom: disturb_edge read 2.69 % at ff_hot with the first
+wide-cascode bias. Cause: the legs' enable inverter dips vdd by 0.3 mV through the 2 Ohm source, and
+pc and the mirror nodes follow vdd through the wide cascodes' capacitance. Fix: 1.35 pF of cap_cmim
+on pc; disturb_edge reads 0.39, 0.33 and 0.52 %.
+
+**bias_ok never released.** Symptom: with the mirror two units wide, okb stayed low. Cause: the
+detector's PMOS copy was sized for a unit carrying I_core and matched its NMOS copy once a unit
+carried I_core / 2. Fix: xdp 3u/8u, again I_core / 32.
+
+**The copy string fed the main string.** Symptom: trim steps of 0.84 to 1.36 LSB at ff_hot. Cause: with
+the range switch at the strings' low end the cut-off copy floated at rtop, and its on switches' gate
+current went into the main string. Fix: the range switch and its twin at the strings' top.
+
+**The off range switch leaked.** Symptom: the high range's resistor read 0.45 % off half the low
+range's at ff_hot (trim bench, half_err_pct), the same on the drawn core. Cause: the off range switch
+carried 31 nA of channel current at 85 C with 0.14 V across it, about 0.4 % of the current on rtop;
+a wider or longer switch leaked more (2.7 % with 64u/0.2u, 7.6 % with 100u/0.3u), since the short
+device has the highest threshold of the kit's lv NMOS. Fix: the range switch and its twin each two
+devices of twice the width in series; off, the pair's middle node rises and shuts the upper device.
+half_err_pct then reads 0.020, 0.032 and 0.182 % at tt, ss_cold and ff_hot.
+
+**Headroom in the high range at code 0 (H1), three attempts.** The row headroom_hi takes codes 0
+and 31 in the high range, where the core runs 26 to 44 uA at code 0 (tt, ff_hot) against 16 to 26 uA
+at the calibrated codes. Mn2 and its cascode share pg - rtop, which at tt, code 0 is 0.425 V against
+0.332 V of their two Vds,sat: 93 mV for both margins. Attempt 1: cascode biases referred to vss, as
+above, none holds both ranges. Attempt 2: the follower from rtop with a switched second follower,
+sized for ss_cold (xmmc2 8u/0.3u, follower 1.9u): least margin -103 mV (xmmc2, ff_hot, code 0).
+Attempt 3: the cascode's width and the high range's follower swept together (headroom bench at
+the three corners; least margin in the high range, mV):
+
+| xmmc2 | follower | tt | ss_cold | ff_hot |
+|-------|----------|----|---------|--------|
+| 8u    | 1.9u     | 2.0 | 50.7 | -94.1 |
+| 16u   | 3u       | 7.8 | 65.0 | -80.8 |
+| 16u   | 5u       | 49.6 | 40.4 | -12.4 |
+| 16u   | 6u       | 33.3 | 30.3 | 13.3 |
+| 20u   | 5u       | 47.1 | 51.6 | -27.6 |
+| 20u   | 6u       | 47.9 | 42.5 | -2.8 |
+| 24u   | 5u       | 36.2 | 60.5 | -39.5 |
+
+The design keeps 16u and 6u, the largest least margin (13.3 mV at ff_hot, code 0). The row stays
+open with that figure: at code 0 in the high range the stack needs more supply than the corners
+give, and no split of it between Mn2 and its cascode meets 50 mV at both ends of the corners.
+
+**cmp stopped at ff_hot.** Symptom: the cmp bench stopped on 'timestep too small' at its first clock
+edge at ff_hot, in bias_ok's PNP, after the mirror and bias changes. Fix: cshunt=1e-16 (0.1 fF on
+every node) in the whole-circuit configurations, as the drawn core's configuration already had;
+a step limit of 2 ns or rshunt did not help.
+
+**The model in the high range.** Symptom: with I_spec and theta fitted on the low range's op, the
+model's gm*R_ext / 2 lay 2.7 pp from the transistors at tt and 10.5 % from one at ss_cold (model
+bench). Cause: theta stands for mobility reduction and velocity saturation, which the low range's
+current does not pin for three times that current, and Mp2's plain diode puts Mn2's current a few %
+off Mn1's, which the model took as equal. Fix: the model carries the mirror's ratio m = I(Mn2) /
+I(Mn1), and the high range is fitted on its own op at code 16. The model then lies within 0.0003,
+0.98 and 0.33 pp of the transistors in the high range at tt, ss_cold and ff_hot.
+
+**Range settling read through spikes.** Symptom: the range bench read no settling at ff_hot after hi
+fell, with the output at 13.510 uA from 55 us on. Cause: the bench took any 0.2 % between the largest
+and smallest sample of the last 2 us as movement, and a clock edge on the supply spikes the output for
+a sample. Fix: the mean of the last microsecond against that of the one before.
+
+**The logic.** hs is a flop on the free-running clock, hs <= hi_s2 & completed & ~legs_on_d, reset by
+por_n: it cannot glitch, it falls on the edge that turns the legs on and rises on the done edge, and
+after done it follows hi within three edges with en high (clock gated) or low. In the bench, two
+checks first fired falsely: one read hs 1 ns after the done edge in the okb-dip case, the other
+checked the restored code one edge before the sequencer could see vok low; both now sample as the
+sequence allows. dio drives hs from a buf_2 and hsb from an inv_1 straight from fhs: the best-matched
+pair of those tried, with no overlap of more than 0.2 ns.
+
+**The cmp bench's CPU time (G2).** The trip point is found by bisection over -2 to +2 LSB, eight runs a
+pin load, in place of a climb in 0.5, 0.1 and 0.02 LSB steps: 122 s of CPU at tt against 231 s
+(`signoff sim signoff/annex_gm.toml cmp --corner tt`, on the circuits of commit 1282d05), trip points
+0.008, 0.008 and 0.039 LSB against 0.01, 0.01 and 0.03 LSB before.
