@@ -7,30 +7,35 @@
 # Every device is a kit generator cell. Lengths are in um. Wires run
 # M1 for gates and straps, M2 vertical stubs, M3 horizontal tracks and
 # M4 for the few long links, so a stub crosses any track but its own.
+# M5 carries vdd and hs down to the range switches.
 
 # ------------------------------------------------------------------
 # Sizes, from cells/bmult.sp, cells/startup.sp and cells/trim_array.sp
 # ------------------------------------------------------------------
 
-set MN_W        1.2     ;# Mn1 and Mn2 unit
+set MN_W        1.2     ;# NMOS unit: Mn1, Mn2, K_hi, xmsense
 set MN_L        4
-set MN1_UNITS   3
-set MN2_UNITS   14
-set MP_FINGER_W 4       ;# Mp1 and Mp2, each MP_FINGERS fingers
+set MP_FINGER_W 4       ;# mirror finger: Mp1, Mp2 (2 units of 6) and xmpb (2)
 set MP_L        4
-set MP_FINGERS  6
-set MC1_W       10      ;# Mn1's stacked diode
-set MC1_L       0.5
+set MP_FINGERS  6       ;# fingers a mirror unit
+set MPC_W       8       ;# mirror cascode unit
+set MPC_L       1
+set MPC_FINGERS 2
 set MC2_W       8       ;# Mn2's cascode
 set MC2_L       0.3
 set MC_FINGERS  4
+set PF_W        1       ;# xmpf, low-range follower
+set PFH_W       1.9     ;# xmpfh, joins in the high range
+set PF_L        4
+set SF_W        1       ;# xmsf
+set SF_L        0.13
+set TG_W        1       ;# xmgn, xmgp, xmgoff
+set TG_L        0.5
 set PULL_W      0.15
 set PULL_L      20
-set SENSE_W     1.2
-set SENSE_L     4
-set START_W     0.5
+set START_W     0.5     ;# xmstart, xmstartc
 set START_L     2
-set SW_W        40      ;# trim switch
+set SW_W        40      ;# trim, range and twin switches
 set SW_L        0.13
 set SW_FINGERS  8
 set RES_W       2       ;# rppd units
@@ -38,45 +43,79 @@ set RES_BASE_L  19.5
 set RES_LSB_L   1.84
 set BASE_UNITS  6
 
+# the three strings, in the order of their columns
+set STRINGS {copy main rep}
+
 # ------------------------------------------------------------------
 # Floorplan, bottom to top
 # ------------------------------------------------------------------
 
 set WIRE1   0.26        ;# M1 width, below the wide-metal rule
-set WIRE    0.3         ;# M2 to M4 width
+set WIRE    0.3         ;# M2 to M5 width
 set VIA     0.3         ;# via pad
+set PITCH   0.6         ;# track pitch
 
-set Y_SW    4.5         ;# switch row, S/D contact centre line
-set Y_TIE1  8.8         ;# substrate tie above the switches
-set Y_CH    10.0        ;# lowest channel track
-set CH_STEP 0.6
-set Y_LSB   18.5        ;# LSB row 0 centre
+set Y_GL    0.5         ;# lowest gate link under the switch row
+set Y_SW    7.0         ;# switch row, S/D contact centre line
+set Y_TIE1  11.3        ;# substrate tie above the switches
+set Y_CH    12.5        ;# lowest channel track
+set Y_LSB   24.0        ;# LSB row 0 centre
 set ROW     3.22        ;# LSB row pitch
-set HEAD_GAP 0.5        ;# extra space under the head rows
-set LSB_GAP 1.0         ;# extra space between base and LSB sections
+set HEAD_GAP 1.1        ;# extra space under the head rows, for three hop levels
 set COL     2.48        ;# resistor column pitch
-set X_BASE  22.0        ;# base section column 0
-set Y_BASE  37.5        ;# base unit centre
-set Y_TIE2  50.3        ;# substrate tie under the NMOS row
-set Y_ROW   54.7        ;# NMOS row, S/D contact centre line
-set Y_PMOS  62.3        ;# PMOS row, S/D contact centre line
-set X_SW    21.0        ;# first switch gap
+set X_BASE  24.0        ;# base section column 0
+set BASE_COLS 20
+set LSB_COLS  14
+set LSB_GAP 1.0         ;# extra space between base and LSB sections
+set Y_BTOP  49.0        ;# base unit top contacts
+set Y_TIE2  57.0        ;# substrate tie under the NMOS row
+set Y_ROW   61.4        ;# NMOS row, S/D contact centre line
+set Y_PC    71.5        ;# cascode and follower row, S/D contact line
+set Y_CNT   74.7        ;# their n-well ties
+set Y_NT1   78.2        ;# mirror well tie, below row 1
+set Y_M1    81.3        ;# mirror row 1, S/D contact line
+set Y_M2    86.5        ;# mirror row 2
+set Y_NT2   89.6        ;# mirror well tie, above row 2
+set X_SW    22.5        ;# first switch gap
 set SW_STEP 5.88
-set X_MN    17.5        ;# Mn row slot 0
-set X_MP    27.0        ;# mirror finger 0
-set X_PULL  13.0
-set X_SENSE 7.0
-set X_START 12.3
-set X_RAIL  19.5        ;# vss rail joining the two ties
+set GROUP_GAP 2.0       ;# between the switch groups of two strings
+set X_RAIL  22.0        ;# vss rail joining the two ties
+set X_LEFT  0.6
+set Y_RS    42.0        ;# range switch and its twin
+set X_RD    6.0         ;# xsdummy
+set X_RR    [expr {$X_RD + $SW_STEP}]  ;# xsrange
+set X_MN    22.0        ;# NMOS row slot 0
+set X_SENSE 4.5
+set X_START 8.6
+set X_STARTC 11.9
+set X_GN    15.2
+set X_GOFF  18.0
+set X_MC2   131.6
+set X_SF    135.065     ;# its drain under xmpfh's
+set X_PF    131.5
+set X_PFH   137.0
+set X_RTOPR 140.6       ;# rtop up to the followers' gates
+set X_C1    64.0        ;# xmpc1 units
+set X_C2    78.0        ;# xmpc2 units
+set X_MP    47.0        ;# mirror column 0
+set X_PULL  14.0        ;# in mirror row 2
+set X_GP    38.0        ;# in mirror row 1
 
 # tracks beside the NMOS row
-set T_A [expr {$Y_ROW + 2.2}]  ;# g2 | cascode
-set T_B [expr {$Y_ROW + 2.8}]  ;# drain2
-set T_C [expr {$Y_ROW + 3.4}]  ;# pg
-set B_A [expr {$Y_ROW - 2.2}]  ;# g1
-set B_B [expr {$Y_ROW - 2.8}]  ;# rtop
-set B_C [expr {$Y_ROW - 3.4}]  ;# sense
-set P_A [expr {$Y_PMOS - 2.6}] ;# cascode under the mirror
+set B_SENSE [expr {$Y_ROW - 2.2}]
+set B_RTOP  [expr {$Y_ROW - 2.8}]
+set T_DRAIN2 [expr {$Y_ROW + 2.2}]
+set T_G2    [expr {$Y_ROW + 2.8}]
+set T_GK    [expr {$Y_ROW + 3.4}]
+set T_G1    [expr {$Y_ROW + 4.0}]
+set T_PG    [expr {$Y_ROW + 4.6}]
+set T_PC    [expr {$Y_ROW + 5.2}]
+set T_HS    [expr {$Y_ROW + 6.4}]
+set T_HSB   [expr {$Y_ROW + 7.0}]
+# tracks under the mirror
+set U_S1    [expr {$Y_CNT + 1.6}]
+set U_S2    [expr {$Y_CNT + 2.2}]
+set U_CB    [expr {$Y_CNT + 2.8}]
 
 # ------------------------------------------------------------------
 # Drawing helpers
@@ -115,6 +154,15 @@ proc stack {lo hi x y} {
     }
 }
 
+# a vertical stub on metal n from (x, y1) to (x, y2), landing on metal
+# lo at y1 and on metal hi at y2 (equal to n: no via there)
+proc drop {n x y1 lo y2 hi} {
+    vwire $n $x $y1 $y2
+    foreach m [list $lo $hi] y [list $y1 $y2] {
+        if {$m != $n} { stack [expr {min($m, $n)}] [expr {max($m, $n)}] $x $y }
+    }
+}
+
 proc label_net {name layer x y {port 0}} {
     box ${x}um ${y}um ${x}um ${y}um
     label $name c $layer
@@ -123,6 +171,11 @@ proc label_net {name layer x y {port 0}} {
         port use signal
         port class bidirectional
     }
+}
+
+# a track on metal n at y over every x of the list
+proc span {n y xs} {
+    hwire $n $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
 }
 
 # ------------------------------------------------------------------
@@ -166,38 +219,56 @@ proc place {info inst x y} {
     identify $inst
 }
 
-# x of contact k and y of the S/D and gate contacts of a placed device
+# x of contact k and y of the gate contacts of a placed device
 proc cx {info x k} { return [expr {$x + [dict get $info dx] + $k * [dict get $info pitch]}] }
 proc gy {info y} { return [expr {$y + [dict get $info gy]}] }
 
-# a MOS placed so that its S/D contact centres sit on the line yline
+# a MOS placed so that its S/D contact centres sit on the line yline;
+# returns the y of its origin
 proc place_mos {info inst x yline} {
     set y [expr {$yline - [dict get $info dy]}]
     place $info $inst $x $y
     return $y
 }
 
+# M1 over the gate contacts of nf fingers, from x1 to x2 beyond them if given
+proc gate_bus {info x y nf {x1 {}} {x2 {}}} {
+    set yg [gy $info $y]
+    set xa [expr {$x + [dict get $info gx]}]
+    set xb [expr {$xa + ($nf - 1) * [dict get $info pitch]}]
+    if {$x1 ne {}} { set xa [expr {min($xa, $x1)}] }
+    if {$x2 ne {}} { set xb [expr {max($xb, $x2)}] }
+    hwire 1 $yg [expr {$xa - 0.07}] [expr {$xb + 0.07}] 0.16
+    return $yg
+}
+
 cellname create core
 load core
 
 # The generator's w is that of one finger, so totals are divided here.
+# _top: gate contacts above the channel, _bot: below.
 
 set mn_top   [device mn_top sg13_lv_nmos w $MN_W l $MN_L nf 1 guard 0 viagate 0 botc 0]
 set mn_bot   [device mn_bot sg13_lv_nmos w $MN_W l $MN_L nf 1 guard 0 viagate 0 topc 0]
 set mp_top   [device mp_top sg13_lv_pmos w $MP_FINGER_W l $MP_L nf 1 guard 0 viagate 0 botc 0]
 set mp_bot   [device mp_bot sg13_lv_pmos w $MP_FINGER_W l $MP_L nf 1 guard 0 viagate 0 topc 0]
-set mc1      [device mc1 sg13_lv_nmos w [expr {$MC1_W / double($MC_FINGERS)}] l $MC1_L nf $MC_FINGERS guard 0 viagate 0 botc 0]
+set mpc      [device mpc sg13_lv_pmos w [expr {$MPC_W / double($MPC_FINGERS)}] l $MPC_L nf $MPC_FINGERS guard 0 viagate 0 topc 0]
+set mpf      [device mpf sg13_lv_pmos w $PF_W l $PF_L nf 1 guard 0 viagate 0 topc 0]
+set mpfh     [device mpfh sg13_lv_pmos w $PFH_W l $PF_L nf 1 guard 0 viagate 0 topc 0]
 set mc2      [device mc2 sg13_lv_nmos w [expr {$MC2_W / double($MC_FINGERS)}] l $MC2_L nf $MC_FINGERS guard 0 viagate 0 botc 0]
-set sense    [device sense sg13_lv_nmos w $SENSE_W l $SENSE_L nf 1 guard 0 viagate 0 topc 0]
+set msf      [device msf sg13_lv_nmos w $SF_W l $SF_L nf 1 guard 0 viagate 0 botc 0]
+set mgn      [device mgn sg13_lv_nmos w $TG_W l $TG_L nf 1 guard 0 viagate 0 botc 0]
+set mgp      [device mgp sg13_lv_pmos w $TG_W l $TG_L nf 1 guard 0 viagate 0 botc 0]
 set start    [device start sg13_lv_nmos w $START_W l $START_L nf 1 guard 0 viagate 0 botc 0]
 set pull     [device pull sg13_lv_pmos w $PULL_W l $PULL_L nf 1 guard 0 viagate 0 botc 0 polycov 80]
 set switch   [device switch sg13_lv_nmos w [expr {$SW_W / double($SW_FINGERS)}] l $SW_L nf $SW_FINGERS guard 0 viagate 0 topc 0]
 set rlsb     [device rlsb rppd w $RES_W l $RES_LSB_L guard 0 bar 0 vias 0]
 set rbase    [device rbase rppd w $RES_W l $RES_BASE_L guard 0 bar 0 vias 0]
 
-
 set LSB_C  [dict get $rlsb gy]         ;# LSB unit contact offset from centre
 set BASE_C [dict get $rbase gy]
+set Y_BASE [expr {$Y_BTOP - $BASE_C}]
+set Y_BBOT [expr {$Y_BASE - $BASE_C}]
 
 # ------------------------------------------------------------------
 # Substrate and well ties
@@ -212,30 +283,40 @@ proc tie {kind x1 x2 yc h} {
     rect metal1 $x1 [expr {$yc - $hh}] $x2 [expr {$yc + $hh}]
 }
 
-set X_LEFT 0.6
-tie p [expr {$X_RAIL - 0.3}] [expr {$X_SW + 10 * $SW_STEP + 1.0}] $Y_TIE1 0.6
-vwire 1 $X_RAIL $Y_TIE1 $Y_TIE2
+# an n-well from x1 to x2 with its tie along the top at y_tie, down to y_bot
+proc nwell_tied {x1 x2 y_bot y_tie} {
+    rect nwell $x1 $y_bot $x2 [expr {$y_tie + 0.8}]
+    tie n [expr {$x1 + 0.6}] [expr {$x2 - 0.6}] $y_tie 1.0
+}
 
 # ------------------------------------------------------------------
 # Trim array: LSB section
 # ------------------------------------------------------------------
-# Ten columns: a dummy column at each end, then main (odd) and replica
-# (even) columns. Rows 0 to 7 hold the 31 units of each string (16, 8,
-# 4+2+1 and one spare), rows 8 and 9 the heads and dummies.
+# Fourteen columns: a dummy column at each end, then four groups of a
+# copy, a main and a replica column. In each string the first group's
+# column runs the head and the first half of the sixteen down, the
+# second the other half up, the third the eight down, the fourth 4, 2
+# and 1 up to vss (row 7 there spare). Rows 8 and 9 hold the heads
+# (the replica's two in parallel) and dummies.
 
-set X_LSB [expr {$X_BASE + 14 * $COL + $LSB_GAP}]
+set X_LSB [expr {$X_BASE + $BASE_COLS * $COL + $LSB_GAP}]
 proc lsbx {c} { return [expr {$::X_LSB + $c * $::COL}] }
 proc lsby {r} { return [expr {$::Y_LSB + $r * $::ROW + ($r >= 8 ? $::HEAD_GAP : 0)}] }
 proc top {r} { return [expr {[lsby $r] + $::LSB_C}] }
 proc bot {r} { return [expr {[lsby $r] - $::LSB_C}] }
+proc junction {r} { return [expr {([top $r] + [bot [expr {$r + 1}]]) / 2.0}] }
 
-for {set c 0} {$c < 10} {incr c} {
+# column of string s in group g, and the string's hop level
+proc scol {g s} { return [expr {1 + 3 * $g + [lsearch $::STRINGS $s]}] }
+proc level {s} { return [expr {[lsearch $::STRINGS $s] * $::PITCH}] }
+
+for {set c 0} {$c < $LSB_COLS} {incr c} {
     for {set r 0} {$r < 10} {incr r} {
         place $rlsb xrl_${c}_$r [lsbx $c] [lsby $r]
     }
 }
 
-# straps inside the string columns, rows 0 to 7
+# straps inside a column between rows r and r + 1
 proc strap {c r {full 0}} {
     set x [lsbx $c]
     if {$full} {
@@ -244,171 +325,221 @@ proc strap {c r {full 0}} {
         vwire 1 $x [top $r] [bot [expr {$r + 1}]]
     }
 }
-for {set c 1} {$c <= 8} {incr c} {
-    for {set r 0} {$r < 7} {incr r} {
-        strap $c $r [expr {$c >= 7 && ($r == 3 || $r == 5)}]
-    }
-}
-strap 1 7                               ;# main head on main16
-strap 2 7 1                             ;# replica head a on rep16
-strap 2 8                               ;# replica heads a and b, rep_b6
 
 # dummies tied to vss through a bar over their contacts
 proc dummy_bar {x y} { vwire 1 $x $y $::Y_TIE2 }
+
+# a hop from the contact at (xa, y) to the one at (xb, y): M1 down or up
+# by dy, M2 across
+proc hop {xa xb y dy} {
+    set yl [expr {$y + $dy}]
+    foreach x [list $xa $xb] {
+        if {$dy != 0} { vwire 1 $x $y $yl }
+        stack 1 2 $x $yl
+    }
+    hwire 2 $yl $xa $xb
+    return $yl
+}
+
+set Y_J78 [junction 7]
+set Y_J89 [junction 8]
+set taps {}
+foreach s $STRINGS {
+    set c0 [scol 0 $s]; set c1 [scol 1 $s]; set c2 [scol 2 $s]; set c3 [scol 3 $s]
+    foreach c [list $c0 $c1 $c2 $c3] {
+        for {set r 0} {$r < 7} {incr r} {
+            strap $c $r [expr {$c == $c3 && ($r == 3 || $r == 5)}]
+        }
+    }
+    set lv [level $s]
+    set y16_8 [hop [lsbx $c0] [lsbx $c1] [bot 0] -$lv]
+    set y8    [hop [lsbx $c1] [lsbx $c2] [top 7] $lv]
+    set y4    [hop [lsbx $c2] [lsbx $c3] [bot 0] -$lv]
+    label_net xtrim_${s}16_8 metal2 [expr {([lsbx $c0] + [lsbx $c1]) / 2.0}] $y16_8
+    dummy_bar [lsbx $c3] [top 6]                    ;# string end on vss, row 7 spare
+    if {$s eq "rep"} {
+        strap $c0 7 1                               ;# head a on rep16
+        strap $c0 8                                 ;# heads a and b, rep_b6
+        # head b back onto rep16
+        set x16 [expr {[lsbx $c0] + 0.6}]
+        stack 1 2 $x16 [top 9]
+        stack 1 2 $x16 $Y_J78
+        vwire 2 $x16 [top 9] $Y_J78
+    } else {
+        strap $c0 7                                 ;# head on P16
+        set x16 [lsbx $c0]
+        dummy_bar [lsbx $c0] [bot 9]
+    }
+    foreach c [list $c1 $c2] { dummy_bar [lsbx $c] [bot 8] }
+    # taps down to the channel: node, x, y
+    lappend taps ${s}16 $x16 $Y_J78 \
+                 ${s}8  [lsbx $c1] $y8 \
+                 ${s}4  [lsbx $c2] $y4 \
+                 ${s}2  [expr {[lsbx $c3] - 0.5}] [junction 3] \
+                 ${s}1  [expr {[lsbx $c3] + 0.5}] [junction 5]
+}
 dummy_bar [lsbx 0] [bot 0]
-dummy_bar [lsbx 9] [bot 0]
-dummy_bar [lsbx 1] [bot 9]
-foreach c {3 4 5 6} { dummy_bar [lsbx $c] [bot 8] }
-foreach c {7 8} { dummy_bar [lsbx $c] [top 6] }     ;# string ends on vss
-
-# main string hops: M2 over the replica contacts
-proc hop_main {y ca cb} {
-    stack 1 2 [lsbx $ca] $y
-    stack 1 2 [lsbx $cb] $y
-    hwire 2 $y [lsbx $ca] [lsbx $cb]
-}
-hop_main [bot 0] 1 3
-hop_main [top 7] 3 5
-hop_main [bot 0] 5 7
-
-# replica string hops: M1 around the main contacts
-proc hop_rep {y yd xa xb} {
-    vwire 1 $xa $y $yd
-    vwire 1 $xb $y $yd
-    hwire 1 $yd $xa $xb
-}
-set Y_DETOUR_LOW [expr {[bot 0] - 0.7}]
-set Y_DETOUR_TOP [expr {([top 7] + [bot 8]) / 2.0}]
-hop_rep [bot 0] $Y_DETOUR_LOW [lsbx 2] [lsbx 4]
-hop_rep [top 7] $Y_DETOUR_TOP [lsbx 4] [lsbx 6]
-hop_rep [bot 0] $Y_DETOUR_LOW [lsbx 6] [lsbx 8]
-
-# second replica head back onto rep16
-set X_REP16 [expr {[lsbx 2] + 0.6}]
-set Y_J78   [expr {([top 7] + [bot 8]) / 2.0}]
-stack 1 2 $X_REP16 [top 9]
-stack 1 2 $X_REP16 $Y_J78
-vwire 2 $X_REP16 [top 9] $Y_J78
-
-# taps down to the channel: node, x, y of the tap (the replica's off the
-# contacts, which the main hops cross in M2)
-set taps [list \
-    main16 [lsbx 1]                  $Y_J78 \
-    rep16  $X_REP16                  $Y_J78 \
-    main8  [lsbx 3]                  [top 7] \
-    rep8   [lsbx 4]                  $Y_DETOUR_TOP \
-    main4  [lsbx 5]                  [bot 0] \
-    rep4   [lsbx 6]                  $Y_DETOUR_LOW \
-    main2  [expr {[lsbx 7] - 0.5}]   [expr {([top 3] + [bot 4]) / 2.0}] \
-    main1  [expr {[lsbx 7] + 0.5}]   [expr {([top 5] + [bot 6]) / 2.0}] \
-    rep2   [expr {[lsbx 8] - 0.5}]   [expr {([top 3] + [bot 4]) / 2.0}] \
-    rep1   [expr {[lsbx 8] + 0.5}]   [expr {([top 5] + [bot 6]) / 2.0}] ]
+dummy_bar [lsbx [expr {$LSB_COLS - 1}]] [bot 0]
 
 # ------------------------------------------------------------------
 # Trim array: base section
 # ------------------------------------------------------------------
-# Fourteen columns: dummies at the ends, replica (odd) and main (even)
-# base units between, each string a serpentine of six.
+# Twenty columns: dummies at the ends, six groups of a copy, a main and
+# a replica base unit between, each string a serpentine of six.
 
 proc basex {j} { return [expr {$::X_BASE + $j * $::COL}] }
-set Y_BTOP [expr {$Y_BASE + $BASE_C}]
-set Y_BBOT [expr {$Y_BASE - $BASE_C}]
+proc bcol {u s} { return [expr {1 + 3 * $u + [lsearch $::STRINGS $s]}] }
 
-for {set j 0} {$j < 14} {incr j} {
+for {set j 0} {$j < $BASE_COLS} {incr j} {
     place $rbase xrb_$j [basex $j] $Y_BASE
 }
 dummy_bar [basex 0] $Y_BBOT
-dummy_bar [basex 13] $Y_BBOT
+dummy_bar [basex [expr {$BASE_COLS - 1}]] $Y_BBOT
 
-foreach {ja jb} {2 4 6 8 10 12} {
-    stack 1 2 [basex $ja] $Y_BBOT
-    stack 1 2 [basex $jb] $Y_BBOT
-    hwire 2 $Y_BBOT [basex $ja] [basex $jb]
-}
-foreach {ja jb} {4 6 8 10} {
-    stack 1 2 [basex $ja] $Y_BTOP
-    stack 1 2 [basex $jb] $Y_BTOP
-    hwire 2 $Y_BTOP [basex $ja] [basex $jb]
-}
-foreach {ja jb} {1 3 5 7 9 11} {
-    hop_rep $Y_BBOT [expr {$Y_BBOT - 0.7}] [basex $ja] [basex $jb]
-}
-foreach {ja jb} {3 5 7 9} {
-    hop_rep $Y_BTOP [expr {$Y_BTOP + 0.7}] [basex $ja] [basex $jb]
+foreach s $STRINGS {
+    set lv [level $s]
+    for {set u 0} {$u < $BASE_UNITS - 1} {incr u} {
+        set xa [basex [bcol $u $s]]
+        set xb [basex [bcol [expr {$u + 1}] $s]]
+        if {$u % 2 == 0} {
+            set y [hop $xa $xb $Y_BBOT -$lv]
+        } else {
+            set y [hop $xa $xb $Y_BTOP $lv]
+        }
+        label_net xtrim_${s}_b[expr {$u + 1}] metal2 [expr {($xa + $xb) / 2.0}] $y
+    }
 }
 
-# base strings into their heads, on M4
-set Y_MAIN_B6 [expr {$Y_BTOP + 1.3}]
-set Y_REP_B6  [expr {$Y_BTOP + 1.9}]
-set Y_J89     [expr {([top 8] + [bot 9]) / 2.0}]
-stack 1 4 [basex 12] $Y_BTOP
-stack 1 4 [lsbx 1] [top 8]
-vwire 4 [basex 12] $Y_BTOP $Y_MAIN_B6
-hwire 4 $Y_MAIN_B6 [basex 12] [lsbx 1]
-vwire 4 [lsbx 1] $Y_MAIN_B6 [top 8]
-stack 1 4 [basex 11] $Y_BTOP
-stack 1 4 [lsbx 2] $Y_J89
-vwire 4 [basex 11] $Y_BTOP $Y_REP_B6
-hwire 4 $Y_REP_B6 [basex 11] [lsbx 2]
-vwire 4 [lsbx 2] $Y_REP_B6 $Y_J89
+# the sixth base units into their heads: M3 up, M4 across, M3 down
+foreach s $STRINGS {
+    set xb [basex [bcol [expr {$BASE_UNITS - 1}] $s]]
+    set xh [lsbx [scol 0 $s]]
+    set y_head [expr {$s eq "rep" ? $Y_J89 : [top 8]}]
+    set y [expr {$Y_BTOP + 2.0 + [level $s]}]
+    drop 3 $xb $Y_BTOP 1 $y 4
+    drop 3 $xh $y_head 1 $y 4
+    hwire 4 $y $xb $xh
+    label_net xtrim_${s}_b6 metal4 [expr {($xb + $xh) / 2.0}] $y
+}
 
-# rtop from the Mn2 sources, rrep up to its pin
-stack 1 3 [basex 2] $Y_BTOP
-vwire 3 [basex 2] $Y_BTOP $B_B
-stack 1 3 [basex 1] $Y_BTOP
+# ------------------------------------------------------------------
+# Range switch and its always-on twin, left of the base section
+# ------------------------------------------------------------------
+# Both drawn alike: rtop on the even contacts (top bus, shared), the
+# string's top on the odd ones (bottom bus, outward), gates below.
+
+proc draw_switch {info inst x yline} {
+    set y [place_mos $info $inst $x $yline]
+    set yt [expr {$yline + 3.0}]
+    set yb [expr {$yline - 3.4}]
+    for {set k 0} {$k <= $::SW_FINGERS} {incr k} {
+        set xc [cx $info $x $k]
+        if {$k % 2 == 0} { vwire 2 $xc $yline $yt } else { vwire 2 $xc $yline $yb }
+    }
+    set yg [gate_bus $info $x $y $::SW_FINGERS]
+    return [list $yt $yb $yg]
+}
+
+set Y_RG [expr {$Y_RS - 4.2}]        ;# gate stubs end here
+foreach {inst x} [list xsdummy $X_RD xsrange $X_RR] {
+    lassign [draw_switch $switch xtrim_$inst $x $Y_RS] yt yb yg
+    rect metal1 [expr {$x - $WIRE1 / 2}] [expr {$Y_RG - $WIRE1 / 2}] [expr {$x + $WIRE1 / 2}] $yg
+    stack 1 5 $x $Y_RG
+}
+set Y_RT [expr {$Y_RS + 3.0}]
+set Y_RB [expr {$Y_RS - 3.4}]
+set X_MAINT  2.2
+set X_COPYT  17.5
+set X_RTOPV  16.5
+hwire 2 $Y_RT [cx $switch $X_RD 0] $X_RTOPV
+hwire 2 $Y_RB $X_MAINT [cx $switch $X_RD 7]
+hwire 2 $Y_RB [cx $switch $X_RR 1] $X_COPYT
+
+# rtop up to its track under the NMOS row
+drop 3 $X_RTOPV $Y_RT 2 $B_RTOP 3
+
+# copy_t: M3 up, M3 across to the copy's first base unit
+set X_COPYB [basex [bcol 0 copy]]
+drop 3 $X_COPYT $Y_RB 2 $Y_BTOP 3
+hwire 3 $Y_BTOP $X_COPYT $X_COPYB
+stack 1 3 $X_COPYB $Y_BTOP
+label_net xtrim_copy_t metal3 [expr {($X_COPYT + $X_COPYB) / 2.0}] $Y_BTOP
+
+# main_t: M3 up on the left, M4 across
+set X_MAINB [basex [bcol 0 main]]
+set Y_MAINT [expr {$Y_BTOP + 0.65}]
+drop 3 $X_MAINT $Y_RB 2 $Y_MAINT 4
+hwire 4 $Y_MAINT $X_MAINT $X_MAINB
+vwire 1 $X_MAINB $Y_BTOP $Y_MAINT
+stack 1 4 $X_MAINB $Y_MAINT
+label_net xtrim_main_t metal4 [expr {($X_MAINT + $X_MAINB) / 2.0}] $Y_MAINT
+
+# rrep up to its pin
+set X_REPB [basex [bcol 0 rep]]
 set Y_RREP [expr {$Y_TIE2 - 1.0}]
-vwire 3 [basex 1] $Y_BTOP $Y_RREP
+drop 3 $X_REPB $Y_BTOP 1 $Y_RREP 3
 
 # ------------------------------------------------------------------
-# Switches and the channel
+# Bit switches and the channel
 # ------------------------------------------------------------------
-# Gap k between switches carries one node. A switch's even contacts
-# (top bus) go to the gap on its left, its odd contacts (bottom bus)
-# to the gap on its right.
+# Three groups drawn alike, main, copy and replica, five switches each.
+# Gap k of a group carries one node. A switch's even contacts (top bus)
+# go to the gap on its left, its odd contacts (bottom bus) to the gap on
+# its right. The copy's gates join the main's on M2 links below the row.
 
-set gaps  {main16 main8 main4 main2 main1 vss rep1 rep2 rep4 rep8 rep16}
-set names {xsm4 xsm3 xsm2 xsm1 xsm0 xsr0 xsr1 xsr2 xsr3 xsr4}
-set gates {cbm4 cbm3 cbm2 cbm1 cbm0 cbr0 cbr1 cbr2 cbr3 cbr4}
 set Y_ST [expr {$Y_SW + 3.0}]
 set Y_SB [expr {$Y_SW - 3.4}]
-proc gapx {k} { return [expr {$::X_SW + $k * $::SW_STEP}] }
-
+set GROUP_W [expr {5 * $SW_STEP + $GROUP_GAP}]
+set gaps {}
 set cb_pins {}
-for {set i 0} {$i < 10} {incr i} {
-    set x [expr {[gapx $i] + $SW_STEP / 2.0}]
-    set y [place_mos $switch [lindex $names $i] $x $Y_SW]
-    for {set k 0} {$k <= $SW_FINGERS} {incr k} {
-        set xc [cx $switch $x $k]
-        if {$k % 2 == 0} { vwire 2 $xc $Y_SW $Y_ST } else { vwire 2 $xc $Y_SW $Y_SB }
+foreach s {main copy rep} gi {0 1 2} {
+    set x0 [expr {$X_SW + $gi * $GROUP_W}]
+    set nodes [list ${s}16 ${s}8 ${s}4 ${s}2 ${s}1 vss]
+    for {set i 0} {$i < 5} {incr i} {
+        set bit [expr {4 - $i}]
+        set xl [expr {$x0 + $i * $SW_STEP}]
+        set x  [expr {$xl + $SW_STEP / 2.0}]
+        set xr [expr {$xl + $SW_STEP}]
+        lassign [draw_switch $switch xtrim_xs[string index $s 0]$bit $x $Y_SW] yt yb yg
+        hwire 2 $yt $xl [cx $switch $x $SW_FINGERS]
+        hwire 2 $yb [cx $switch $x 1] $xr
+        set yl [expr {$Y_GL + $i * $PITCH}]
+        if {$s eq "rep"} {
+            rect metal1 [expr {$x - $WIRE1 / 2}] 0.17 [expr {$x + $WIRE1 / 2}] $yg
+            lappend cb_pins cbr$bit metal1 $x 0.3
+        } else {
+            rect metal1 [expr {$x - $WIRE1 / 2}] [expr {$yl - $WIRE1 / 2}] [expr {$x + $WIRE1 / 2}] $yg
+            stack 1 2 $x $yl
+            dict lappend glinks $bit $x
+        }
     }
-    hwire 2 $Y_ST [gapx $i] [cx $switch $x $SW_FINGERS]
-    hwire 2 $Y_SB [cx $switch $x 1] [gapx [expr {$i + 1}]]
-    set yg [gy $switch $y]
-    set xg0 [expr {$x + [dict get $switch gx]}]
-    set xg1 [expr {$xg0 + ($SW_FINGERS - 1) * [dict get $switch pitch]}]
-    hwire 1 $yg [expr {$xg0 - 0.07}] [expr {$xg1 + 0.07}] 0.16
-    rect metal1 [expr {$x - $WIRE1 / 2}] 0.17 [expr {$x + $WIRE1 / 2}] $yg
-    lappend cb_pins [lindex $gates $i] $x 0.3
+    for {set k 0} {$k < 6} {incr k} {
+        set ys {}
+        if {$k < 5} { lappend ys $Y_ST }
+        if {$k > 0} { lappend ys $Y_SB }
+        lappend gaps [lindex $nodes $k] [expr {$x0 + $k * $SW_STEP}] $ys
+    }
 }
+dict for {bit xs} $glinks {
+    set yl [expr {$Y_GL + (4 - $bit) * $PITCH}]
+    span 2 $yl $xs
+    lappend cb_pins cbm$bit metal2 [expr {([lindex $xs 0] + [lindex $xs 1]) / 2.0}] $yl
+}
+tie p [expr {$X_RAIL - 0.3}] [expr {$X_SW + 3 * $GROUP_W - $GROUP_GAP + 1.0}] $Y_TIE1 0.6
+vwire 1 $X_RAIL $Y_TIE1 $Y_TIE2
 
-# channel tracks, lowest first: rep4 runs below rep8 because rep4's gap
-# vertical passes 0.4 um from rep8's tap vertical, so the two must not
-# share a height
-set track_order {rep4 rep8 rep2 main16 main8 main4 main2 main1 rep1 rep16}
-for {set k 0} {$k < 11} {incr k} {
-    set node [lindex $gaps $k]
-    set x [gapx $k]
-    set ys {}
-    if {$k < 10} { lappend ys $Y_ST }
-    if {$k > 0}  { lappend ys $Y_SB }
+# channel tracks, lowest first: a gap's M3 rises to its track, a tap's
+# falls to its own, so where a gap passes within 0.75 um of a foreign
+# tap (copy1 by copy16, rep2 by main1) the tap's track lies higher
+set track_order {rep1 rep2 rep4 rep8 copy1 copy2 copy4 copy8 main1 main2 main4 main8 rep16 main16 copy16}
+foreach {node x ys} $gaps {
     foreach y $ys { stack 2 3 $x $y }
     if {$node eq "vss"} {
         vwire 3 $x $Y_SB $Y_TIE1
         stack 1 3 $x $Y_TIE1
         continue
     }
-    set t [lsearch $track_order $node]
-    set yt [expr {$Y_CH + $t * $CH_STEP}]
+    set yt [expr {$Y_CH + [lsearch $track_order $node] * $PITCH}]
     vwire 3 $x [tcl::mathfunc::min {*}$ys] $yt
     stack 3 4 $x $yt
     foreach {tnode tx ty} $taps {
@@ -416,274 +547,356 @@ for {set k 0} {$k < 11} {incr k} {
         stack 1 3 $tx $ty
         vwire 3 $tx $ty $yt
         stack 3 4 $tx $yt
-        hwire 4 $yt $x $tx
+        hwire 4 $yt $x [expr {abs($tx - $x) < 0.6 ? $x + 0.6 : $tx}]
         label_net xtrim_$node metal4 [expr {($x + $tx) / 2.0}] $yt
     }
 }
 
 # ------------------------------------------------------------------
-# NMOS row: Mn1 and Mn2 units in common centroid
+# NMOS row: Mn1, Mn2 and the K_hi units in common centroid
 # ------------------------------------------------------------------
-# The Mn1 units sit at evenly spread positions, symmetric about the
-# centre of the row; one dummy unit closes each end.
+# Nineteen units between a dummy at each end, symmetric about the
+# middle one: Mn1 at the quarter points and the centre, the two K_hi
+# units between, Mn2 in the rest.
 
-set UNITS [expr {$MN1_UNITS + $MN2_UNITS}]
+set UNITS 19
+set MN1_AT {3 9 15}
+set MNK_AT {6 12}
 set MN_PITCH [expr {$MN_L + 1.2}]
-set mn1_at {}
-for {set k 0} {$k < $MN1_UNITS} {incr k} {
-    lappend mn1_at [expr {round(($k + 0.5) * $UNITS / double($MN1_UNITS) - 0.5)}]
-}
 proc mnx {s} { return [expr {$::X_MN + $s * $::MN_PITCH}] }
 
-set n1 0; set n2 0
-set g2_x {}; set drain2_x {}; set rtop_x {}; set g1_x {}
+set drain2_x {}; set g2_x {}; set gk_x {}; set g1_x {}; set rtop_x {}
+set n1 0; set n2 0; set nk 0
 for {set s 0} {$s < $UNITS + 2} {incr s} {
     set x [mnx $s]
     set xd [cx $mn_top $x 0]
     set xs [cx $mn_top $x 1]
+    set a [expr {$s - 1}]
     if {$s == 0 || $s == $UNITS + 1} {
-        set y [place_mos $mn_bot xmn_dummy_$s $x $Y_ROW]
+        set y [place_mos $mn_bot xbmult_xmn_dummy_$s $x $Y_ROW]
         set yg [gy $mn_bot $y]
-        stack 1 2 $x $yg
-        foreach xx [list $xd $x $xs] yy [list $Y_ROW $yg $Y_ROW] {
-            vwire 2 $xx $yy $Y_TIE2
-            stack 1 2 $xx $Y_TIE2
+        foreach xx [list $xd $x $xs] yy [list $Y_ROW $yg $Y_ROW] lo {2 1 2} {
+            drop 2 $xx $yy $lo $Y_TIE2 1
         }
-    } elseif {[lsearch $mn1_at [expr {$s - 1}]] >= 0} {
-        incr n1
-        set y [place_mos $mn_bot xmn1_$n1 $x $Y_ROW]
-        set yg [gy $mn_bot $y]
-        stack 1 2 $x $yg
-        vwire 2 $x $yg $B_A
-        vwire 2 $xd $Y_ROW $B_A
-        stack 2 3 $x $B_A
-        stack 2 3 $xd $B_A
-        vwire 2 $xs $Y_ROW $Y_TIE2
-        stack 1 2 $xs $Y_TIE2
-        lappend g1_x $xd $x
+        continue
+    }
+    if {[lsearch $MN1_AT $a] >= 0} {
+        set y [place_mos $mn_top xbmult_xmn1_[incr n1] $x $Y_ROW]
+        drop 2 $x [gy $mn_top $y] 1 $T_G1 3
+        drop 2 $xd $Y_ROW 2 $T_G1 3
+        drop 2 $xs $Y_ROW 2 $Y_TIE2 1
+        lappend g1_x $x $xd
+        continue
+    }
+    if {[lsearch $MNK_AT $a] >= 0} {
+        set y [place_mos $mn_top xbmult_xmnk_[incr nk] $x $Y_ROW]
+        drop 2 $x [gy $mn_top $y] 1 $T_GK 3
+        lappend gk_x $x
     } else {
-        incr n2
-        set y [place_mos $mn_top xmn2_$n2 $x $Y_ROW]
-        set yg [gy $mn_top $y]
-        stack 1 2 $x $yg
-        vwire 2 $x $yg $T_A
-        stack 2 3 $x $T_A
-        vwire 2 $xd $Y_ROW $T_B
-        stack 2 3 $xd $T_B
-        vwire 2 $xs $Y_ROW $B_B
-        stack 2 3 $xs $B_B
-        lappend g2_x $x; lappend drain2_x $xd; lappend rtop_x $xs
+        set y [place_mos $mn_top xbmult_xmn2_[incr n2] $x $Y_ROW]
+        drop 2 $x [gy $mn_top $y] 1 $T_G2 3
+        lappend g2_x $x
     }
+    drop 2 $xd $Y_ROW 2 $T_DRAIN2 3
+    drop 2 $xs $Y_ROW 2 $B_RTOP 3
+    lappend drain2_x $xd; lappend rtop_x $xs
 }
 
 # ------------------------------------------------------------------
-# Start-up leg (left) and cascodes (right) beside the NMOS row
+# Start-up leg and K_hi gate switches, left of the NMOS row
 # ------------------------------------------------------------------
 
-# xmsense: a Mn1 unit, gate at the bottom
-set y [place_mos $sense xmsense $X_SENSE $Y_ROW]
-set xd [cx $sense $X_SENSE 0]; set xs [cx $sense $X_SENSE 1]
-set yg [gy $sense $y]
-vwire 2 $xd $Y_ROW $B_C;  stack 2 3 $xd $B_C
-stack 1 2 $X_SENSE $yg
-vwire 2 $X_SENSE $yg $B_A; stack 2 3 $X_SENSE $B_A
-vwire 2 $xs $Y_ROW $Y_TIE2; stack 1 2 $xs $Y_TIE2
+# xmsense: a Mn1 unit, gate up to g1
+set y [place_mos $mn_top xstartup_xmsense $X_SENSE $Y_ROW]
+drop 2 $X_SENSE [gy $mn_top $y] 1 $T_G1 3
+drop 2 [cx $mn_top $X_SENSE 0] $Y_ROW 2 $B_SENSE 3
+drop 2 [cx $mn_top $X_SENSE 1] $Y_ROW 2 $Y_TIE2 1
 lappend g1_x $X_SENSE
-set sense_x [list $xd]
+set sense_x [list [cx $mn_top $X_SENSE 0]]
 
-# xmstart: gate on top, its stub runs down over the device to sense
-set y [place_mos $start xmstart $X_START $Y_ROW]
-set xd [cx $start $X_START 0]; set xs [cx $start $X_START 1]
-set yg [gy $start $y]
-vwire 2 $xd $Y_ROW $T_C;  stack 2 3 $xd $T_C
-stack 1 2 $X_START $yg
-vwire 2 $X_START $yg $B_C; stack 2 3 $X_START $B_C
-vwire 2 $xs $Y_ROW $Y_TIE2; stack 1 2 $xs $Y_TIE2
-lappend sense_x $X_START
-set pg_left_x [list $xd]
+# xmstart (drain pg) and xmstartc (drain pc): gates on top, their stubs
+# run down over the device to sense
+set pg_x {}; set pc_x {}
+foreach {inst x track} [list xmstart $X_START $T_PG xmstartc $X_STARTC $T_PC] {
+    set y [place_mos $start xstartup_$inst $x $Y_ROW]
+    drop 2 [cx $start $x 0] $Y_ROW 2 $track 3
+    drop 2 $x [gy $start $y] 1 $B_SENSE 3
+    drop 2 [cx $start $x 1] $Y_ROW 2 $Y_TIE2 1
+    lappend sense_x $x
+    if {$inst eq "xmstart"} { lappend pg_x [cx $start $x 0] } else { lappend pc_x [cx $start $x 0] }
+}
 
-# A cascode's source/drain columns, 0 to MC_FINGERS, on Metal2 from the row up to
-# track t_even (even columns) or t_odd (odd columns), each landing on Metal3 there;
-# returns the x of the even columns and of the odd ones.
-proc to_tracks {info x t_even t_odd} {
-    set even {}; set odd {}
-    for {set k 0} {$k <= $::MC_FINGERS} {incr k} {
-        set xc [cx $info $x $k]
-        if {$k % 2 == 0} { set t $t_even; lappend even $xc } else { set t $t_odd; lappend odd $xc }
-        vwire 2 $xc $::Y_ROW $t; stack 2 3 $xc $t
+# xmgn: g2 to gk in the high range, gate out to the left
+set y [place_mos $mgn xbmult_xmgn $X_GN $Y_ROW]
+set X_GNG [expr {$X_GN - 1.2}]
+set yg [gate_bus $mgn $X_GN $y 1 $X_GNG]
+drop 2 $X_GNG $yg 1 $T_HS 3
+drop 2 [cx $mgn $X_GN 0] $Y_ROW 2 $T_GK 3
+drop 2 [cx $mgn $X_GN 1] $Y_ROW 2 $T_G2 3
+lappend gk_x [cx $mgn $X_GN 0]; lappend g2_x [cx $mgn $X_GN 1]
+set hs_x [list $X_GNG]
+
+# xmgoff: gk to vss in the low range, gate out to the right
+set y [place_mos $mgn xbmult_xmgoff $X_GOFF $Y_ROW]
+set X_GOFFG [expr {$X_GOFF + 1.2}]
+set yg [gate_bus $mgn $X_GOFF $y 1 {} $X_GOFFG]
+drop 2 $X_GOFFG $yg 1 $T_HSB 3
+drop 2 [cx $mgn $X_GOFF 0] $Y_ROW 2 $T_GK 3
+drop 2 [cx $mgn $X_GOFF 1] $Y_ROW 2 $Y_TIE2 1
+lappend gk_x [cx $mgn $X_GOFF 0]
+set hsb_x [list $X_GOFFG]
+
+# ------------------------------------------------------------------
+# Mn2's cascode and the follower's range switch, right of the row
+# ------------------------------------------------------------------
+
+# xmmc2: even contacts pg, odd drain2, gate out to the right up to cb
+set y [place_mos $mc2 xbmult_xmmc2 $X_MC2 $Y_ROW]
+for {set k 0} {$k <= $MC_FINGERS} {incr k} {
+    set xc [cx $mc2 $X_MC2 $k]
+    if {$k % 2 == 0} {
+        drop 2 $xc $Y_ROW 2 $T_PG 3; lappend pg_x $xc
+    } else {
+        drop 2 $xc $Y_ROW 2 $T_DRAIN2 3; lappend drain2_x $xc
     }
-    return [list $even $odd]
 }
+set X_CB [expr {$X_PF + [dict get $mpf sx]}]     ;# xmpf's source, cb
+set yg [gate_bus $mc2 $X_MC2 $y $MC_FINGERS {} $X_CB]
+drop 2 $X_CB $yg 1 $Y_PC 2
 
-# xmmc1: diode stacked on Mn1, gate joined to the middle drain
-set X_CASC [expr {[mnx [expr {$UNITS + 1}]] + $MN_L / 2.0 + 0.34 + 0.5}]
-set X_MC1  [expr {$X_CASC + 2.4}]
-set y [place_mos $mc1 xmmc1 $X_MC1 $Y_ROW]
-set yg [gy $mc1 $y]
-lassign [to_tracks $mc1 $X_MC1 $T_A $B_A] even odd
-set casc_x [concat [list $X_CASC] $even]
-lappend g1_x {*}$odd
-set xg0 [expr {$X_MC1 + [dict get $mc1 gx]}]
-hwire 1 $yg [expr {$xg0 - 0.15}] [expr {$X_MC1 - [dict get $mc1 gx] + 0.15}] 0.16
-set xc [cx $mc1 $X_MC1 [expr {$MC_FINGERS / 2}]]
-stack 1 2 $xc $yg
-rect metal1 [expr {$xc - 0.15}] $Y_ROW [expr {$xc + 0.15}] $yg
+# xmsf: drain fx up to xmpfh's drain, gate out to the right
+set y [place_mos $msf xbmult_xmsf $X_SF $Y_ROW]
+set X_SFG [expr {$X_SF + 1.2}]
+set yg [gate_bus $msf $X_SF $y 1 {} $X_SFG]
+drop 2 $X_SFG $yg 1 $T_HS 3
+lappend hs_x $X_SFG
+set X_FX [cx $msf $X_SF 0]
+drop 2 $X_FX $Y_ROW 2 $Y_PC 2
+drop 2 [cx $msf $X_SF 1] $Y_ROW 2 $Y_TIE2 1
+label_net xbmult_fx metal2 $X_FX [expr {($Y_ROW + $Y_PC) / 2.0}]
 
-# xmmc2: Mn2's cascode, gate brought out on the left
-set X_MC2 [expr {$X_MC1 + 4.9}]
-tie p $X_LEFT [expr {$X_MC2 + 3.0}] $Y_TIE2 0.6
-set y [place_mos $mc2 xmmc2 $X_MC2 $Y_ROW]
-set yg [gy $mc2 $y]
-lassign [to_tracks $mc2 $X_MC2 $T_C $T_B] pg_right_x odd
-lappend drain2_x {*}$odd
-set xg0 [expr {$X_MC2 + [dict get $mc2 gx]}]
-set X_MC2G [expr {$X_MC2 - 2.4}]
-hwire 1 $yg $X_MC2G [expr {$X_MC2 - [dict get $mc2 gx] + 0.15}] 0.16
-stack 1 2 $X_MC2G $yg
-vwire 2 $X_MC2G $yg $T_A; stack 2 3 $X_MC2G $T_A
-lappend casc_x $X_MC2G
-
-# tracks
-proc span {n y xs} {
-    hwire $n $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
-}
-lappend g2_x [expr {[mnx 1] - 1.7}]
-span 3 $T_A $g2_x
-span 3 $T_A $casc_x
-lappend drain2_x [lindex $drain2_x 0]
-span 3 $T_B $drain2_x
-lappend g1_x [expr {$X_SENSE - 1.4}]
-span 3 $B_A $g1_x
-lappend rtop_x [basex 2]
-span 3 $B_B $rtop_x
+tie p $X_LEFT [expr {$X_RTOPR + 0.5}] $Y_TIE2 0.6
 
 # ------------------------------------------------------------------
-# PMOS row: Mp1 and Mp2 fingers interdigitated ABBA, start-up pull-up
+# Cascode row: mirror cascodes (wells s1, s2) and the follower (well cb)
 # ------------------------------------------------------------------
+# Gates below, drains down to their tracks, sources up to the well's tie
+# (the bulk), which joins them; one riser a well takes them on to their
+# track under the mirror, between two of the mirror's drain lines.
 
+set MPC_UNIT [expr {$MPC_FINGERS * [dict get $mpc pitch] + 1.4}]
 set MP_PITCH [expr {$MP_L + 1.4}]
-set FINGERS [expr {2 * $MP_FINGERS}]
-proc mpx {i} { return [expr {$::X_MP + $i * $::MP_PITCH}] }
-set Y_NTAP [expr {$Y_PMOS + 3.7}]
-set Y_PG   [expr {$Y_PMOS + [dict get $mp_top gy] - [dict get $mp_top dy] + 0.05}]
+set MP_DRAIN [expr {$X_MP + [dict get $mp_top dx]}]
+# x nearest to x0 midway between two mirror drain lines
+proc between_drains {x0} {
+    set k [expr {round(($x0 - $::MP_DRAIN) / $::MP_PITCH - 0.5)}]
+    return [expr {$::MP_DRAIN + ($k + 0.5) * $::MP_PITCH}]
+}
 
-set casc_p {}
-for {set i 0} {$i < $FINGERS + 2} {incr i} {
+set s1_x {}; set s2_x {}; set cb_x {}
+foreach {net x0 track strack} [list s1 $X_C1 $T_G1 $U_S1 s2 $X_C2 $T_PG $U_S2] {
+    for {set u 0} {$u < 2} {incr u} {
+        set x [expr {$x0 + $u * $MPC_UNIT}]
+        set y [place_mos $mpc xbmult_xmpc[string index $net 1]_[expr {$u + 1}] $x $Y_PC]
+        for {set k 0} {$k <= $MPC_FINGERS} {incr k} {
+            set xc [cx $mpc $x $k]
+            if {$k % 2 == 0} {
+                drop 2 $xc $Y_PC 2 $track 3
+                if {$net eq "s1"} { lappend g1_x $xc } else { lappend pg_x $xc }
+            } else {
+                drop 2 $xc $Y_PC 2 $Y_CNT 1
+            }
+        }
+    }
+    set xg1 [expr {$x0 + $MPC_UNIT + [dict get $mpc gx] + ($MPC_FINGERS - 1) * [dict get $mpc pitch]}]
+    set yg [gate_bus $mpc $x0 $y $MPC_FINGERS {} $xg1]
+    set xm [expr {$x0 + $MPC_UNIT / 2.0}]
+    drop 2 $xm $yg 1 $T_PC 3
+    lappend pc_x $xm
+    set half [expr {[dict get $mpc pitch] * $MPC_FINGERS / 2.0 + 1.06}]
+    nwell_tied [expr {$x0 - $half}] [expr {$x0 + $MPC_UNIT + $half}] [expr {$Y_PC - 2.4}] $Y_CNT
+    set xr [between_drains $xm]
+    drop 2 $xr $Y_CNT 1 $strack 3
+    lappend ${net}_x $xr
+    label_net xbmult_$net metal1 $xm $Y_CNT
+}
+
+# followers: sources cb, gates rtop, xmpf's drain to vss, xmpfh's to fx
+set y [place_mos $mpf xbmult_xmpf $X_PF $Y_PC]
+set yg [gate_bus $mpf $X_PF $y 1]
+drop 2 [cx $mpf $X_PF 0] $Y_PC 2 $Y_TIE2 1
+drop 2 $X_CB $Y_PC 2 $U_CB 3
+stack 1 2 $X_CB $Y_CNT
+lappend cb_x $X_CB
+set y [place_mos $mpfh xbmult_xmpfh $X_PFH $Y_PC]
+set ygh [gate_bus $mpfh $X_PFH $y 1]
+drop 2 [cx $mpfh $X_PFH 1] $Y_PC 2 $Y_CNT 1
+nwell_tied [expr {$X_PF - 3.0}] [expr {$X_PFH + 3.0}] [expr {$Y_PC - 2.4}] $Y_CNT
+label_net xbmult_cb metal1 [expr {$X_PFH + 2.0}] $Y_CNT
+# both gates to rtop on M4, then down the right edge on M2
+stack 1 4 $X_PF $yg
+drop 4 $X_PFH $ygh 1 $yg 4
+hwire 4 $yg $X_PF $X_RTOPR
+drop 2 $X_RTOPR $yg 4 $B_RTOP 3
+lappend rtop_x $X_RTOPR
+
+# ------------------------------------------------------------------
+# PMOS mirror: two rows, Mp1 (A), Mp2 (B) and xmpb (C) fingers
+# ------------------------------------------------------------------
+# Each row reads A B B A A B C B A A B B A between dummies, symmetric
+# about C, and the rows are alike, so a column's two fingers share one
+# drain line. Row 1 has its gates on top, row 2 below, so both pg buses
+# lie between the rows; sources go out to the ties above and below.
+
+set PATTERN {A B B A A B C B A A B B A}
+set NPOS [expr {[llength $PATTERN] + 2}]
+proc mpx {i} { return [expr {$::X_MP + $i * $::MP_PITCH}] }
+set Y_G1 [expr {$Y_M1 + [dict get $mp_top gy] - [dict get $mp_top dy] + 0.05}]
+set Y_G2 [expr {$Y_M2 + [dict get $mp_bot gy] - [dict get $mp_bot dy] - 0.05}]
+array set drain_track [list A $U_S1 B $U_S2 C $U_CB]
+array set drain_net {A s1 B s2 C cb}
+set n 0
+for {set i 0} {$i < $NPOS} {incr i} {
     set x [mpx $i]
     set xd [cx $mp_top $x 0]
     set xs [cx $mp_top $x 1]
-    vwire 2 $xs $Y_PMOS $Y_NTAP; stack 1 2 $xs $Y_NTAP
-    if {$i == 0 || $i == $FINGERS + 1} {
-        set y [place_mos $mp_bot xmp_dummy_$i $x $Y_PMOS]
-        set yg [gy $mp_bot $y]
-        stack 1 2 $x $yg
-        vwire 2 $x $yg $Y_NTAP; stack 1 2 $x $Y_NTAP
-        vwire 2 $xd $Y_PMOS $Y_NTAP; stack 1 2 $xd $Y_NTAP
+    if {$i == 0 || $i == $NPOS - 1} {
+        # dummies: gates away from the pg buses, everything on vdd
+        set y1 [place_mos $mp_bot xbmult_xmp_dummy_1_$i $x $Y_M1]
+        set y2 [place_mos $mp_top xbmult_xmp_dummy_2_$i $x $Y_M2]
+        rect metal1 [expr {$x - 0.15}] $Y_NT1 [expr {$x + 0.15}] [gy $mp_bot $y1]
+        rect metal1 [expr {$x - 0.15}] [gy $mp_top $y2] [expr {$x + 0.15}] $Y_NT2
+        # their contacts join the two ties in metal, not through the well
+        foreach xx [list $xd $xs] {
+            drop 2 $xx $Y_NT1 1 $Y_NT2 1
+        }
         continue
     }
-    set role [string index "ABBA" [expr {($i - 1) % 4}]]
-    set y [place_mos $mp_top xmp${role}_$i $x $Y_PMOS]
-    if {$role eq "A"} {
-        vwire 2 $xd $Y_PMOS $P_A; stack 2 3 $xd $P_A
-        lappend casc_p $xd
-    } else {
-        vwire 2 $xd $Y_PMOS $Y_PG; stack 1 2 $xd $Y_PG
-    }
+    set role [lindex $PATTERN [expr {$i - 1}]]
+    incr n
+    place_mos $mp_top xbmult_xmp${role}_1_$i $x $Y_M1
+    place_mos $mp_bot xbmult_xmp${role}_2_$i $x $Y_M2
+    drop 2 $xs $Y_M1 2 $Y_NT1 1
+    drop 2 $xs $Y_M2 2 $Y_NT2 1
+    drop 2 $xd $Y_M1 2 $drain_track($role) 3
+    vwire 2 $xd $Y_M1 $Y_M2
+    lappend $drain_net($role)_x $xd
+    # the two pg buses joined over every finger
+    stack 1 2 $x $Y_G1
+    stack 1 2 $x $Y_G2
+    vwire 2 $x $Y_G1 $Y_G2
 }
-
-# pg: gate bus over every finger, down to the tracks at both ends
 set X_PG_L [expr {$X_MP - 3.0}]
-set X_PG_R [expr {[mpx [expr {$FINGERS + 1}]] + $MP_L / 2.0 + 1.8}]
-hwire 1 $Y_PG $X_PG_L $X_PG_R
-foreach x [list $X_PG_L $X_PG_R] {
-    stack 1 2 $x $Y_PG
-    vwire 2 $x $Y_PG $T_C
-    stack 2 3 $x $T_C
-}
-lappend pg_left_x $X_PG_L
-lappend pg_right_x $X_PG_R
-span 3 $T_C $pg_left_x
-span 3 $T_C $pg_right_x
+hwire 1 $Y_G1 $X_PG_L [mpx [expr {$NPOS - 2}]]
+hwire 1 $Y_G2 [mpx 1] [mpx [expr {$NPOS - 2}]]
+drop 2 $X_PG_L $Y_G1 1 $T_PG 3
+lappend pg_x $X_PG_L
 
-# cascode: Mp1 drains to the cascode devices
-lappend casc_p $X_CASC
-span 3 $P_A $casc_p
-stack 2 3 $X_CASC $P_A
-vwire 2 $X_CASC $P_A $T_A
-stack 2 3 $X_CASC $T_A
+# ------------------------------------------------------------------
+# xmgp and xmpull in the mirror's well
+# ------------------------------------------------------------------
 
-# xmpull: gate to vss down the left side, drain to sense
-set y [place_mos $pull xmpull $X_PULL $Y_PMOS]
+# xmgp: g2 to gk in the high range, gate out to the right
+set y [place_mos $mgp xbmult_xmgp $X_GP $Y_M1]
+set X_GPG [expr {$X_GP + 1.4}]
+set yg [gate_bus $mgp $X_GP $y 1 {} $X_GPG]
+drop 2 $X_GPG $yg 1 $T_HSB 3
+drop 2 [cx $mgp $X_GP 0] $Y_M1 2 $T_GK 3
+drop 2 [cx $mgp $X_GP 1] $Y_M1 2 $T_G2 3
+lappend hsb_x $X_GPG; lappend gk_x [cx $mgp $X_GP 0]; lappend g2_x [cx $mgp $X_GP 1]
+
+# xmpull: drain down to sense, gate to vss round the left edge
+set y [place_mos $pull xstartup_xmpull $X_PULL $Y_M2]
 set xd [cx $pull $X_PULL 0]; set xs [cx $pull $X_PULL 1]
 set yg [gy $pull $y]
-vwire 2 $xs $Y_PMOS $Y_NTAP; stack 1 2 $xs $Y_NTAP
-vwire 2 $xd $Y_PMOS $B_C; stack 2 3 $xd $B_C
 foreach x [list $xd $xs] {
-    rect metal1 [expr {$x - 0.15}] [expr {$Y_PMOS - 0.25}] [expr {$x + 0.15}] $Y_PMOS
+    rect metal1 [expr {$x - 0.15}] [expr {$Y_M2 - 0.25}] [expr {$x + 0.15}] $Y_M2
 }
+drop 2 $xs $Y_M2 2 $Y_NT2 1
+drop 2 $xd $Y_M2 2 $B_SENSE 3
 lappend sense_x $xd
-span 3 $B_C $sense_x
-set X_PULLG [expr {($X_SENSE + $X_START) / 2.0 + 0.5}]
-stack 1 2 $X_PULLG $yg
-vwire 2 $X_PULLG $yg $Y_TIE2
-stack 1 2 $X_PULLG $Y_TIE2
+set X_PULLG [expr {$X_PULL - 4.0}]
+set X_VSSL  1.0
+set Y_VSSL  [expr {$T_HSB + 1.2}]
+drop 2 $X_PULLG $yg 1 $Y_VSSL 1
+hwire 1 $Y_VSSL $X_VSSL $X_PULLG
+drop 2 $X_VSSL $Y_VSSL 1 $Y_TIE2 1
 
-# n-well and its tie
+# the well and its ties
 set NW_X1 [expr {$X_PULL - $PULL_L / 2.0 - 1.2}]
-set NW_X2 [expr {$X_PG_R + 0.8}]
-rect nwell $NW_X1 [expr {$Y_PMOS - 3.1}] $NW_X2 [expr {$Y_PMOS + 4.7}]
-tie n [expr {$NW_X1 + 0.6}] [expr {$NW_X2 - 0.6}] $Y_NTAP 1.0
+set NW_X2 [expr {[mpx [expr {$NPOS - 1}]] + $MP_L / 2.0 + 1.2}]
+rect nwell $NW_X1 [expr {$Y_NT1 - 0.8}] $NW_X2 [expr {$Y_NT2 + 0.8}]
+tie n [expr {$NW_X1 + 0.6}] [expr {$NW_X2 - 0.6}] $Y_NT1 1.0
+tie n [expr {$NW_X1 + 0.6}] [expr {$NW_X2 - 0.6}] $Y_NT2 1.0
+
+# ------------------------------------------------------------------
+# vdd and hs down to the range switches' gates, on M5
+# ------------------------------------------------------------------
+
+set X_VDDV [expr {$NW_X1 + 2.2}]
+stack 1 5 $X_VDDV $Y_NT1
+vwire 5 $X_VDDV $Y_NT1 $Y_RG
+hwire 5 $Y_RG $X_VDDV $X_RD
+stack 3 5 $X_GNG $T_HS
+vwire 5 $X_GNG $T_HS $Y_RG
+hwire 5 $Y_RG $X_RR $X_GNG
+
+# ------------------------------------------------------------------
+# Tracks
+# ------------------------------------------------------------------
+
+span 3 $T_DRAIN2 $drain2_x
+span 3 $T_G2  $g2_x
+span 3 $T_GK  $gk_x
+span 3 $T_G1  $g1_x
+span 3 $T_PG  $pg_x
+span 3 $T_PC  $pc_x
+span 3 $T_HS  $hs_x
+span 3 $T_HSB $hsb_x
+span 3 $B_SENSE $sense_x
+lappend rtop_x $X_RTOPV
+span 3 $B_RTOP $rtop_x
+span 3 $U_S1 $s1_x
+span 3 $U_S2 $s2_x
+span 3 $U_CB $cb_x
 
 # ------------------------------------------------------------------
 # Labels
 # ------------------------------------------------------------------
 
+set order {vdd vss pg g1 g2 pc rtop rrep hs hsb cbm4 cbm3 cbm2 cbm1 cbm0 cbr4 cbr3 cbr2 cbr1 cbr0}
 set pins [list \
-    vdd  metal1 [expr {$NW_X1 + 1.0}]      $Y_NTAP \
-    vss  metal1 [expr {$X_LEFT + 0.5}]     $Y_TIE2 \
-    pg   metal1 [expr {$X_PG_L + 0.5}]     $Y_PG \
-    g1   metal3 [expr {$X_SENSE - 1.2}]    $B_A \
-    g2   metal3 [expr {[mnx 1] - 1.5}]     $T_A \
-    rtop metal3 [basex 2]                  [expr {($Y_BTOP + $B_B) / 2.0}] \
-    rrep metal3 [basex 1]                  $Y_RREP ]
-set order {vdd vss pg g1 g2 rtop rrep cbm4 cbm3 cbm2 cbm1 cbm0 cbr4 cbr3 cbr2 cbr1 cbr0}
-foreach {name layer x y} $pins {
+    vdd  metal1 [expr {$NW_X1 + 1.0}]  $Y_NT2 \
+    vss  metal1 [expr {$X_LEFT + 0.5}] $Y_TIE2 \
+    pg   metal3 [tcl::mathfunc::min {*}$pg_x] $T_PG \
+    g1   metal3 [tcl::mathfunc::min {*}$g1_x] $T_G1 \
+    g2   metal3 [tcl::mathfunc::min {*}$g2_x] $T_G2 \
+    pc   metal3 [tcl::mathfunc::min {*}$pc_x] $T_PC \
+    rtop metal3 [expr {$X_RTOPV + 2.0}] $B_RTOP \
+    rrep metal3 $X_REPB $Y_RREP \
+    hs   metal3 [tcl::mathfunc::min {*}$hs_x] $T_HS \
+    hsb  metal3 [tcl::mathfunc::min {*}$hsb_x] $T_HSB ]
+foreach {name layer x y} [concat $pins $cb_pins] {
     label_net $name $layer $x $y [expr {[lsearch $order $name] + 1}]
 }
-foreach {name x y} $cb_pins {
-    label_net $name metal1 $x $y [expr {[lsearch $order $name] + 1}]
-}
-label_net xbmult_cascode metal3 [lindex $casc_p 0] $P_A
-label_net xbmult_drain2  metal3 [lindex $drain2_x 0] $T_B
-label_net xstartup_sense metal3 [lindex $sense_x 0] $B_C
-label_net xtrim_main_b6  metal4 [lsbx 1] $Y_MAIN_B6
-label_net xtrim_rep_b6   metal4 [lsbx 2] $Y_REP_B6
+label_net xbmult_drain2 metal3 [lindex $drain2_x 0] $T_DRAIN2
+label_net xbmult_gk     metal3 [lindex $gk_x 0] $T_GK
+label_net xbmult_s1     metal3 [lindex $s1_x 0] $U_S1
+label_net xbmult_s2     metal3 [lindex $s2_x 0] $U_S2
+label_net xstartup_sense metal3 [lindex $sense_x 0] $B_SENSE
 
-# inner trim nodes, named as in the schematic
+# inner LSB nodes, named as in the schematic
 proc name_node {node layer x y} { label_net xtrim_$node $layer $x $y }
-proc junction {r} { return [expr {([top $r] + [bot [expr {$r + 1}]]) / 2.0}] }
-foreach {prefix cols} {main {2 4 6 8 10 12} rep {1 3 5 7 9 11}} {
-    for {set k 1} {$k < $BASE_UNITS} {incr k} {
-        set x [expr {([basex [lindex $cols [expr {$k - 1}]]] + [basex [lindex $cols $k]]) / 2.0}]
-        set y [expr {$k % 2 ? $Y_BBOT : $Y_BTOP}]
-        if {$prefix eq "main"} {
-            name_node main_b$k metal2 $x $y
-        } else {
-            name_node rep_b$k metal1 $x [expr {$y + ($k % 2 ? -0.7 : 0.7)}]
-        }
-    }
-}
-foreach {prefix c0 c1 c2 c3} {main 1 3 5 7 rep 2 4 6 8} {
+foreach s $STRINGS {
+    set c0 [scol 0 $s]; set c1 [scol 1 $s]; set c2 [scol 2 $s]; set c3 [scol 3 $s]
     for {set r 0} {$r < 7} {incr r} {
-        name_node ${prefix}16_[expr {7 - $r}] metal1 [lsbx $c0] [junction $r]
-        name_node ${prefix}16_[expr {9 + $r}] metal1 [lsbx $c1] [junction $r]
-        name_node ${prefix}8_[expr {7 - $r}]  metal1 [lsbx $c2] [junction $r]
+        name_node ${s}16_[expr {7 - $r}] metal1 [lsbx $c0] [junction $r]
+        name_node ${s}16_[expr {9 + $r}] metal1 [lsbx $c1] [junction $r]
+        name_node ${s}8_[expr {7 - $r}]  metal1 [lsbx $c2] [junction $r]
     }
-    foreach r {0 1 2} { name_node ${prefix}4_[expr {$r + 1}] metal1 [lsbx $c3] [junction $r] }
-    name_node ${prefix}2_1 metal1 [lsbx $c3] [junction 4]
+    foreach r {0 1 2} { name_node ${s}4_[expr {$r + 1}] metal1 [lsbx $c3] [junction $r] }
+    name_node ${s}2_1 metal1 [lsbx $c3] [junction 4]
 }
-name_node main16_8 metal2 [lsbx 2] [bot 0]
-name_node rep16_8  metal1 [lsbx 3] $Y_DETOUR_LOW
 
 # ------------------------------------------------------------------
 # Output
