@@ -21,9 +21,9 @@ set MP_FINGERS  6       ;# fingers a mirror unit
 set MPC_W       8       ;# mirror cascode unit
 set MPC_L       1
 set MPC_FINGERS 2
-set MC2_W       8       ;# Mn2's cascode
+set MC2_W       8       ;# Mn2's cascode, one finger as in the schematic
 set MC2_L       0.3
-set MC_FINGERS  4
+set MC_FINGERS  1
 set PF_W        1       ;# xmpf, low-range follower
 set PFH_W       1.9     ;# xmpfh, joins in the high range
 set PF_L        4
@@ -650,14 +650,18 @@ set hsb_x [list $X_GOFFG]
 # Mn2's cascode and the follower's range switch, right of the row
 # ------------------------------------------------------------------
 
-# xmmc2: even contacts pg, odd drain2, gate out to the right up to cb
-set y [place_mos $mc2 xbmult_xmmc2 $X_MC2 $Y_ROW]
+# xmmc2: even contacts pg, odd drain2, gate out to the right up to cb;
+# as one 8 um finger it stands 1 um above the row's line, clear of the tie
+# (four 2 um fingers, with their narrow-width threshold, read 1.4 % less
+# core current at ss, -40 C than the schematic)
+set Y_MC2L [expr {$Y_ROW + 1.0}]
+set y [place_mos $mc2 xbmult_xmmc2 $X_MC2 $Y_MC2L]
 for {set k 0} {$k <= $MC_FINGERS} {incr k} {
     set xc [cx $mc2 $X_MC2 $k]
     if {$k % 2 == 0} {
-        drop 2 $xc $Y_ROW 2 $T_PG 3; lappend pg_x $xc
+        drop 2 $xc $Y_MC2L 2 $T_PG 3; lappend pg_x $xc
     } else {
-        drop 2 $xc $Y_ROW 2 $T_DRAIN2 3; lappend drain2_x $xc
+        drop 2 $xc $Y_MC2L 2 $T_DRAIN2 3; lappend drain2_x $xc
     }
 }
 set X_CB [expr {$X_PF + [dict get $mpf sx]}]     ;# xmpf's source, cb
