@@ -21,6 +21,7 @@ set MP_FINGERS  6       ;# fingers a mirror unit
 set MPC_W       8       ;# mirror cascode unit
 set MPC_L       1
 set MPC_FINGERS 2
+set MP2_CASCODE 1       ;# Mp2's units under cascode units too
 set MC2_W       8       ;# Mn2's cascode, one finger as in the schematic
 set MC2_L       0.3
 set MC_FINGERS  1
@@ -95,8 +96,7 @@ set X_SF    135.065     ;# its drain under xmpfh's
 set X_PF    131.5
 set X_PFH   137.0
 set X_RTOPR 140.6       ;# rtop up to the followers' gates
-set X_C1    64.0        ;# xmpc1 units
-set X_C2    78.0        ;# xmpc2 units
+set X_C1    64.0        ;# xmpc1 units, then xmpc2's well
 set X_MP    47.0        ;# mirror column 0
 set X_PULL  14.0        ;# in mirror row 2
 set X_GP    38.0        ;# in mirror row 1
@@ -698,7 +698,11 @@ proc between_drains {x0} {
 }
 
 set s1_x {}; set s2_x {}; set cb_x {}
-foreach {net x0 track strack} [list s1 $X_C1 $T_G1 $U_S1 s2 $X_C2 $T_PG $U_S2] {
+set wells [list s1 $T_G1 $U_S1]
+if {$MP2_CASCODE} { lappend wells s2 $T_PG $U_S2 }
+set half [expr {[dict get $mpc pitch] * $MPC_FINGERS / 2.0 + 1.06}]
+set x0 $X_C1
+foreach {net track strack} $wells {
     for {set u 0} {$u < 2} {incr u} {
         set x [expr {$x0 + $u * $MPC_UNIT}]
         set y [place_mos $mpc xbmult_xmpc[string index $net 1]_[expr {$u + 1}] $x $Y_PC]
@@ -717,12 +721,12 @@ foreach {net x0 track strack} [list s1 $X_C1 $T_G1 $U_S1 s2 $X_C2 $T_PG $U_S2] {
     set xm [expr {$x0 + $MPC_UNIT / 2.0}]
     drop 2 $xm $yg 1 $T_PC 3
     lappend pc_x $xm
-    set half [expr {[dict get $mpc pitch] * $MPC_FINGERS / 2.0 + 1.06}]
     nwell_tied [expr {$x0 - $half}] [expr {$x0 + $MPC_UNIT + $half}] [expr {$Y_PC - 2.4}] $Y_CNT
     set xr [between_drains $xm]
     drop 2 $xr $Y_CNT 1 $strack 3
     lappend ${net}_x $xr
     label_net xbmult_$net metal1 $xm $Y_CNT
+    set x0 [expr {$x0 + $MPC_UNIT + 2 * $half + 2.0}]
 }
 
 # followers: sources cb, gates rtop, xmpf's drain to vss, xmpfh's to fx
@@ -759,6 +763,7 @@ set Y_G1 [expr {$Y_M1 + [dict get $mp_top gy] - [dict get $mp_top dy] + 0.05}]
 set Y_G2 [expr {$Y_M2 + [dict get $mp_bot gy] - [dict get $mp_bot dy] - 0.05}]
 array set drain_track [list A $U_S1 B $U_S2 C $U_CB]
 array set drain_net {A s1 B s2 C cb}
+if {!$MP2_CASCODE} { array set drain_net {B pg} }
 set n 0
 for {set i 0} {$i < $NPOS} {incr i} {
     set x [mpx $i]
@@ -782,9 +787,13 @@ for {set i 0} {$i < $NPOS} {incr i} {
     place_mos $mp_bot xbmult_xmp${role}_2_$i $x $Y_M2
     drop 2 $xs $Y_M1 2 $Y_NT1 1
     drop 2 $xs $Y_M2 2 $Y_NT2 1
-    drop 2 $xd $Y_M1 2 $drain_track($role) 3
     vwire 2 $xd $Y_M1 $Y_M2
-    lappend $drain_net($role)_x $xd
+    if {$drain_net($role) eq "pg"} {
+        stack 1 2 $xd $Y_G1                     ;# Mp2 a diode
+    } else {
+        drop 2 $xd $Y_M1 2 $drain_track($role) 3
+        lappend $drain_net($role)_x $xd
+    }
     # the two pg buses joined over every finger
     stack 1 2 $x $Y_G1
     stack 1 2 $x $Y_G2
@@ -861,7 +870,7 @@ span 3 $B_SENSE $sense_x
 lappend rtop_x $X_RTOPV
 span 3 $B_RTOP $rtop_x
 span 3 $U_S1 $s1_x
-span 3 $U_S2 $s2_x
+if {$MP2_CASCODE} { span 3 $U_S2 $s2_x }
 span 3 $U_CB $cb_x
 
 # ------------------------------------------------------------------
@@ -886,7 +895,7 @@ foreach {name layer x y} [concat $pins $cb_pins] {
 label_net xbmult_drain2 metal3 [lindex $drain2_x 0] $T_DRAIN2
 label_net xbmult_gk     metal3 [lindex $gk_x 0] $T_GK
 label_net xbmult_s1     metal3 [lindex $s1_x 0] $U_S1
-label_net xbmult_s2     metal3 [lindex $s2_x 0] $U_S2
+if {$MP2_CASCODE} { label_net xbmult_s2 metal3 [lindex $s2_x 0] $U_S2 }
 label_net xstartup_sense metal3 [lindex $sense_x 0] $B_SENSE
 
 # inner LSB nodes, named as in the schematic
