@@ -102,8 +102,9 @@ set X_PULL  14.0        ;# in mirror row 2
 set X_GP    38.0        ;# in mirror row 1
 
 # tracks beside the NMOS row
-set B_SENSE [expr {$Y_ROW - 2.2}]
-set B_RTOP  [expr {$Y_ROW - 2.8}]
+set B_SENSE [expr {$Y_ROW - 2.0}]
+set B_RTOP  [expr {$Y_ROW - 3.0}]
+set W_RTOP  1.0         ;# rtop and the strings' tops: their resistance is the halving's error
 set T_DRAIN2 [expr {$Y_ROW + 2.2}]
 set T_G2    [expr {$Y_ROW + 2.8}]
 set T_GK    [expr {$Y_ROW + 3.4}]
@@ -174,8 +175,8 @@ proc label_net {name layer x y {port 0}} {
 }
 
 # a track on metal n at y over every x of the list
-proc span {n y xs} {
-    hwire $n $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+proc span {n y xs {w {}}} {
+    hwire $n $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $w
 }
 
 # ------------------------------------------------------------------
@@ -446,30 +447,34 @@ foreach {inst x} [list xsdummy $X_RD xsrange $X_RR] {
     rect metal1 [expr {$x - $WIRE1 / 2}] [expr {$Y_RG - $WIRE1 / 2}] [expr {$x + $WIRE1 / 2}] $yg
     stack 1 5 $x $Y_RG
 }
-set Y_RT [expr {$Y_RS + 3.0}]
+set Y_RT [expr {$Y_RS + 3.4}]
 set Y_RB [expr {$Y_RS - 3.4}]
 set X_MAINT  2.2
-set X_COPYT  17.5
+set X_COPYT  17.8
 set X_RTOPV  16.5
-hwire 2 $Y_RT [cx $switch $X_RD 0] $X_RTOPV
-hwire 2 $Y_RB $X_MAINT [cx $switch $X_RD 7]
-hwire 2 $Y_RB [cx $switch $X_RR 1] $X_COPYT
+hwire 2 $Y_RT [cx $switch $X_RD 0] $X_RTOPV $W_RTOP
+hwire 2 $Y_RB $X_MAINT [cx $switch $X_RD 7] 0.6
+hwire 2 $Y_RB [cx $switch $X_RR 1] $X_COPYT 0.6
 
 # rtop up to its track under the NMOS row
-drop 3 $X_RTOPV $Y_RT 2 $B_RTOP 3
+vwire 3 $X_RTOPV $Y_RT $B_RTOP $W_RTOP
+stack 2 3 $X_RTOPV $Y_RT
 
 # copy_t: M3 up, M3 across to the copy's first base unit
 set X_COPYB [basex [bcol 0 copy]]
-drop 3 $X_COPYT $Y_RB 2 $Y_BTOP 3
-hwire 3 $Y_BTOP $X_COPYT $X_COPYB
+vwire 3 $X_COPYT $Y_RB $Y_BTOP $W_RTOP
+stack 2 3 $X_COPYT $Y_RB
+hwire 3 $Y_BTOP $X_COPYT $X_COPYB $W_RTOP
 stack 1 3 $X_COPYB $Y_BTOP
 label_net xtrim_copy_t metal3 [expr {($X_COPYT + $X_COPYB) / 2.0}] $Y_BTOP
 
 # main_t: M3 up on the left, M4 across
 set X_MAINB [basex [bcol 0 main]]
 set Y_MAINT [expr {$Y_BTOP + 0.65}]
-drop 3 $X_MAINT $Y_RB 2 $Y_MAINT 4
-hwire 4 $Y_MAINT $X_MAINT $X_MAINB
+vwire 3 $X_MAINT $Y_RB $Y_MAINT $W_RTOP
+stack 2 3 $X_MAINT $Y_RB
+stack 3 4 $X_MAINT $Y_MAINT
+hwire 4 $Y_MAINT $X_MAINT $X_MAINB $W_RTOP
 vwire 1 $X_MAINB $Y_BTOP $Y_MAINT
 stack 1 4 $X_MAINB $Y_MAINT
 label_net xtrim_main_t metal4 [expr {($X_MAINT + $X_MAINB) / 2.0}] $Y_MAINT
@@ -868,7 +873,7 @@ span 3 $T_HS  $hs_x
 span 3 $T_HSB $hsb_x
 span 3 $B_SENSE $sense_x
 lappend rtop_x $X_RTOPV
-span 3 $B_RTOP $rtop_x
+span 3 $B_RTOP $rtop_x $W_RTOP
 span 3 $U_S1 $s1_x
 if {$MP2_CASCODE} { span 3 $U_S2 $s2_x }
 span 3 $U_CB $cb_x
