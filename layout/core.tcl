@@ -77,9 +77,10 @@ set Y_NT1   78.2        ;# mirror well tie, below row 1
 set Y_M1    81.3        ;# mirror row 1, S/D contact line
 set Y_M2    86.5        ;# mirror row 2
 set Y_NT2   89.6        ;# mirror well tie, above row 2
-set X_SW    22.5        ;# first switch gap
-set SW_STEP 5.88
-set GROUP_GAP 2.0       ;# between the switch groups of two strings
+set SW_STEP 5.88        ;# switch pitch
+# first gap of each string's switch group: main's and copy's on either
+# side of the taps, so that their links to the taps are of one length
+set X_GROUPS {rep 22.5 main 53.9 copy 106.0}
 set X_RAIL  22.0        ;# vss rail joining the two ties
 set X_LEFT  0.6
 set Y_RS    42.0        ;# range switch and its twin
@@ -487,18 +488,18 @@ drop 3 $X_REPB $Y_BTOP 1 $Y_RREP 3
 # ------------------------------------------------------------------
 # Bit switches and the channel
 # ------------------------------------------------------------------
-# Three groups drawn alike, main, copy and replica, five switches each.
-# Gap k of a group carries one node. A switch's even contacts (top bus)
-# go to the gap on its left, its odd contacts (bottom bus) to the gap on
-# its right. The copy's gates join the main's on M2 links below the row.
+# Three groups drawn alike, five switches each. Gap k of a group carries
+# one node. A switch's even contacts (top bus) go to the gap on its left,
+# its odd contacts (bottom bus) to the gap on its right. A tap's link is
+# in series with its switch when on, so main's and copy's links are kept
+# within 5 um of each other. The copy's gates join the main's on M2 links
+# below the row.
 
 set Y_ST [expr {$Y_SW + 3.0}]
 set Y_SB [expr {$Y_SW - 3.4}]
-set GROUP_W [expr {5 * $SW_STEP + $GROUP_GAP}]
 set gaps {}
 set cb_pins {}
-foreach s {main copy rep} gi {0 1 2} {
-    set x0 [expr {$X_SW + $gi * $GROUP_W}]
+foreach {s x0} $X_GROUPS {
     set nodes [list ${s}16 ${s}8 ${s}4 ${s}2 ${s}1 vss]
     for {set i 0} {$i < 5} {incr i} {
         set bit [expr {4 - $i}]
@@ -530,12 +531,12 @@ dict for {bit xs} $glinks {
     span 2 $yl $xs
     lappend cb_pins cbm$bit metal2 [expr {([lindex $xs 0] + [lindex $xs 1]) / 2.0}] $yl
 }
-tie p [expr {$X_RAIL - 0.3}] [expr {$X_SW + 3 * $GROUP_W - $GROUP_GAP + 1.0}] $Y_TIE1 0.6
+tie p [expr {$X_RAIL - 0.3}] [expr {[dict get $X_GROUPS copy] + 5 * $SW_STEP + 1.0}] $Y_TIE1 0.6
 vwire 1 $X_RAIL $Y_TIE1 $Y_TIE2
 
 # channel tracks, lowest first: a gap's M3 rises to its track, a tap's
 # falls to its own, so where a gap passes within 0.75 um of a foreign
-# tap (copy1 by copy16, rep2 by main1) the tap's track lies higher
+# tap (main1 by copy16) the tap's track lies higher
 set track_order {rep1 rep2 rep4 rep8 copy1 copy2 copy4 copy8 main1 main2 main4 main8 rep16 main16 copy16}
 foreach {node x ys} $gaps {
     foreach y $ys { stack 2 3 $x $y }
