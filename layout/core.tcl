@@ -18,15 +18,15 @@ set MN_L        4
 set MP_FINGER_W 4       ;# mirror finger: Mp1, Mp2 (2 units of 6) and xmpb (2)
 set MP_L        4
 set MP_FINGERS  6       ;# fingers a mirror unit
-set MPC_W       8       ;# mirror cascode unit
-set MPC_L       1
-set MPC_FINGERS 2
-set MP2_CASCODE 1       ;# Mp2's units under cascode units too
-set MC2_W       8       ;# Mn2's cascode, one finger as in the schematic
+set MPC_W       32      ;# Mp1's cascode unit, the outputs'
+set MPC_L       0.5
+set MPC_FINGERS 8
+set MP2_CASCODE 0       ;# Mp2's units under cascode units too
+set MC2_W       16      ;# Mn2's cascode, one finger as in the schematic
 set MC2_L       0.3
 set MC_FINGERS  1
 set PF_W        1       ;# xmpf, low-range follower
-set PFH_W       1.9     ;# xmpfh, joins in the high range
+set PFH_W       6       ;# xmpfh, joins in the high range
 set PF_L        4
 set SF_W        1       ;# xmsf
 set SF_L        0.13
@@ -46,6 +46,9 @@ set BASE_UNITS  6
 
 # the three strings, in the order of their columns
 set STRINGS {copy main rep}
+# the mirror's fingers in a row: Mp1 (A), Mp2 (B), xmpb (C)
+set PATTERN {A B B A A B C B A A B B A}
+set PATTERN_LEN [llength $PATTERN]
 
 # ------------------------------------------------------------------
 # Floorplan, bottom to top
@@ -71,7 +74,9 @@ set LSB_GAP 1.0         ;# extra space between base and LSB sections
 set Y_BTOP  49.0        ;# base unit top contacts
 set Y_TIE2  57.0        ;# substrate tie under the NMOS row
 set Y_ROW   61.4        ;# NMOS row, S/D contact centre line
-set Y_PC    71.5        ;# cascode and follower row, S/D contact line
+set Y_PC    71.5        ;# cascode row, S/D contact line; 2 um below its diffusions' top
+set Y_PFL   [expr {$Y_PC + 2.0 - $PF_W / 2.0}]   ;# followers, level at the top
+set Y_PFHL  [expr {$Y_PC + 2.0 - $PFH_W / 2.0}]
 set Y_CNT   74.7        ;# their n-well ties
 set Y_NT1   78.2        ;# mirror well tie, below row 1
 set Y_M1    81.3        ;# mirror row 1, S/D contact line
@@ -92,12 +97,11 @@ set X_START 8.6
 set X_STARTC 11.9
 set X_GN    15.2
 set X_GOFF  18.0
-set X_MC2   131.6
+set X_MC2   141.2
 set X_SF    135.065     ;# its drain under xmpfh's
 set X_PF    131.5
 set X_PFH   137.0
-set X_RTOPR 140.6       ;# rtop up to the followers' gates
-set X_C1    64.0        ;# xmpc1 units, then xmpc2's well
+set X_RTOPR 142.5       ;# rtop up to the followers' gates
 set X_MP    47.0        ;# mirror column 0
 set X_PULL  14.0        ;# in mirror row 2
 set X_GP    38.0        ;# in mirror row 1
@@ -656,11 +660,11 @@ set hsb_x [list $X_GOFFG]
 # Mn2's cascode and the follower's range switch, right of the row
 # ------------------------------------------------------------------
 
-# xmmc2: even contacts pg, odd drain2, gate out to the right up to cb;
-# as one 8 um finger it stands 1 um above the row's line, clear of the tie
-# (four 2 um fingers, with their narrow-width threshold, read 1.4 % less
-# core current at ss, -40 C than the schematic)
-set Y_MC2L [expr {$Y_ROW + 1.0}]
+# xmmc2: even contacts pg, odd drain2; one finger as in the schematic
+# (narrower fingers, with their own threshold, moved the core current by
+# 1.4 % at ss, -40 C), standing on the tie, its gate at the top on the
+# follower well's tie, cb
+set Y_MC2L [expr {$Y_TIE2 + 1.4 + $MC2_W / 2.0}]
 set y [place_mos $mc2 xbmult_xmmc2 $X_MC2 $Y_MC2L]
 for {set k 0} {$k <= $MC_FINGERS} {incr k} {
     set xc [cx $mc2 $X_MC2 $k]
@@ -671,8 +675,7 @@ for {set k 0} {$k <= $MC_FINGERS} {incr k} {
     }
 }
 set X_CB [expr {$X_PF + [dict get $mpf sx]}]     ;# xmpf's source, cb
-set yg [gate_bus $mc2 $X_MC2 $y $MC_FINGERS {} $X_CB]
-drop 2 $X_CB $yg 1 $Y_PC 2
+gate_bus $mc2 $X_MC2 $y $MC_FINGERS [expr {$X_PFH + 2.4}]
 
 # xmsf: drain fx up to xmpfh's drain, gate out to the right
 set y [place_mos $msf xbmult_xmsf $X_SF $Y_ROW]
@@ -681,14 +684,15 @@ set yg [gate_bus $msf $X_SF $y 1 {} $X_SFG]
 drop 2 $X_SFG $yg 1 $T_HS 3
 lappend hs_x $X_SFG
 set X_FX [cx $msf $X_SF 0]
-drop 2 $X_FX $Y_ROW 2 $Y_PC 2
+drop 2 $X_FX $Y_ROW 2 $Y_PFHL 2
 drop 2 [cx $msf $X_SF 1] $Y_ROW 2 $Y_TIE2 1
 label_net xbmult_fx metal2 $X_FX [expr {($Y_ROW + $Y_PC) / 2.0}]
 
 tie p $X_LEFT [expr {$X_RTOPR + 0.5}] $Y_TIE2 0.6
 
 # ------------------------------------------------------------------
-# Cascode row: mirror cascodes (wells s1, s2) and the follower (well cb)
+# Cascode row: mirror cascodes (well s1, and s2 if Mp2 has them) under
+# the mirror's middle, and the followers (well cb)
 # ------------------------------------------------------------------
 # Gates below, drains down to their tracks, sources up to the well's tie
 # (the bulk), which joins them; one riser a well takes them on to their
@@ -707,7 +711,8 @@ set s1_x {}; set s2_x {}; set cb_x {}
 set wells [list s1 $T_G1 $U_S1]
 if {$MP2_CASCODE} { lappend wells s2 $T_PG $U_S2 }
 set half [expr {[dict get $mpc pitch] * $MPC_FINGERS / 2.0 + 1.06}]
-set x0 $X_C1
+set WELL_STEP [expr {$MPC_UNIT + 2 * $half + 2.0}]
+set x0 [expr {$X_MP + ($PATTERN_LEN + 1) / 2.0 * $MP_PITCH - $MPC_UNIT / 2.0 - ([llength $wells] / 3 - 1) * $WELL_STEP / 2.0}]
 foreach {net track strack} $wells {
     for {set u 0} {$u < 2} {incr u} {
         set x [expr {$x0 + $u * $MPC_UNIT}]
@@ -732,20 +737,20 @@ foreach {net track strack} $wells {
     drop 2 $xr $Y_CNT 1 $strack 3
     lappend ${net}_x $xr
     label_net xbmult_$net metal1 $xm $Y_CNT
-    set x0 [expr {$x0 + $MPC_UNIT + 2 * $half + 2.0}]
+    set x0 [expr {$x0 + $WELL_STEP}]
 }
 
 # followers: sources cb, gates rtop, xmpf's drain to vss, xmpfh's to fx
-set y [place_mos $mpf xbmult_xmpf $X_PF $Y_PC]
+set y [place_mos $mpf xbmult_xmpf $X_PF $Y_PFL]
 set yg [gate_bus $mpf $X_PF $y 1]
-drop 2 [cx $mpf $X_PF 0] $Y_PC 2 $Y_TIE2 1
-drop 2 $X_CB $Y_PC 2 $U_CB 3
+drop 2 [cx $mpf $X_PF 0] $Y_PFL 2 $Y_TIE2 1
+drop 2 $X_CB $Y_PFL 2 $U_CB 3
 stack 1 2 $X_CB $Y_CNT
 lappend cb_x $X_CB
-set y [place_mos $mpfh xbmult_xmpfh $X_PFH $Y_PC]
+set y [place_mos $mpfh xbmult_xmpfh $X_PFH $Y_PFHL]
 set ygh [gate_bus $mpfh $X_PFH $y 1]
-drop 2 [cx $mpfh $X_PFH 1] $Y_PC 2 $Y_CNT 1
-nwell_tied [expr {$X_PF - 3.0}] [expr {$X_PFH + 3.0}] [expr {$Y_PC - 2.4}] $Y_CNT
+drop 2 [cx $mpfh $X_PFH 1] $Y_PFHL 2 $Y_CNT 1
+nwell_tied [expr {$X_PF - 3.0}] [expr {$X_PFH + 3.0}] [expr {$Y_PFHL - $PFH_W / 2.0 - 0.4}] $Y_CNT
 label_net xbmult_cb metal1 [expr {$X_PFH + 2.0}] $Y_CNT
 # both gates to rtop on M4, then down the right edge on M2
 stack 1 4 $X_PF $yg
@@ -762,7 +767,6 @@ lappend rtop_x $X_RTOPR
 # drain line. Row 1 has its gates on top, row 2 below, so both pg buses
 # lie between the rows; sources go out to the ties above and below.
 
-set PATTERN {A B B A A B C B A A B B A}
 set NPOS [expr {[llength $PATTERN] + 2}]
 proc mpx {i} { return [expr {$::X_MP + $i * $::MP_PITCH}] }
 set Y_G1 [expr {$Y_M1 + [dict get $mp_top gy] - [dict get $mp_top dy] + 0.05}]
