@@ -84,7 +84,7 @@ set Y_M2    86.5        ;# mirror row 2
 set Y_NT2   89.6        ;# mirror well tie, above row 2
 set SW_STEP 5.88        ;# switch pitch
 # first gap of each string's switch group: main's and copy's on either
-# side of the taps, so that their links to the taps are of one length
+# side of the taps, so that their links to the taps are of about one length
 set X_GROUPS {rep 22.5 main 53.9 copy 106.0}
 set X_RAIL  22.0        ;# vss rail joining the two ties
 set X_LEFT  0.6
@@ -496,7 +496,7 @@ drop 3 $X_REPB $Y_BTOP 1 $Y_RREP 3
 # one node. A switch's even contacts (top bus) go to the gap on its left,
 # its odd contacts (bottom bus) to the gap on its right. A tap's link is
 # in series with its switch when on, so main's and copy's links are kept
-# within 5 um of each other. The copy's gates join the main's on M2 links
+# within about 5 um of each other. The copy's gates join the main's on M2 links
 # below the row.
 
 set Y_ST [expr {$Y_SW + 3.0}]
