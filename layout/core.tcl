@@ -36,9 +36,11 @@ set PULL_W      0.15
 set PULL_L      20
 set START_W     0.5     ;# xmstart, xmstartc
 set START_L     2
-set SW_W        40      ;# trim, range and twin switches
+set SW_W        40      ;# trim switches
 set SW_L        0.13
 set SW_FINGERS  8
+set RS_W        80      ;# range switch and twin, each two in series
+set RS_FINGERS  16
 set RES_W       2       ;# rppd units
 set RES_BASE_L  19.5
 set RES_LSB_L   1.84
@@ -72,25 +74,24 @@ set BASE_COLS 20
 set LSB_COLS  14
 set LSB_GAP 1.0         ;# extra space between base and LSB sections
 set Y_BTOP  49.0        ;# base unit top contacts
-set Y_TIE2  57.0        ;# substrate tie under the NMOS row
-set Y_ROW   61.4        ;# NMOS row, S/D contact centre line
-set Y_PC    71.5        ;# cascode row, S/D contact line; 2 um below its diffusions' top
+set Y_TIE2  59.0        ;# substrate tie under the NMOS row
+set Y_ROW   63.4        ;# NMOS row, S/D contact centre line
+set Y_PC    73.5        ;# cascode row, S/D contact line; 2 um below its diffusions' top
 set Y_PFL   [expr {$Y_PC + 2.0 - $PF_W / 2.0}]   ;# followers, level at the top
 set Y_PFHL  [expr {$Y_PC + 2.0 - $PFH_W / 2.0}]
-set Y_CNT   74.7        ;# their n-well ties
-set Y_NT1   78.2        ;# mirror well tie, below row 1
-set Y_M1    81.3        ;# mirror row 1, S/D contact line
-set Y_M2    86.5        ;# mirror row 2
-set Y_NT2   89.6        ;# mirror well tie, above row 2
+set Y_CNT   76.7        ;# their n-well ties
+set Y_NT1   80.2        ;# mirror well tie, below row 1
+set Y_M1    83.3        ;# mirror row 1, S/D contact line
+set Y_M2    88.5        ;# mirror row 2
+set Y_NT2   91.6        ;# mirror well tie, above row 2
 set SW_STEP 5.88        ;# switch pitch
 # first gap of each string's switch group: main's and copy's on either
 # side of the taps, so that their links to the taps are of about one length
 set X_GROUPS {rep 22.5 main 53.9 copy 106.0}
-set X_RAIL  22.0        ;# vss rail joining the two ties
+set X_RAIL  1.0         ;# vss rail joining the two ties, left edge
 set X_LEFT  0.6
-set Y_RS    42.0        ;# range switch and its twin
-set X_RD    6.0         ;# xsdummy
-set X_RR    [expr {$X_RD + $SW_STEP}]  ;# xsrange
+set Y_RS    54.45       ;# range switches and twins, S/D contact line
+set X_RS    1.6         ;# their row's left end
 set X_MN    22.0        ;# NMOS row slot 0
 set X_SENSE 4.5
 set X_START 8.6
@@ -268,6 +269,7 @@ set mgp      [device mgp sg13_lv_pmos w $TG_W l $TG_L nf 1 guard 0 viagate 0 bot
 set start    [device start sg13_lv_nmos w $START_W l $START_L nf 1 guard 0 viagate 0 botc 0]
 set pull     [device pull sg13_lv_pmos w $PULL_W l $PULL_L nf 1 guard 0 viagate 0 botc 0 polycov 80]
 set switch   [device switch sg13_lv_nmos w [expr {$SW_W / double($SW_FINGERS)}] l $SW_L nf $SW_FINGERS guard 0 viagate 0 topc 0]
+set rswitch  [device rswitch sg13_lv_nmos w [expr {$RS_W / double($RS_FINGERS)}] l $SW_L nf $RS_FINGERS guard 0 viagate 0 topc 0]
 set rlsb     [device rlsb rppd w $RES_W l $RES_LSB_L guard 0 bar 0 vias 0]
 set rbase    [device rbase rppd w $RES_W l $RES_BASE_L guard 0 bar 0 vias 0]
 
@@ -399,7 +401,7 @@ proc bcol {u s} { return [expr {1 + 3 * $u + [lsearch $::STRINGS $s]}] }
 for {set j 0} {$j < $BASE_COLS} {incr j} {
     place $rbase xrb_$j [basex $j] $Y_BASE
 }
-dummy_bar [basex 0] $Y_BBOT
+vwire 1 [basex 0] $Y_TIE1 $Y_BTOP               ;# dummy down to the switches' tie
 dummy_bar [basex [expr {$BASE_COLS - 1}]] $Y_BBOT
 
 foreach s $STRINGS {
@@ -429,60 +431,94 @@ foreach s $STRINGS {
 }
 
 # ------------------------------------------------------------------
-# Range switch and its always-on twin, left of the base section
+# Range switches and their always-on twins, over the base section
 # ------------------------------------------------------------------
-# Both drawn alike: rtop on the even contacts (top bus, shared), the
-# string's top on the odd ones (bottom bus, outward), gates below.
+# One row, all four alike: xsrange_a xsrange_b | xsdummy_b xsdummy_a,
+# mirrored about the middle gap, so each pair's path from rtop to its
+# string's top is the other's mirror image. Even contacts up to the top
+# bus (rtop at the ends, copy_t and main_t in the middle), odd contacts
+# down to the bottom bus (copy_m, main_m), gates below.
 
-proc draw_switch {info inst x yline} {
+proc draw_switch {info inst x yline nf} {
     set y [place_mos $info $inst $x $yline]
     set yt [expr {$yline + 3.0}]
     set yb [expr {$yline - 3.4}]
-    for {set k 0} {$k <= $::SW_FINGERS} {incr k} {
+    for {set k 0} {$k <= $nf} {incr k} {
         set xc [cx $info $x $k]
         if {$k % 2 == 0} { vwire 2 $xc $yline $yt } else { vwire 2 $xc $yline $yb }
     }
-    set yg [gate_bus $info $x $y $::SW_FINGERS]
+    set yg [gate_bus $info $x $y $nf]
     return [list $yt $yb $yg]
 }
 
-set Y_RG [expr {$Y_RS - 4.2}]        ;# gate stubs end here
-foreach {inst x} [list xsdummy $X_RD xsrange $X_RR] {
-    lassign [draw_switch $switch xtrim_$inst $x $Y_RS] yt yb yg
-    rect metal1 [expr {$x - $WIRE1 / 2}] [expr {$Y_RG - $WIRE1 / 2}] [expr {$x + $WIRE1 / 2}] $yg
-    stack 1 5 $x $Y_RG
+# vias from metal lo to hi over a square of side a: Magic fills it with cuts
+proc wide_stack {lo hi x y a} {
+    set h [expr {$a / 2.0}]
+    for {set n $lo} {$n < $hi} {incr n} {
+        rect via$n [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
 }
+
+set RS_HALF [expr {0.15 - [dict get $rswitch dx]}]   ;# half a device's width
+set RS_GAP  1.0                                       ;# within a pair
+set RS_MID  2.0                                       ;# between the pairs, for the gate vias
+set x [expr {$X_RS + $RS_HALF}]
+foreach inst {xsrange_a xsrange_b xsdummy_b xsdummy_a} {
+    set X_$inst $x
+    lassign [draw_switch $rswitch xtrim_$inst $x $Y_RS $RS_FINGERS] yt yb Y_RSG
+    set x [expr {$x + 2 * $RS_HALF + ($inst eq "xsrange_b" ? $RS_MID : $RS_GAP)}]
+}
+set X_RSMID [expr {$X_xsrange_b + $RS_HALF + $RS_MID / 2.0}]
 set Y_RT [expr {$Y_RS + 3.4}]
 set Y_RB [expr {$Y_RS - 3.4}]
-set X_MAINT  2.2
-set X_COPYT  17.8
-set X_RTOPV  16.5
-hwire 2 $Y_RT [cx $switch $X_RD 0] $X_RTOPV $W_RTOP
-hwire 2 $Y_RB $X_MAINT [cx $switch $X_RD 7] 0.6
-hwire 2 $Y_RB [cx $switch $X_RR 1] $X_COPYT 0.6
+set last $RS_FINGERS
+set prev [expr {$RS_FINGERS - 1}]
 
-# rtop up to its track under the NMOS row
-vwire 3 $X_RTOPV $Y_RT $B_RTOP $W_RTOP
-stack 2 3 $X_RTOPV $Y_RT
+# top buses: rtop, copy_t, main_t, rtop
+foreach inst {xsrange_a xsrange_b xsdummy_b xsdummy_a} {
+    set xi [set X_$inst]
+    hwire 2 $Y_RT [cx $rswitch $xi 0] [cx $rswitch $xi $last] $W_RTOP
+}
+# bottom buses: copy_m, main_m
+hwire 2 $Y_RB [cx $rswitch $X_xsrange_a 1] [cx $rswitch $X_xsrange_b $prev] 0.6
+hwire 2 $Y_RB [cx $rswitch $X_xsdummy_b 1] [cx $rswitch $X_xsdummy_a $prev] 0.6
+label_net xtrim_copy_m metal2 $X_xsrange_a $Y_RB
+label_net xtrim_main_m metal2 $X_xsdummy_a $Y_RB
 
-# copy_t: M3 up, M3 across to the copy's first base unit
+# gates: hs on the range pair, vdd on the twins, each up on M5 in the
+# middle gap
+set X_HSG [expr {$X_RSMID - 0.5}]
+set X_VDG [expr {$X_RSMID + 0.5}]
+set gx0 [dict get $rswitch gx]
+set gxn [expr {$gx0 + ($RS_FINGERS - 1) * [dict get $rswitch pitch]}]
+hwire 1 $Y_RSG [expr {$X_xsrange_a + $gx0}] $X_HSG 0.16
+hwire 1 $Y_RSG $X_VDG [expr {$X_xsdummy_a + $gxn}] 0.16
+stack 1 5 $X_HSG $Y_RSG
+stack 1 5 $X_VDG $Y_RSG
+
+# rtop: both outer top buses up to one M4 bar, fed in the middle from
+# its track under the NMOS row
+hwire 4 $Y_RT $X_xsrange_a $X_xsdummy_a $W_RTOP
+foreach xi [list $X_xsrange_a $X_xsdummy_a] { wide_stack 2 4 $xi $Y_RT 0.7 }
+vwire 4 $X_RSMID $Y_RT $B_RTOP $W_RTOP
+wide_stack 3 4 $X_RSMID $B_RTOP 0.7
+
+# copy_t: M3 down from the inner end of its bus, across to the copy's
+# first base unit
 set X_COPYB [basex [bcol 0 copy]]
-vwire 3 $X_COPYT $Y_RB $Y_BTOP $W_RTOP
-stack 2 3 $X_COPYT $Y_RB
+set X_COPYT [cx $rswitch $X_xsrange_b $prev]
+wide_stack 2 3 $X_COPYT $Y_RT 0.7
+vwire 3 $X_COPYT $Y_RT $Y_BTOP $W_RTOP
 hwire 3 $Y_BTOP $X_COPYT $X_COPYB $W_RTOP
 stack 1 3 $X_COPYB $Y_BTOP
 label_net xtrim_copy_t metal3 [expr {($X_COPYT + $X_COPYB) / 2.0}] $Y_BTOP
 
-# main_t: M3 up on the left, M4 across
+# main_t: M3 straight down onto the main's first base unit
 set X_MAINB [basex [bcol 0 main]]
-set Y_MAINT [expr {$Y_BTOP + 0.65}]
-vwire 3 $X_MAINT $Y_RB $Y_MAINT $W_RTOP
-stack 2 3 $X_MAINT $Y_RB
-stack 3 4 $X_MAINT $Y_MAINT
-hwire 4 $Y_MAINT $X_MAINT $X_MAINB $W_RTOP
-vwire 1 $X_MAINB $Y_BTOP $Y_MAINT
-stack 1 4 $X_MAINB $Y_MAINT
-label_net xtrim_main_t metal4 [expr {($X_MAINT + $X_MAINB) / 2.0}] $Y_MAINT
+wide_stack 2 3 $X_MAINB $Y_RT 0.7
+vwire 3 $X_MAINB $Y_RT $Y_BTOP $W_RTOP
+stack 1 3 $X_MAINB $Y_BTOP
+label_net xtrim_main_t metal3 $X_MAINB [expr {($Y_RT + $Y_BTOP) / 2.0}]
 
 # rrep up to its pin
 set X_REPB [basex [bcol 0 rep]]
@@ -510,7 +546,7 @@ foreach {s x0} $X_GROUPS {
         set xl [expr {$x0 + $i * $SW_STEP}]
         set x  [expr {$xl + $SW_STEP / 2.0}]
         set xr [expr {$xl + $SW_STEP}]
-        lassign [draw_switch $switch xtrim_xs[string index $s 0]$bit $x $Y_SW] yt yb yg
+        lassign [draw_switch $switch xtrim_xs[string index $s 0]$bit $x $Y_SW $SW_FINGERS] yt yb yg
         hwire 2 $yt $xl [cx $switch $x $SW_FINGERS]
         hwire 2 $yb [cx $switch $x 1] $xr
         set yl [expr {$Y_GL + $i * $PITCH}]
@@ -856,13 +892,17 @@ tie n [expr {$NW_X1 + 0.6}] [expr {$NW_X2 - 0.6}] $Y_NT2 1.0
 # vdd and hs down to the range switches' gates, on M5
 # ------------------------------------------------------------------
 
+# hs across at its track's level, vdd across above it, both down in the
+# switches' middle gap
 set X_VDDV [expr {$NW_X1 + 2.2}]
+set Y_VDD5 [expr {$T_HSB + 0.6}]
 stack 1 5 $X_VDDV $Y_NT1
-vwire 5 $X_VDDV $Y_NT1 $Y_RG
-hwire 5 $Y_RG $X_VDDV $X_RD
+vwire 5 $X_VDDV $Y_NT1 $Y_VDD5
+hwire 5 $Y_VDD5 $X_VDDV $X_VDG
+vwire 5 $X_VDG $Y_VDD5 $Y_RSG
 stack 3 5 $X_GNG $T_HS
-vwire 5 $X_GNG $T_HS $Y_RG
-hwire 5 $Y_RG $X_RR $X_GNG
+hwire 5 $T_HS $X_GNG $X_HSG
+vwire 5 $X_HSG $T_HS $Y_RSG
 
 # ------------------------------------------------------------------
 # Tracks
@@ -877,7 +917,7 @@ span 3 $T_PC  $pc_x
 span 3 $T_HS  $hs_x
 span 3 $T_HSB $hsb_x
 span 3 $B_SENSE $sense_x
-lappend rtop_x $X_RTOPV
+lappend rtop_x $X_RSMID
 span 3 $B_RTOP $rtop_x $W_RTOP
 span 3 $U_S1 $s1_x
 if {$MP2_CASCODE} { span 3 $U_S2 $s2_x }
@@ -895,7 +935,7 @@ set pins [list \
     g1   metal3 [tcl::mathfunc::min {*}$g1_x] $T_G1 \
     g2   metal3 [tcl::mathfunc::min {*}$g2_x] $T_G2 \
     pc   metal3 [tcl::mathfunc::min {*}$pc_x] $T_PC \
-    rtop metal3 [expr {$X_RTOPV + 2.0}] $B_RTOP \
+    rtop metal3 [expr {$X_RSMID + 2.0}] $B_RTOP \
     rrep metal3 $X_REPB $Y_RREP \
     hs   metal3 [tcl::mathfunc::min {*}$hs_x] $T_HS \
     hsb  metal3 [tcl::mathfunc::min {*}$hsb_x] $T_HSB ]
