@@ -61,7 +61,7 @@ adac [dhs dlegson dcmpclk ddone dcode4 dcode3 dcode2 dcode1 dcode0
 * to a neighbour at minimum space (nominal values of the kit's Magic
 * extraction rules).
 cw_pg    pg       vss  35f   $ wire: 230 um of Metal2, core to legs, omirror and bias_ok
-cw_g1    g1       vss  30f   $ wire: 200 um of Metal2, core to omirror and bias_ok
+cw_g1    g1       vss  30f   $ wire: 200 um of Metal2, core to the legs and bias_ok
 cw_pc    pc       vss  15f   $ wire: 100 um of Metal2, omirror to the core's mirror
 cw_rrep  rrep     vss  18f   $ wire: 120 um of Metal2, trim array to legs and cmp
 cw_rext  rext     vss  30f   $ wire: 200 um of Metal2, R_ext pad to legs and cmp
