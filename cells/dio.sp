@@ -11,7 +11,7 @@
 * Loads assumed: pin 2 to 5 pF; trim gates of one string about 0.1 pF a
 * bit plus its wire; comparator clock: the cells inside cmp plus
 * its route; legs: two 30u x 0.5u PMOS switch gates, about 0.4 pF;
-* hs: the range switch (40u x 0.13u, 8 fingers, about 0.1 pF), the
+* hs: the range switch (two 80u x 0.13u in series, about 0.2 pF), the
 * switches of Mn2's extra units and of omirror's bias, 30 fF of wire;
 * hsb: the same less the range switch.
 .subckt dio vdd vss clk en hi okb vokb cmpo fcode4 fcode3 fcode2 fcode1 fcode0

@@ -539,6 +539,21 @@ The design keeps 16u and 6u, the largest least margin (13.3 mV at ff_hot, code 0
 open with that figure: at code 0 in the high range the stack needs more supply than the corners
 give, and no split of it between Mn2 and its cascode meets 50 mV at both ends of the corners.
 
+**The redrawn core.** layout/core.tcl draws the high range's core in 142.4 x 92.2 um (was 123.7 x
+66.8 um): the copy string's units interleaved with the main and replica strings' in one array,
+the K_hi units inside the NMOS row's common-centroid order, the mirror in two PMOS rows with
+the cascode units, and the range switches with their always-on twins in one mirrored row over
+the base section (`make layout`, then `signoff run signoff/core.toml`: DRC, LVS and extraction
+clean, the rule script 0, the planted fault switch_last_contact caught, 2026-12-26 at commit
+ab80e18). Three things went wrong on the way. Mn2's cascode, drawn first in fingers, put the
+extracted core's current off the schematic's, since the schematic's device is one finger;
+drawn as that single finger, the extracted core reads within the core_current rows' 2 %. rtop and the strings' tops first
+ran on minimum-width metal, whose resistance in series with the main string but not the copy
+would part the high range's resistor from half the low range's; they run on 1 um wide metal.
+The range switch split in two (above) needed its row redrawn; its first cut broke the kit's
+rules V1.b, M1.b, M2.b and M4.d, cleared with copy_m and main_m on buses at the row's bottom
+and the rows above it 2 um higher.
+
 **cmp stopped at ff_hot.** Symptom: the cmp bench stopped on 'timestep too small' at its first clock
 edge at ff_hot, in bias_ok's PNP, after the mirror and bias changes. Fix: cshunt=1e-16 (0.1 fF on
 every node) in the whole-circuit configurations, as the drawn core's configuration already had;

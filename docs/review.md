@@ -77,52 +77,53 @@ release_vdd and calibrate_cpu, stated for the 10 us ramp, on a 1 ms ramp).
 
 ## 5. The crossings
 
-`make crossings` (`signoff sim benches/records.toml trim startup loopgain supply headroom
-disturb cmp bias_ok calibrate --corner ss_cold,ff_hot_low,ss_passive_bcs,ff_passive_wcs,ss_hot_low,ff_cold_high`)
-ran on 2026-12-25 at commit 9aaf278, with the extracted core. The corners: ss_cold (ss, -40 C,
-1.08 V, passives wcs), ff_hot_low (ff, 85 C, 1.08 V, passives bcs), ss_passive_bcs (ss, -40
-C, 1.08 V, passives bcs), ff_passive_wcs (ff, 85 C, 1.32 V, passives wcs), and two more where
-process and temperature pull the same way: ss_hot_low (ss, 85 C, 1.08 V, passives wcs) and
-ff_cold_high (ff, -40 C, 1.32 V, passives bcs). The calibrate row comes from the same command for calibrate alone at commit 380bda1
-(`signoff sim benches/records.toml calibrate --corner ...`), after the done and release levels
-were moved to half the final supply (design notes, section 4); the loop-gain figure at
-ff_hot_low from `signoff sim benches/records.toml loopgain --corner ff_hot_low` once that deck
-ran on KLU. Everything else is from the first command. The supply detector's figures marked
-'below 0.95' are where vokb did not fall in the droop to 0.95 V, so the bench stopped without
-its other figures; they were read from its log.
+`make crossings JOBS=4` (`signoff sim benches/records.toml trim startup loopgain supply headroom
+disturb cmp bias_ok calibrate --corner ss_cold,ff_hot_low,ss_passive_bcs,ff_passive_wcs,ss_hot_low,ff_cold_high --samples 0 -j 4`)
+ran on 2026-12-26 at commit b7d968e, the high range built, with the extracted core and both
+ranges read by each bench. The corners: ss_cold (ss, -40 C, 1.08 V, passives wcs), ff_hot_low
+(ff, 85 C, 1.08 V, passives bcs), ss_passive_bcs (ss, -40 C, 1.08 V, passives bcs),
+ff_passive_wcs (ff, 85 C, 1.32 V, passives wcs), and two where process and temperature pull the
+same way: ss_hot_low (ss, 85 C, 1.08 V, passives wcs) and ff_cold_high (ff, -40 C, 1.32 V,
+passives bcs). The command judges every row of signoff/annex_gm.toml at each of them; rows
+stated at tt alone (function_tt, trim_span_low and trim_span_high about the nominal
+resistance, supply_current_hi) are printed and not judged here.
 
 | bench | ss_cold | ff_hot_low | ss_passive_bcs | ff_passive_wcs | ss_hot_low | ff_cold_high |
 |-------|---------|------------|----------------|----------------|------------|--------------|
-| trim: span low / high % | -14.6 / +30.9 | -28.5 / +9.67 | -29.8 / +8.37 | -13 / +32.6 | -12.9 / +32.7 | -29.9 / +8.37 |
-| trim: steps, LSB | 0.952 to 1.18 | 0.94 to 1.22 | 0.944 to 1.22 | 0.959 to 1.13 | 0.943 to 1.22 | 0.96 to 1.15 |
-| startup: settle us, injection % | 9.3, 1.1e-05 | 8.74, 0.072 | 9.52, 7.1e-06 | 8.12, 0.14 | 9.38, 0.0056 | 8.5, 0.0011 |
-| loopgain: t_dc | 0.565 | 0.582 (run again on KLU) | 0.564 | 0.578 | 0.567 | 0.571 |
-| supply: core change % | 4.23 | 2.32 | 4.77 | 2.1 | 3.18 | 2.87 |
-| headroom: least margin mV | 60.6 | -68 | 17 | 57.7 | -57.3 | 87.5 |
-| disturb: edge %, shift % | 0.46, 0.0004 | 0.37, 0.0006 | 0.35, 0.0007 | 0.99, 0.0003 | 0.28, 0.0006 | 1.6, 0.0003 |
-| cmp: trip LSB | 0.05 | 0.05 | 0.07 | 0.03 | 0.03 | 0.05 |
-| bias_ok, second detector: rise / fall V (1 ms ramp, droop) | 1.01 / 0.9953 | 1.018 / 0.9973 | 1.064 / 1.05 | 0.922 / below 0.95 (vokb stays high) | never rises at 1.08 V / none | 0.885 / below 0.95 (vokb stays high) |
-| bias_ok, second detector: release V: 10 us ramp, after a dip | 1.08, 1.08 | 1.08, 1.08 | 1.08, 1.08 | 1.211, 1.211 | never, never | 1.167, 0.761 |
-| calibrate, second detector: code, gm*R_ext - 1, trim residual, done after the ramp | 10, -1.26 %, 0.034 %, 28.5 us | 23, -0.702 %, 0.2 %, 27.5 us | 24, -1.14 %, 0.095 %, 28.5 us | 9, 0.119 %, 0.21 %, 25.5 us | never leaves reset: 16 held, -12.1 %, 10.8 %, no done | 24, 4.24 %, 0.17 %, 25.5 us |
-| bias_ok, third detector: rise / fall V | 1.022 / 1.011 | 0.978 / 0.971 | 1.033 / 1.024 | 0.964 / 0.950 | 0.985 / 0.976 | 1.019 / 1.002 |
-| bias_ok, third detector: release V: 10 us ramp, after a dip, least over the ramps | 1.08, 1.08, 1.022 | 1.08, 1.08, 0.978 | 1.08, 1.08, 1.033 | 1.249, 1.249, 0.964 | 1.08, 1.08, 0.985 | 1.32, 1.32, 1.019 |
-| calibrate, third detector: code, gm*R_ext - 1, trim residual, done after the ramp | 10, -1.26 %, 0.034 %, 29.5 us (CI 1429d6a) | 23, -0.701 %, 0.205 %, 26.5 us | 24, -1.14 %, 0.095 %, 28.5 us | 9, 0.120 %, 0.212 %, 25.5 us | 9, -3.84 %, 0.278 %, 27.5 us | 24, 4.24 %, 0.170 %, 26.5 us |
+| trim: span low / high, % | -14.5 / +31.0 | -28.5 / +9.4 | -29.7 / +8.5 | -13.0 / +32.8 | -12.8 / +32.8 | -29.7 / +9.1 |
+| trim: steps, LSB | 0.952 to 1.183 | 0.939 to 1.215 | 0.944 to 1.217 | 0.959 to 1.131 | 0.944 to 1.216 | 0.960 to 1.145 |
+| trim: high range against half the low, % (trim_half) | 0.020 | 0.430 | 0.037 | 0.238 | 0.076 | 0.284 |
+| startup: settle us, injection % | 7.96, 1.2e-05 | 8.28, 0.071 | 8.14, 7.6e-06 | 6.55, 0.14 | 8.71, 0.0056 | 6.27, 0.0013 |
+| loopgain: t_dc low / high range | 0.589 / 0.611 | 0.591 / 0.611 | 0.597 / 0.620 | 0.584 / 0.620 | 0.586 / 0.604 | 0.588 / 0.613 |
+| supply: core change % low / high | 0.90 / 0.94 | 0.43 / 1.18 | 0.99 / 1.04 | 0.27 / 0.78 | 0.91 / 1.40 | 0.38 / 0.68 |
+| headroom: least margin mV low / high | 84.9 / 30.4 | -74.7 / -146.8 | 88.7 / 28.6 | 74.5 / 26.3 | -81.6 / -137.2 | 62.2 / 48.4 |
+| disturb: edge %, shift % | 0.35, 0.0056 | 0.29, 0.00025 | 0.29, 0.0002 | 0.71, 5.8e-05 | 0.18, 0.00023 | 1.34, 9.5e-05 |
+| cmp: trip LSB | 0.055 | 0.055 | 0.070 | 0.023 | 0.023 | 0.055 |
+| bias_ok: rise / fall V, least release over the ramps V | 1.025 / 1.010, 1.025 | 0.979 / 0.971, 0.979 | 1.034 / 1.024, 1.034 | 0.966 / 0.950, 0.966 | 0.987 / 0.976, 0.987 | 1.021 / 1.002, 1.021 |
+| calibrate: code, \|gm*R_ext - 1\| %, trim residual %, done after the ramp us | 10, 3.60, 0.151, 32.5 | 23, 0.87, 0.393, 27.5 | 24, 3.48, 0.021, 30.5 | 9, 0.61, 0.306, 27.5 | 9, 1.88, 0.422, 29.5 | 24, 0.56, 0.419, 28.5 |
+| calibrate: \|gm*R_ext / 2 - 1\| % in the high range; the radio's device, low / high range % | 3.27; 3.60 / 3.27 | 2.53; 0.93 / 2.51 | 3.15; 3.48 / 3.15 | 2.48; 0.68 / 2.46 | 4.38; 1.87 / 4.38 | 1.16; 0.56 / 1.16 |
+| calibrate: supply current less the outputs, low / high range uA; CPU s | 10.8 / 33.3; 212 | 21.9 / 66.1; 211 | 11.1 / 33.6; 211 | 22.2 / 66.7; 210 | 20.7 / 66.0; 229 | 12.5 / 34.5; 245 |
 
-The third supply detector (design notes, section 6) replaced the second after this table's
-first rows were run. Its rows come from `signoff sim benches/records.toml bias_ok --corner
-ff_hot_low,ss_passive_bcs,ff_passive_wcs,ss_hot_low,ff_cold_high` and `signoff sim
-benches/records.toml calibrate --corner ss_hot_low,ss_passive_bcs,ff_passive_wcs,ff_cold_high,ff_hot_low`
-at commit dd551e5 on 2026-12-25 (the bias_ok rows on the working tree just before it, whose
-bench differed only in the window of the first rise after the dip; ss_cold from `signoff sim
-signoff/annex_gm.toml bias_ok`, the same day), with the bench reading the release that holds
-against half the final supply. With it
-every corner calibrates, ss_hot_low too (code 9, gm*R_ext -3.84 %).
+Every corner calibrates, in both ranges: \|gm*R_ext - 1\| at most 3.60 % and \|gm*R_ext / 2 - 1\|
+at most 4.38 %, with the codes of the run before the high range (10, 23, 24, 9, 9, 24). What
+misses there stays listed in signoff/pending under records:spec:ROW, with its figure:
 
-What still misses there stays listed in signoff/pending under records:spec:ROW, with its
-figure: the falling threshold at ff_passive_wcs (0.950 V against 0.955 V) and headroom at code
-0 (-68 mV at ff_hot_low, -57 mV at ss_hot_low, 17 mV at ss_passive_bcs). The causes are in
-docs/design-notes.md, sections 4 and 6. The other benches' rows of this table were not rerun
-with the third detector.
+- headroom at code 0 (G6): Mn2's cascode xmmc2 lies 74.7 mV below Vds,sat at ff_hot_low and 81.6
+  mV below at ss_hot_low in the low range, and 146.8 and 137.2 mV below in the high range, where
+  the row misses at every crossing (26.3 to 48.4 mV elsewhere). The misses of the run before the
+  high range (the output mirror's cascode-bias sink at 85 C, 1.08 V; 17 mV at ss_passive_bcs)
+  are gone with H3's bias and the cascoded mirror: 88.7 mV at ss_passive_bcs. Calibrated parts
+  at ff_hot_low and ss_hot_low run at codes 23 and 9, not 0. The cause and the three attempts
+  are in docs/design-notes.md, section 7.
+- the supply detector's falling threshold at ff_passive_wcs: 0.950 V against 0.955 V, as before
+  (design notes, sections 4 and 6).
+- trim_half at ff: 0.430 % at ff_hot_low, 0.284 % at ff_cold_high and 0.238 % at ff_passive_wcs
+  (limit 0.2 %, 0.189 % at ff_hot); gm*R_ext / 2 there reads within 2.53 % of one.
+- calibrate_cpu (stretch): 210 to 245 s, against 180 s.
+
+The run before the high range (2026-12-25, commits 9aaf278, 380bda1 and dd551e5, in this
+file's history) read the same codes; its supply change was 2.1 to 4.8 %, now 0.27 to 0.99 %
+with the cascoded core mirror.
 
 ## 6. The model, the logic's flow and the planted faults
 
