@@ -41,18 +41,20 @@ with the other blocks as schematics carrying wire loads ("extracted" below).
 
 ## 3. Recorded runs on odd boards
 
-These runs are make targets, recorded here and not part of CI. The first four ran through
-`signoff sim signoff/annex_gm.toml calibrate` at tt with the board condition as a sign-off
-parameter, on the extracted core, on 2026-12-25 at commit 380bda1. signoff sim judges the
-specification's rows on each of them too, so `make sweep-fault` and `make sweep-ramp` exit
-non-zero on rows that do not apply to that board (gm*R_ext with R_ext shorted or open;
-release_vdd and calibrate_cpu, stated for the 10 us ramp, on a 1 ms ramp).
+These runs are make targets, recorded here and not part of CI. sweep-rext and sweep-en ran
+through `signoff sim signoff/annex_gm.toml calibrate` at tt with the board condition as a
+sign-off parameter, on the extracted core, on 2026-12-25 at commit 380bda1, before the high
+range. sweep-fault, sweep-pin and sweep-ramp were run again on 2026-12-26 at commit b7d968e (the
+high range built; `make sweep-fault`, `make sweep-pin JOBS=2`, `make sweep-ramp`). sweep-fault
+and sweep-ramp now run configurations of their own (benches/board_fault.toml,
+benches/board_ramp.toml, each with the rows that apply to that board, G8), so they exit 0 when
+their runs complete and the board meets its rows: `make sweep-fault` exited 0.
 
 | target | board | code | result |
 |--------|-------|------|--------|
 | `make sweep-rext` (R7) | R_ext = 20 kOhm + k/4 LSB, k = -4 to 4 (19730 to 20270 Ohm) | 15, 15, 15, 16, 16, 16, 16, 17, 17 | rounds to the nearest code; largest trim residual 0.78 % at 19865 Ohm, against LSB/2 plus 0.25 LSB of comparator budget (1.0 %); gm*R_ext - 1 within 0.97 % |
-| `make sweep-fault` (R13) | R_ext shorted (1 Ohm), open (1e12 Ohm) | 0, 31 | the code runs to the rail, done rises 26.5 us after the ramp in both; outputs 14.8 and 7.5 uA |
-| `make sweep-pin` (R1) | pin load 0 and 30 pF | 16, 16 | gm*R_ext 1.0017 and trim residual 0.13 % in both, as with 10 pF |
+| `make sweep-fault` (R13, G8) | R_ext shorted (1 Ohm), open (1e12 Ohm) | 0, 31 | the code runs to the rail, done rises 28.5 us after the ramp in both; outputs 14.8 and 7.5 uA in the low range, 51.0 and 23.7 uA in the high; rows short_code, open_code and fault_done met, exit 0 |
+| `make sweep-pin` (R1, G5) | pin load 0, 10, 30, 50, 70, 100 and 150 pF | 16, 16, 16, 16, 16, 15, 15 | up to 70 pF the code, gm*R_ext (0.9949) and trim residual (0.28 %) are those of 10 pF; at 100 pF (tau 2 us with 20 kOhm) and 150 pF the code is one LSB lower, gm*R_ext 1.0100 and trim residual 1.30 % (limit 3 %). The largest pin load run at which the code equals the 10 pF code is 70 pF; 70 to 100 pF was not run |
 | `make sweep-en` (R3, S1) | en low for 5 us from 49.5 us (after done), then high | 16, then 16 | done falls at once (0.12 uV while en is low), a second search ends on the same code with done high |
 | `make vwork` (F2) | one search at a fixed supply of 0.55 to 1.08 V, resets from the bench (`signoff sim benches/records.toml search`), tt, ss_cold, ff_hot; at commit 9aaf278, the deck's level change of 380bda1 coming in during the run, which reads the same at a fixed supply | tt 15 from 0.55 to 0.7 V, 16 from 0.75 V; ss_cold 24 at 0.55, 8 at 0.6, 9 at 0.65 and 0.7, 10 from 0.75 V; ff_hot 23 at every supply | V_work, the lowest supply at which the search ends within 1 LSB of its code at 1.08 V: 0.65 V at ss_cold, at most 0.55 V at tt and ff_hot. The falling threshold (0.978 V least then, with the second detector, 0.968 V at mean - 3 sigma) lay 0.3 V above it; with the third detector it reads 0.965 V least, 0.968 V at mean - 3 sigma |
 | `make sweep-ramp` (F2), CORNER=tt and ss_cold | a 1 ms supply ramp with en tied high, at commit 9aaf278 | 16, 10 | the same codes as after the 10 us ramp; the logic left reset at 0.9997 and 1.0102 V; gm*R_ext - 1 +0.17 and -1.26 %. Its done time was not read: that run's deck still compared done with half the ramping supply, which read as high at the ramp's start (fixed in 380bda1) |
