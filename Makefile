@@ -8,6 +8,7 @@
 # make char        characterization of the beta-multiplier (recorded, not in CI)
 # make sweeps      calibrations on odd boards (recorded, not in CI)
 # make layout      the drawn core: build/layout/core.gds and docs/core_layout.png
+# make pex         its extraction with the fingers joined: build/layout/core_pex.spice
 # make crossings   every block's short benches at the range's crossings (recorded, not in CI)
 # make sweep-ramp  calibration from a 1 ms supply ramp (CORNER=tt by default)
 # make vwork       search at low fixed supplies, three corners: V_work
@@ -31,10 +32,10 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 CORNER  ?= tt
 
-.PHONY: test cosim rtl calibrate char layout crossings sweeps sweep-rext sweep-fault sweep-pin sweep-en sweep-ramp vwork breakdown curves \
+.PHONY: test cosim rtl calibrate char layout pex crossings sweeps sweep-rext sweep-fault sweep-pin sweep-en sweep-ramp vwork breakdown curves \
         flow flow-plot model model-records
 
-test: cosim layout
+test: cosim layout pex
 	python3 -m pytest -q tests
 	status=0; \
 	signoff run $(CONFIG) || status=$$?; \
@@ -75,7 +76,7 @@ flow-plot:
 	test -f $(FLOW)/orfs/results/ihp-sg13g2/annex_fsm/base/6_final.gds || $(MAKE) flow
 	$(PYTHON_EXE) flow/plot.py $(FLOW)/orfs/results/ihp-sg13g2/annex_fsm/base/6_final.gds docs/fsm_layout.png
 
-calibrate: cosim layout
+calibrate: cosim pex
 	$(SIM) calibrate --corner tt --samples 0 --out $(BUILD)/signoff/calibrate
 
 char:
@@ -94,9 +95,17 @@ $(LAYOUT)/core.gds: layout/core.tcl layout/finish.py
 	$(PYTHON_EXE) layout/finish.py $(LAYOUT)/core_magic.gds $@ docs/core_layout.png
 	$(PYTHON_EXE) layout/rules.py $@ core
 
+# Magic's extraction of the drawn core with each transistor's fingers joined (benches/cells.toml
+# simulates it in every whole-circuit configuration; signoff/core.toml keeps Magic's own)
+pex: $(LAYOUT)/core_pex.spice
+
+$(LAYOUT)/core_pex.spice: $(LAYOUT)/core.gds layout/merge_fingers.py
+	signoff extract signoff/core.toml core
+	python3 layout/merge_fingers.py $(BUILD)/extracted/core.spice $@
+
 # ss_cold is the sign-off's own corner; the others exist only in benches/records.toml
 CROSSINGS := ss_cold,ff_hot_low,ss_passive_bcs,ff_passive_wcs,ss_hot_low,ff_cold_high
-crossings: cosim layout
+crossings: cosim pex
 	signoff sim benches/records.toml trim startup loopgain supply headroom disturb cmp bias_ok calibrate \
 	  --corner $(CROSSINGS) --samples 0 $(if $(JOBS),-j $(JOBS)) --out $(BUILD)/signoff/crossings
 
@@ -106,34 +115,34 @@ crossings: cosim layout
 JOBS     ?= 3
 VARIANTS ?=
 REUSE    ?=
-breakdown: cosim layout
+breakdown: cosim pex
 	python3 benches/breakdown.py --samples 30 --jobs $(JOBS) $(if $(REUSE),--reuse) $(VARIANTS)
 
 # R_ext over +-1 LSB in quarter steps (rounding), open and shorted pin,
 # pin loads (PINCAPS), en dropped 5 us after done
 sweeps: sweep-rext sweep-fault sweep-pin sweep-en
 
-sweep-rext: cosim layout
+sweep-rext: cosim pex
 	$(SIM) calibrate --corner tt --samples 0 --out $(BUILD)/signoff/sweep-rext \
 	  --at rext=$$(python3 -c "print(','.join(str(round(20000 + k * $(LSB) / 4)) for k in range(-4, 5)))")
 
-sweep-fault: cosim layout
+sweep-fault: cosim pex
 	signoff sim benches/board_fault.toml calibrate --corner tt --samples 0 --out $(BUILD)/signoff/sweep-fault
 
 # the largest pin load whose code equals the 10 pF code: PINCAPS in F
 PINCAPS ?= 0,1e-11,3e-11,5e-11,7e-11,1e-10,1.5e-10
-sweep-pin: cosim layout
+sweep-pin: cosim pex
 	$(SIM) calibrate --corner tt --samples 0 $(if $(JOBS),-j $(JOBS)) --out $(BUILD)/signoff/sweep-pin --at pincap=$(PINCAPS)
 
-sweep-en: cosim layout
+sweep-en: cosim pex
 	$(SIM) calibrate --corner tt --samples 0 --out $(BUILD)/signoff/sweep-en --at endrop=4.95e-5
 
 # en tied high through a slow ramp: the same code as after the 10 us ramp
-sweep-ramp: cosim layout
+sweep-ramp: cosim pex
 	signoff sim benches/board_ramp.toml calibrate --corner $(CORNER) --samples 0 --out $(BUILD)/signoff/sweep-ramp-$(CORNER)
 
 # V_work, the lowest supply at which a search ends within 1 LSB of its code at 1.08 V
-vwork: cosim layout
+vwork: cosim pex
 	signoff sim benches/records.toml search --corner tt,ss_cold,ff_hot --samples 0 -j 6 --out $(BUILD)/signoff/vwork \
 	  --at vdd=0.55,0.6,0.65,0.7,0.75,0.8,0.9,1.0,1.08
 
@@ -142,7 +151,7 @@ vwork: cosim layout
 # matplotlib (PLOT_PYTHON), the runs do not
 PLOT_PYTHON ?= $(PYTHON_EXE)
 CURVES      := $(BUILD)/curves
-curves: cosim layout
+curves: cosim pex
 	$(SIM) calibrate --corner tt --samples 0 --out $(CURVES)/calibrate
 	python3 docs/curves.py calibration-run $(CURVES)/calibrate $(CURVES)/calibration.raw
 	signoff sim benches/records.toml iout_supply --corner tt,ss_cold,ff_hot --samples 0 -j 1 --out $(CURVES)/iout_supply
@@ -159,7 +168,7 @@ R_EXT ?= 20000
 RANGE ?= low
 TEMP_C ?= 27
 VDD   ?= 1.2
-model: layout
+model: pex
 	-$(SIM) model --corner $(CORNER) --samples 0 --at rext=$(R_EXT) --at temp=$(TEMP_C) --at vdd=$(VDD) \
 	  --out $(BUILD)/model/board
 	python3 model/annex_gm.py $(BUILD)/model/board/spec/model/*/model_params.json --range $(RANGE)
@@ -170,7 +179,7 @@ model: layout
 # ss_cold or ff_hot, where the rows miss and 'signoff sim' exits 1, so its status is not taken:
 # records.py stops on any run that left no results.
 RECORD_CORNERS := tt,ss_cold,ff_hot
-model-records: layout
+model-records: pex
 	-$(SIM) model --corner $(RECORD_CORNERS) --samples 0 -j $(JOBS) --at rext=16000,20000,24000 --out $(BUILD)/model/rext
 	-$(SIM) model --corner $(RECORD_CORNERS) --samples 0 -j $(JOBS) --at temp=-40,27,85 --out $(BUILD)/model/temp
 	-$(SIM) model --corner $(RECORD_CORNERS) --samples 0 -j $(JOBS) --at vdd=1.08,1.2,1.32 --out $(BUILD)/model/supply

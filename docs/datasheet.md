@@ -32,28 +32,31 @@ The diagram shows the blocks and the nets between them, as top/annex_gm.sp joins
 
 ```
         vdd ─────────┬──────────────┬────────────────┬──────────────┐
-                     │ pg, g1       │ g1             │ pg, g1       │
+                     │ pg, g1, pc   │ g1             │ pg, pc       │
   ┌──────────────────┴───┐   ┌──────┴──────┐   ┌─────┴───────┐      │
   │ core (drawn in Magic,│   │ legs        │   │ omirror     │ iout1 ──► LNA
-  │ simulated extracted) │   │ own ref pgl │   │ self-casc.  │ iout2 ──► mixer
-  │  bmult  Mp1 Mp2      │   │ (Mn1 unit,  │   │ bias → pc   │
-  │    Mn1: 3 units (g1) │   │ steered),   │   └─────────────┘
-  │    Mn2: 14 units,    │   │ 2 x 2 I_core│
-  │    cascoded          │   │ orep   oext ├──────────────────── rext pin ── R_ext 20k
-  │  startup leg         │   └──┬──────┬───┘
-  │  trim_array: main    ├─rrep─┘      │         ┌──────────────┐
-  │   (rtop, cbm) and    │             └── inn ─►│ cmp: sampled │
-  │   replica (rrep, cbr)│   rrep ─────── inp ──►│ input nets + │── cmpo
-  └──────────▲───────────┘                       │ StrongARM    │
-             │ cbm = NOT code, cbr = NOT trial   └──────▲───────┘
-  ┌──────────┴──────────────────────────────┐ cmp_clk   │
-  │ dio: kit standard cells re-drive every  │───────────┘
-  │ logic signal with real edges on vdd     │◄── okb  (core alive)  ┐ bias_ok
-  └──────────▲──────────────────▲───────────┘◄── vokb (vdd in range)┘ (pg, g1)
+  │ simulated extracted) │   │ own ref pgl │   │ cascoded,   │ iout2 ──► mixer
+  │  bmult  Mp1 Mp2,     │   │ (Mn1 unit,  │   │ bias → pc,  │
+  │    cascodes on pc    │   │ steered),   │   │ widened by  │◄── hs, hsb
+  │    Mn1: 3 units (g1) │   │ 2 x 2 I_core│   └─────────────┘
+  │    Mn2: 14 units + 2 │   │ orep   oext ├──────────────────── rext pin ── R_ext 20k
+  │    gated by hs       │   └──┬──────┬───┘
+  │  startup leg         │      │      │         ┌──────────────┐
+  │  trim_array: main    ├─rrep─┘      └── inn ─►│ cmp: sampled │
+  │   (rtop, cbm); copy  │   rrep ─────── inp ──►│ input nets + │── cmpo
+  │   (cbm) through the  │                       │ StrongARM    │
+  │   range switch (hs); │                       └──────▲───────┘
+  │   replica (rrep, cbr)│                              │ cmp_clk
+  └──────────▲───────────┘                              │
+             │ cbm = NOT code, cbr = NOT trial, hs, hsb │
+  ┌──────────┴──────────────────────────────────────────┴──┐
+  │ dio: kit standard cells re-drive every logic signal    │◄── okb  (core alive)  ┐ bias_ok
+  │ with real edges on vdd                                 │◄── vokb (vdd in range)┘ (pg, g1)
+  └──────────▲──────────────────▲──────────────────────────┘
              │ bridges           │
        ┌─────┴──────────────────┴───────┐
-       │ annex_fsm (SystemVerilog SAR,  │◄── clk (1 MHz), en, por_n, vok, cmpo
-       │ d_cosim through Verilator)     │──► done, code[4:0] pins, trial[4:0]
+       │ annex_fsm (SystemVerilog SAR,  │◄── clk (1 MHz), en, hi, por_n, vok, cmpo
+       │ d_cosim through Verilator)     │──► done, code[4:0] pins, trial[4:0], hs
        └────────────────────────────────┘
 ```
 
@@ -73,13 +76,14 @@ board puts on it (benches/benchlib/whole.py).
 | vss | ground | 0 V | |
 | clk | input | CMOS, 0 to vdd | 1 MHz from a kit buffer (sg13g2_buf_2) on the bench rail, 200 Ohm of trace, 1 pF pin |
 | en | input | CMOS, 0 to vdd, a level | tied to vdd through 1 kOhm with 1 pF, or from a kit buffer through 200 Ohm |
+| hi | input | CMOS, 0 to vdd, a level: high asks for the high range | tied to vss or vdd through 1 kOhm with 1 pF, or from a kit buffer through 200 Ohm |
 | rext | analog | 2 x I_core x R_ext during a search | R_ext 20 kOhm to vss with 10 pF of pin load (0 and 30 pF also run) |
 | iout1 | output, sources current | 10 uA at tt, up to vdd - 0.29 V | diode-connected NMOS of six units of 1.2 um / 4 um, twice Mn1's units, the radio's bias input |
 | iout2 | output, sources current | as iout1 | as iout1 |
 | done | output | CMOS, kit buffer sg13g2_buf_4 | 2 pF |
 | code4 to code0 | output | CMOS, kit buffer sg13g2_buf_4, MSB first | 2 pF each |
 
-Inside the part, kit standard cells on vdd receive clk and en (cells/dio.sp). During a search the
+Inside the part, kit standard cells on vdd receive clk, en and hi (cells/dio.sp). During a search the
 compare legs drive 2 x I_core into rext, and the comparator compares its voltage with that of the
 replica string. The code pins carry the last completed code, which the main string holds.
 
@@ -131,6 +135,24 @@ tt, ss_cold and ff_hot (CI 1429d6a). Figure 7.1 shows one such calibration.
 en is a level. done falls at once when en falls, and the code holds. The next high en starts a new
 search from 10000. en low during a search abandons it, restores the last completed code and leaves
 done low. en tied high calibrates once at power-up.
+
+**The range.** hi is a level, synchronized on the free-running clk like en (two flops), never on
+the clock that the logic gates after done. The logic's output hs selects the high range; it is a
+flop on clk, hs = hi_s2 AND completed AND no search running, where completed is set at the first
+done and cleared only by okb low. So:
+
+| event | range |
+|-------|-------|
+| power-up, until the first done | low: every search runs in the low range, with hi high or low |
+| done, hi high | high from the done edge |
+| after done, hi rises | high from the third clk edge after hi rises, with en high (clock gated) or low |
+| after done, hi falls | low from the second clk edge after hi falls |
+| a new search (en low, then high) | low from the edge that turns the compare legs on until its done |
+| okb low (a supply collapse) | low until the next done |
+
+clk must keep running for hs to follow hi. A range change runs no search and keeps the code: the
+copy of the main string, on the same code gates, joins the main string in parallel, so the core's
+resistor halves and gm(Mn1) = 2 / R_ext from the same calibration.
 
 ## 6. Electrical characteristics
 

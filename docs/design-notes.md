@@ -559,6 +559,22 @@ edge at ff_hot, in bias_ok's PNP, after the mirror and bias changes. Fix: cshunt
 every node) in the whole-circuit configurations, as the drawn core's configuration already had;
 a step limit of 2 ns or rshunt did not help.
 
+**A whole-circuit run grew by two thirds (H4).** Symptom: one calibration took 221 s of CPU at tt
+on a quiet machine (131 s for the calibrate bench of commit 1282d05, before the high range) and about 285 s
+in a CI run with every bench at once; CI would have taken about 38 minutes. Cause: Magic writes
+every finger of a kit transistor as a device of its own, and the redrawn core holds 262 MOS
+devices where the schematic has 39 (the range switches' 64 fingers, the copy string's switches,
+the cascoded mirror); a PSP evaluation of each at every iteration made 247 of the 293 s
+(`rusage all` on the calibrate deck at tt: 82,939 iterations, 6,553 of 25,510 time points
+rejected). A largest step of 100 ns in place of 50 ns changed nothing (81,867 iterations),
+and cshunt cost nothing (213 s against 218 s). Fix: `make pex` takes Magic's extraction
+(`signoff extract signoff/core.toml core`) and joins the fingers in parallel into one device
+each with the summed width, ng and junction areas (layout/merge_fingers.py); every
+whole-circuit configuration simulates that netlist, with Magic's capacitors unchanged, while
+signoff/core.toml signs off Magic's own. The same calibrate deck at tt ran in 227.6 s against
+334.9 s side by side on a loaded machine, with the same code and done time and iout1 at
+9.98652 against 9.98655 uA (32.7246 against 32.7232 uA in the high range), 2026-12-26.
+
 **The model in the high range.** Symptom: with I_spec and theta fitted on the low range's op, the
 model's gm*R_ext / 2 lay 2.7 pp from the transistors at tt and 10.5 % from one at ss_cold (model
 bench). Cause: theta stands for mobility reduction and velocity saturation, which the low range's
