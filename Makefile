@@ -35,11 +35,16 @@ CORNER  ?= tt
 .PHONY: test cosim rtl calibrate char layout pex crossings sweeps sweep-rext sweep-fault sweep-pin sweep-en sweep-ramp vwork breakdown curves \
         flow flow-plot model model-records
 
+# the two sign-offs run side by side (the core's DRC, LVS and extraction are single-threaded),
+# each into a log of its own, printed whole once both have ended
 test: cosim layout pex
 	python3 -m pytest -q tests
 	status=0; \
-	signoff run $(CONFIG) || status=$$?; \
-	signoff run signoff/core.toml || status=$$?; \
+	signoff run $(CONFIG) >$(BUILD)/signoff-annex_gm.log 2>&1 & gm=$$!; \
+	signoff run signoff/core.toml >$(BUILD)/signoff-core.log 2>&1 & core=$$!; \
+	wait $$gm || status=$$?; \
+	wait $$core || status=$$?; \
+	cat $(BUILD)/signoff-annex_gm.log $(BUILD)/signoff-core.log; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; \
 	echo "== time of each bench"; \
 	python3 benches/times.py build/signoff/annex_gm/spec; \

@@ -420,10 +420,12 @@ def run_fixtures(header, folder, found, raw, string_current, text):
 def string_counts(text, code, strings):
     """Units of the main string that carry its current at code: its base units, one head unit and
     code LSB units (cells/trim_array.sp); a shorted segment carries next to nothing. strings: how
-    many strings share the base units (main, replica, and the high range's copy)."""
+    many strings share the base units (main, replica, and the high range's copy). A unit with both
+    ends on one net is a dummy of the drawn array and counts in no string."""
     cells = netfind.parse(text)
     units = string_units(text)
-    base = sum(1 for _, _, child, values in _all(cells, "core") if child == "rppd" and (values["w"], values["l"]) == units["base"])
+    base = sum(1 for _, nets, child, values in _all(cells, "core")
+               if child == "rppd" and (values["w"], values["l"]) == units["base"] and nets[0] != nets[1])
     if base % strings:
         raise SystemExit(f"{base} base units in the core, not {strings} strings' worth")
     return {"base": base // strings, "lsb": 1 + code}
@@ -449,14 +451,15 @@ def main():
     text = netlist.read_text()
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     r_ext = parameter("rext", 20e3)
-    mn1, mn2 = whole.core_devices(text)
-    low_units = netfind.find(text, "core", NMOS, g="g2", s="rtop")
+    _, mn2 = whole.core_devices(text)
+    # units counted by fingers: the drawn core's extraction may join a device's fingers into one
+    low_units = netfind.units(text, "core", NMOS, g="g2", s="rtop")
+    mn1_units = netfind.units(text, "core", NMOS, d="g1", g="g1", s="vss")
     on_rtop = netfind.parameters(text, "core", NMOS, s="rtop")
-    sizes = set(netfind.sizes(text, "core", NMOS, d="g1", g="g1", s="vss"))
-    sizes |= {(on_rtop[path]["w"], on_rtop[path]["l"]) for path in mn2}
-    if len(sizes) != 1:
+    mn2_units = [unit for path in mn2 for unit in netfind.finger_units(on_rtop[path], path)]
+    if len(set(mn1_units) | set(mn2_units) | set(low_units)) != 1:
         raise SystemExit("Mn1 and Mn2 are not built from one unit: K is no ratio of unit counts")
-    k, k_hi = len(low_units) / len(mn1), len(mn2) / len(mn1)
+    k, k_hi = len(low_units) / len(mn1_units), len(mn2_units) / len(mn1_units)
 
     table, high = run_op(header, netlist, folder, text, vdd, r_ext)
     r_main_hi = [row["vr"] / row["ids2"] for row in high]

@@ -77,13 +77,41 @@ def test_size_of_mn1_as_written():
 
 def test_radio_loads_take_mn1_size():
     lines = whole.radio_loads(text("core_flat.sp"))
-    assert sum("w=3.3u l=4u" in line for line in lines) == 4
+    assert sum("w=3.3e-06 l=4e-06" in line for line in lines) == 4
 
 
 def test_radio_loads_are_twice_every_mn1_unit():
     lines = whole.radio_loads(text("core_twin_mn1.sp"))
-    assert sum("load1 load1 0 0 sg13_lv_nmos w=3.3u l=4u" in line for line in lines) == 4
-    assert sum("load2 load2 0 0 sg13_lv_nmos w=3.3u l=4u" in line for line in lines) == 4
+    assert sum("load1 load1 0 0 sg13_lv_nmos w=3.3e-06 l=4e-06" in line for line in lines) == 4
+    assert sum("load2 load2 0 0 sg13_lv_nmos w=3.3e-06 l=4e-06" in line for line in lines) == 4
+
+
+def test_radio_loads_of_joined_fingers_are_the_same_units():
+    lines = whole.radio_loads(text("core_joined_mn1.sp"))
+    assert sum("load1 load1 0 0 sg13_lv_nmos w=3.3e-06 l=4e-06" in line for line in lines) == 4
+    assert sum("load2 load2 0 0 sg13_lv_nmos w=3.3e-06 l=4e-06" in line for line in lines) == 4
+
+
+def test_units_count_fingers():
+    joined = netfind.units(text("core_joined_mn1.sp"), "core", "sg13_lv_nmos", d="g1", g="g1", s="vss")
+    twin = netfind.units(text("core_twin_mn1.sp"), "core", "sg13_lv_nmos", d="g1", g="g1", s="vss")
+    assert joined == twin == [(3.3e-06, 4e-06)] * 2
+
+
+@pytest.mark.parametrize("written, metres", [("1.2u", 1.2e-6), ("3.6e-06", 3.6e-6), ("0.13U", 0.13e-6), ("2", 2.0)])
+def test_length_known_answer(written, metres):
+    assert netfind.length(written) == pytest.approx(metres)
+
+
+@pytest.mark.parametrize("values, message", [
+    ({"w": "1u"}, "no w and l"),
+    ({"w": "1u", "l": "1u", "ng": "0"}, "ng=0"),
+    ({"w": "1u", "l": "1u", "ng": "two"}, "ng=two"),
+    ({"w": "1q", "l": "1u"}, "no length"),
+])
+def test_garbled_finger_units_fail(values, message):
+    with pytest.raises(netfind.NetlistError, match=message):
+        netfind.finger_units(values)
 
 
 def test_sizes_of_the_units():

@@ -165,3 +165,32 @@ def parameters(text, cell, model, **nets):
         raise NetlistError(f"no device {model} in {cell} with {nets}")
     return {path: {key: value for key, value in values.items() if not key.startswith("@")}
             for path, values in found.items()}
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def length(text):
+    """A width or length as written ('1.2u', '3.6e-06') in metres."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)", text.strip().lower())
+    if not match:
+        raise NetlistError(f"'{text}' is no length")
+    return float(match[1]) * SCALE.get(match[2], 1.0)
+
+
+def finger_units(values, path="a device"):
+    """[(w, l)] in metres, one for each finger: a device of ng fingers is ng units of w / ng. An
+    extraction may write a transistor's fingers as devices of their own or as one device."""
+    if "w" not in values or "l" not in values:
+        raise NetlistError(f"{path} has no w and l")
+    fingers = values.get("ng", "1")
+    if not re.fullmatch(r"\d+", fingers) or int(fingers) < 1:
+        raise NetlistError(f"{path} has ng={fingers}")
+    width = length(values["w"]) / int(fingers)
+    return [(round(width, 12), round(length(values["l"]), 12))] * int(fingers)
+
+
+def units(text, cell, model, **nets):
+    """[(w, l)] in metres of every finger of every device that fits; none is an error."""
+    found = parameters(text, cell, model, **nets)
+    return [unit for path, values in found.items() for unit in finger_units(values, path)]

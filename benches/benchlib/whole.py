@@ -74,11 +74,11 @@ def core_devices(netlist_text):
 
 def radio_loads(netlist_text):
     """Each output into a diode-connected NMOS at Mn1's current density: twice Mn1's units for 10 uA."""
-    units = netfind.sizes(netlist_text, "core", "sg13_lv_nmos", d="g1", g="g1", s="vss")
+    units = netfind.units(netlist_text, "core", "sg13_lv_nmos", d="g1", g="g1", s="vss")
     lines = ["* radio bias inputs: diode-connected NMOS at Mn1's current density (twice Mn1's units)"]
     for out in (1, 2):
         lines.append(f"viout{out} iout{out} load{out} 0")
-        lines += [f"{name} load{out} load{out} 0 0 sg13_lv_nmos w={w} l={l}"
+        lines += [f"{name} load{out} load{out} 0 0 sg13_lv_nmos w={w:.6g} l={l:.6g}"
                   for name, (w, l) in zip(load_names(len(units), out), units * 2)]
     return lines
 
@@ -161,7 +161,8 @@ def deck(title, header, netlist, t_stop=64e-6, window=4e-6, extra=(), high_read=
     gm1, gm1_vectors = op_sum("gm1", "xdut.xcore", mn1, model, "gm")
     ids1, ids1_vectors = op_sum("ids1", "xdut.xcore", mn1, model, "ids")
     ids2, ids2_vectors = op_sum("ids2", "xdut.xcore", mn2, model, "ids")
-    client = [f"@n.{name}.n{model}[gm]" for name in load_names(len(mn1))]
+    mn1_units = len(netfind.units(text, "core", model, d="g1", g="g1", s="vss"))
+    client = [f"@n.{name}.n{model}[gm]" for name in load_names(mn1_units)]
     saved = ["v(vdd)", "v(vbench)", "v(done)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)", "v(xdut.rtop)",
              "v(xdut.porn_i)", "v(xdut.vok_i)", "i(vramp)", "i(viout1)", "i(viout2)", *gm1_vectors, *ids1_vectors,
              *ids2_vectors, *client]
