@@ -12,11 +12,11 @@
 # make sweep-ramp  calibration from a 1 ms supply ramp (CORNER=tt by default)
 # make vwork       search at low fixed supplies, three corners: V_work
 # make breakdown   mismatch spread of calibration by block (recorded, not in CI)
-# make curves      the datasheet's curves: docs/calibration.png, docs/iout_supply.png (recorded, not in CI)
+# make curves      the datasheet's curves: docs/calibration.png, docs/iout_supply.png, docs/range_change.png (recorded, not in CI)
 # make flow        annex_fsm through the kit's OpenROAD flow into build/flow, timed
 # make flow-plot   docs/fsm_layout.png from the routed block of make flow
 # make model       gm*R_ext, code and iout1 noise for one board (R_EXT, TEMP_C, VDD, CORNER, RANGE=low or hi)
-# make model-records  the model at tt, ss_cold, ff_hot: build/model/*.csv, docs/gmr_*.png, docs/noise.png
+# make model-records  the model at tt, ss_cold, ff_hot: build/model/*.csv, docs/gmr_*.png (gmr_temp_hi.png the high range), docs/noise.png
 # Build outputs go to build/ (not committed).
 
 ROOT    := $(CURDIR)
@@ -137,17 +137,21 @@ vwork: cosim layout
 	signoff sim benches/records.toml search --corner tt,ss_cold,ff_hot --samples 0 -j 6 --out $(BUILD)/signoff/vwork \
 	  --at vdd=0.55,0.6,0.65,0.7,0.75,0.8,0.9,1.0,1.08
 
-# one calibration at tt, its deck rerun with the waveforms saved, and both outputs
-# over the supply at each corner's calibrated code; the plots need a Python with
-# matplotlib (PLOT_PYTHON), the runs do not
+# one calibration at tt, its deck rerun with the waveforms saved, both outputs
+# over the supply at each corner's calibrated code, and both outputs through the
+# range bench's changes of hi at three corners (JOBS runs at once); the plots need
+# a Python with matplotlib (PLOT_PYTHON), the runs do not
 PLOT_PYTHON ?= $(PYTHON_EXE)
 CURVES      := $(BUILD)/curves
 curves: cosim layout
 	$(SIM) calibrate --corner tt --samples 0 --out $(CURVES)/calibrate
 	python3 docs/curves.py calibration-run $(CURVES)/calibrate $(CURVES)/calibration.raw
 	signoff sim benches/records.toml iout_supply --corner tt,ss_cold,ff_hot --samples 0 -j 1 --out $(CURVES)/iout_supply
+	$(SIM) range --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out $(CURVES)/range
+	python3 docs/curves.py range-run $(CURVES)/range
 	$(PLOT_PYTHON) docs/curves.py calibration $(CURVES)/calibration.raw docs/calibration.png
 	$(PLOT_PYTHON) docs/curves.py iout-supply $(CURVES)/iout_supply/spec docs/iout_supply.png
+	$(PLOT_PYTHON) docs/curves.py range $(CURVES)/range docs/range_change.png
 
 # The model bench (benches/model.py) run through 'signoff sim' at one board: it simulates the
 # model's parameters at CORNER's process and passives with the given supply, temperature and
@@ -165,8 +169,8 @@ model: layout
 	python3 model/annex_gm.py $(BUILD)/model/board/spec/model/*/model_params.json --range $(RANGE)
 
 # The model bench at the three corners, swept over R_ext, temperature and supply through
-# 'signoff sim --at' (JOBS runs at once), then tables and plots by model/records.py, which needs
-# a Python with matplotlib (PLOT_PYTHON). R_ext of 16 or 24 kOhm lies beyond the trim range at
+# 'signoff sim --at' (JOBS runs at once), then tables and plots of both ranges by model/records.py,
+# which needs a Python with matplotlib (PLOT_PYTHON). R_ext of 16 or 24 kOhm lies beyond the trim range at
 # ss_cold or ff_hot, where the rows miss and 'signoff sim' exits 1, so its status is not taken:
 # records.py stops on any run that left no results.
 RECORD_CORNERS := tt,ss_cold,ff_hot

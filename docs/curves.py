@@ -10,9 +10,16 @@
   PYTHON docs/curves.py calibration RAW PNG
   PYTHON docs/curves.py iout-supply FOLDER PNG
       FOLDER is the spec folder of 'signoff sim benches/records.toml iout_supply'
+  python3 docs/curves.py range-run RUN
+      after 'signoff sim signoff/annex_gm.toml range ... --out RUN': writes the run's keys (corners,
+      core view, commit, command) to RUN/range.run
+  PYTHON docs/curves.py range RUN PNG
+      both outputs through the range changes at each corner of RUN, from the range bench's wrdata
+      files and printed figures
 
 Each plot names its run (command, corner, commit) and whether the core was extracted.
 """
+import importlib
 import math
 import os
 import re
@@ -25,7 +32,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import calibrate  # noqa: E402
 import iout_supply  # noqa: E402
-from benchlib import figures, ngspice, whole  # noqa: E402
+from benchlib import figures, measures, ngspice, whole  # noqa: E402
+
+range_bench = importlib.import_module("range")  # benches/range.py; its name would hide the builtin
 
 SIZE = (6.0, 4.0)  # inches at 100 dpi: 600 x 400 px
 DPI = 100
@@ -59,13 +68,13 @@ def copy_deck(text, raw_path):
     return "\n".join(lines)
 
 
-def write_keys(path, meta):
-    if missing := [key for key in iout_supply.KEYS if key not in meta]:
+def write_keys(path, meta, keys=iout_supply.KEYS):
+    if missing := [key for key in keys if key not in meta]:
         raise CurveError(f"no {', '.join(missing)} for {path}")
-    Path(path).write_text("".join(f"# {key} = {meta[key]}\n" for key in iout_supply.KEYS))
+    Path(path).write_text("".join(f"# {key} = {meta[key]}\n" for key in keys))
 
 
-def read_keys(path):
+def read_keys(path, keys=iout_supply.KEYS):
     try:
         lines = [line for line in Path(path).read_text().split("\n") if line.strip()]
     except OSError as error:
@@ -76,7 +85,7 @@ def read_keys(path):
         if not line.startswith("# ") or not equals or not value:
             raise CurveError(f"{path}: '{line}' is no '# key = value' line")
         meta[key] = value
-    if missing := [key for key in iout_supply.KEYS if key not in meta]:
+    if missing := [key for key in keys if key not in meta]:
         raise CurveError(f"{path}: no {', '.join(missing)}")
     return meta
 
@@ -107,6 +116,101 @@ def calibration_run(run, raw_path):
     print(f"code = {found['code']}")
     print(f"done_us = {found['done_us']:.6g}")
     print(f"iout1_ua = {found['iout1_ua']:.6g}")
+
+
+# ---- the range bench's run ----
+
+RANGE = "signoff sim signoff/annex_gm.toml range --samples 0"
+RANGE_KEYS = ("corners", "core", "commit", "command")
+RANGE_FIGURES = ("done_us", "code", "settle_iout1_fall_us", "settle_iout1_rise_us", "settle_iout2_fall_us",
+                 "settle_iout2_rise_us", "iout1_low_ua", "iout1_high_ua", "iout2_low_ua", "iout2_high_ua")
+SAME_OUTPUTS = 1e-3    # iout2 drawn as iout1 only within 0.1 % of it
+
+
+def range_folders(run):
+    """{corner: folder} of the range bench's runs under RUN, each with what the plot reads."""
+    folders = {path.name: path for path in sorted((Path(run) / "spec" / "range").glob("*")) if path.is_dir()}
+    if not folders:
+        raise CurveError(f"{run} holds no spec/range/CORNER: run '{RANGE} --corner ... --out {run}' first")
+    for corner, folder in folders.items():
+        for name in ("range_iout1.txt", "range_iout2.txt", "command.log", "cells.spice"):
+            if not (folder / name).is_file():
+                raise CurveError(f"{folder / name} is missing: the {corner} run did not finish")
+    return folders
+
+
+def range_run(run):
+    """The keys of RUN, a folder of 'signoff sim ... range', written to RUN/range.run."""
+    folders = range_folders(run)
+    views = {iout_supply.core_view((folder / "cells.spice").read_text()) for folder in folders.values()}
+    if len(views) != 1:
+        raise CurveError(f"the corners of {run} differ in the core's view: {sorted(views)}")
+    meta = {"corners": ",".join(folders), "core": views.pop(), "commit": iout_supply.commit(), "command": RANGE}
+    write_keys(Path(run) / "range.run", meta, RANGE_KEYS)
+    print(f"range runs: {meta['corners']}, core {meta['core']}, commit {meta['commit']}")
+
+
+def read_figures(path, names):
+    """The figures a bench printed ('name = value' lines; notes and other lines pass), each named one a number."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CurveError(f"{path}: {error.strerror}") from None
+    printed = dict(re.findall(r"^(\w+) = (\S+)$", text, re.M))
+    if missing := [name for name in names if name not in printed]:
+        raise CurveError(f"{path} prints no {', '.join(missing)}")
+    found = {}
+    for name in names:
+        try:
+            found[name] = float(printed[name])
+        except ValueError:
+            raise CurveError(f"{path}: {name} = {printed[name]} is no number") from None
+        if math.isnan(found[name]):
+            raise CurveError(f"{path}: {name} is not a number")
+    return found
+
+
+def same_outputs(time, first, second, start, tolerance=SAME_OUTPUTS):
+    """The largest |second / first - 1| from start on, on one time grid; beyond tolerance, or with an output
+    that carries no current there, it fails."""
+    if not (len(time) == len(first) == len(second)) or len(time) < 2:
+        raise CurveError(f"{len(time)} times for {len(first)} and {len(second)} values")
+    after = [(a, b) for moment, a, b in zip(time, first, second) if moment >= start]
+    if not after:
+        raise CurveError(f"no sample after {start:g} s")
+    if not all(math.isfinite(value) for pair in after for value in pair):
+        raise CurveError("a sample is not finite")
+    if min(min(a, b) for a, b in after) <= 0:
+        raise CurveError(f"an output carries no current after {start:g} s")
+    worst = max(abs(b / a - 1) for a, b in after)
+    if worst > tolerance:
+        raise CurveError(f"the outputs differ by {worst * 100:.3f} % after {start:g} s, more than "
+                         f"{tolerance * 100:g} %: draw both")
+    return worst
+
+
+def read_range(run):
+    """The run's keys and {corner: (time, iout1, iout2, figures)}; times in s, currents in A."""
+    meta = read_keys(Path(run) / "range.run", RANGE_KEYS)
+    folders = range_folders(run)
+    if meta["corners"].split(",") != list(folders):
+        raise CurveError(f"{run} holds the corners {','.join(folders)}, its keys name {meta['corners']}")
+    found = {}
+    for corner, folder in folders.items():
+        if iout_supply.core_view((folder / "cells.spice").read_text()) != meta["core"]:
+            raise CurveError(f"the {corner} run's core is not {meta['core']}")
+        try:
+            time, first = measures.read_columns(folder / "range_iout1.txt")
+            time2, second = measures.read_columns(folder / "range_iout2.txt")
+        except measures.MeasureError as error:
+            raise CurveError(str(error)) from None
+        if time2 != time:
+            raise CurveError(f"the {corner} run wrote iout1 and iout2 on different time points")
+        if time[-1] < range_bench.T_END * (1 - 1e-6):
+            raise CurveError(f"the {corner} run ends at {time[-1]:g} s, before {range_bench.T_END:g} s")
+        same_outputs(time, first, second, whole.RAMP_END)
+        found[corner] = (time, first, second, read_figures(folder / "command.log", RANGE_FIGURES))
+    return meta, found
 
 
 # ---- reading what the runs wrote ----
@@ -303,9 +407,45 @@ def plot_iout_supply(folder, png):
                         f"{capital(view_words(run['core']))}; {codes}. Plot: {GENERATOR}.")
 
 
+def plot_range(run, png):
+    meta, runs = read_range(run)
+    plt, (fig, axes) = figure(1)
+    axis = axes[0, 0]
+    colours = {"tt": "k", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
+    words = {"tt": "tt (27 C, 1.2 V)", "ss_cold": "ss_cold (-40 C, 1.08 V)", "ff_hot": "ff_hot (85 C, 1.32 V)"}
+    order = [name for name in colours if name in runs] + [name for name in runs if name not in colours]
+    for corner in order:
+        time, first, _, found = runs[corner]
+        colour = colours.get(corner, "0.5")
+        settle = max(found["settle_iout1_fall_us"], found["settle_iout2_fall_us"]), \
+            max(found["settle_iout1_rise_us"], found["settle_iout2_rise_us"])
+        axis.plot([moment * 1e6 for moment in time], [value * 1e6 for value in first], color=colour,
+                  label=f"{words.get(corner, corner)}, code {found['code']:.0f}: {found['iout1_low_ua']:.2f} / "
+                        f"{found['iout1_high_ua']:.1f} uA, {settle[0]:.1f} / {settle[1]:.1f} us")
+        done = (whole.RAMP_END + found["done_us"] * 1e-6) * 1e6
+        axis.plot([done], [found["iout1_high_ua"]], color=colour, marker="v", markersize=4, linestyle="none")
+    top = max(found["iout1_high_ua"] for *_, found in runs.values())
+    for moment, words_at in ((range_bench.T_FALL, "hi falls"), (range_bench.T_RISE, "hi rises")):
+        axis.axvline(moment * 1e6, color="0.5", linestyle=":", linewidth=0.8)
+        axis.text(moment * 1e6 + 0.5, top * 1.12, f"{words_at}, {moment * 1e6:g} us", fontsize=6, va="center")
+    axis.set_xlim(0, range_bench.T_END * 1e6)
+    axis.set_ylim(0, top * 1.2)
+    axis.set_xlabel("time (us): supply ramp 0 to 10 us, en and hi tied high, the high range from done (triangles)")
+    axis.set_ylabel("iout1 (uA), into the radio load")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(loc="upper left", frameon=False)
+    axis.set_title(f"Both outputs through the range changes: iout1 drawn, iout2 within {SAME_OUTPUTS * 100:g} % of it "
+                   "(checked)\nlegend: outputs in the low / high range, settling to 2 % after hi falls / rises")
+    fig.tight_layout(rect=(0, 0.06, 1, 1))
+    save(plt, fig, png, f"Run: {meta['command']} --corner {','.join(order)}, commit {meta['commit']}.\n"
+                        f"{capital(view_words(meta['core']))}. Plot: {GENERATOR}.")
+
+
 def main(argv):
-    steps = {"calibration-run": calibration_run, "calibration": plot_calibration, "iout-supply": plot_iout_supply}
-    if len(argv) != 3 or argv[0] not in steps:
+    steps = {"calibration-run": calibration_run, "calibration": plot_calibration, "iout-supply": plot_iout_supply,
+             "range-run": range_run, "range": plot_range}
+    arguments = {"range-run": 1}
+    if argv[:1] == [] or argv[0] not in steps or len(argv) != 1 + arguments.get(argv[0], 2):
         raise SystemExit(__doc__)
     try:
         steps[argv[0]](*argv[1:])

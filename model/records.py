@@ -5,22 +5,22 @@
 """PLOT_PYTHON model/records.py FOLDER, after the model bench's sweeps (make model-records).
 
 Reads the runs under FOLDER/rext, FOLDER/temp and FOLDER/supply (each run's model_params.json),
-writes FOLDER/summary.csv, gmr_rext.csv, gmr_temp.csv, gmr_supply.csv and noise.csv, and the
-plots docs/gmr_rext.png, docs/gmr_temp.png, docs/gmr_supply.png and docs/noise.png. Model
-curves are lines; transistor points, from the same runs' search and op points, are markers.
-A run missing from a sweep stops the script.
+writes FOLDER/summary.csv, gmr_rext.csv, gmr_temp.csv, gmr_temp_hi.csv, gmr_supply.csv and
+noise.csv, and the plots docs/gmr_rext.png, docs/gmr_temp.png, docs/gmr_temp_hi.png,
+docs/gmr_supply.png and docs/noise.png. Model curves are lines; transistor points, from the same
+runs' search and op points, are markers. A run missing from a sweep stops the script.
+
+The high range's transistor points at a frozen code read Mn1's gm at that code from the bench's
+op of the high range at every code (check_hi in model_params.json), which the model's own
+parameters leave out.
 """
 import csv
 import datetime
+import json
 import math
 import subprocess
 import sys
 from pathlib import Path
-
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
@@ -40,11 +40,31 @@ def runs(folder, sweep):
         params = annex_gm.load(path)
         if "transistor" not in params or "noise_sim" not in params:
             raise SystemExit(f"records: {path} holds no transistor results")
+        if sweep == "temp":
+            params["gm1_hi"] = high_gm1(path)
         found[(params["corner"], round(params[key], 6))] = (params, params)
     missing = [(corner, value) for corner in CORNERS for value in values if (corner, round(value, 6)) not in found]
     if missing:
         raise SystemExit(f"records: the {sweep} sweep lacks {missing}; run make model-records")
     return found
+
+
+def high_gm1(path):
+    """Mn1's gm at each of the 32 codes in the high range, from the bench's check_hi table."""
+    try:
+        with open(path) as handle:
+            table = json.load(handle).get("check_hi")
+    except OSError as error:
+        raise annex_gm.ParameterError(f"{path}: {error.strerror}") from None
+    except (json.JSONDecodeError, AttributeError):
+        raise annex_gm.ParameterError(f"{path} is no JSON table") from None
+    if not isinstance(table, list) or len(table) != annex_gm.CODES:
+        raise annex_gm.ParameterError(f"{path}: check_hi is not a table of {annex_gm.CODES} operating points")
+    gm1 = [row.get("gm1") if isinstance(row, dict) else None for row in table]
+    for code, value in enumerate(gm1):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not (math.isfinite(value) and value > 0):
+            raise annex_gm.ParameterError(f"{path}: check_hi's gm1 at code {code} = {value!r} is no positive number")
+    return [float(value) for value in gm1]
 
 
 def footer(figure):
@@ -56,8 +76,16 @@ def footer(figure):
     figure.text(0.01, 0.01, f"{COMMAND}, commit {commit}, {datetime.date.today()}", fontsize=6, color="0.4")
 
 
+def pyplot():
+    """matplotlib's pyplot on the file backend, loaded only to plot (the readers' tests run without it)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
 def figure(title, xlabel, ylabel):
-    fig, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    fig, axis = pyplot().subplots(figsize=(6, 4), dpi=100)
     axis.set_title(title, fontsize=9)
     axis.set_xlabel(xlabel, fontsize=8)
     axis.set_ylabel(ylabel, fontsize=8)
@@ -71,7 +99,7 @@ def save(fig, axis, path):
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     footer(fig)
     fig.savefig(path)
-    plt.close(fig)
+    pyplot().close(fig)
 
 
 def write_csv(path, header, rows):
@@ -127,6 +155,44 @@ def gmr_temp(folder, found):
     axis.axhline(0, color="0.5", linewidth=0.5)
     save(fig, axis, ROOT / "docs" / "gmr_temp.png")
     write_csv(folder / "gmr_temp.csv", ["corner", "temp_c", "model_code", "model_gmr_err_pct", "code", "gmr_err_pct"], rows)
+
+
+def gmr_temp_hi(folder, found):
+    """gm R_ext / 2 - 1 in the high range at each temperature, the code frozen at the 27 C calibration (made
+    in the low range); the model fitted on the high range's op at each run's temperature."""
+    temps = SWEEPS["temp"][1]
+    curves = {}
+    for corner in CORNERS:
+        base = found[(corner, 27.0)][0]
+        if "high" not in base:
+            raise annex_gm.ParameterError(f"the {corner} run at 27 C holds no high range")
+        model_code = annex_gm.calibration(base)["code"]
+        code = base["transistor"]["code"]
+        model, transistor = [], []
+        for temp in temps:
+            params = found[(corner, temp)][0]
+            model.append(annex_gm.high_range(params["high"], params["temp_c"], model_code, params["r_ext"])["gmr_hi_err_pct"])
+            transistor.append(high_error_pct(params["gm1_hi"], code, params["r_ext"]))
+        curves[corner] = (model_code, model, code, transistor)
+    rows = []
+    fig, axis = figure("gm*R_ext / 2 against temperature in the high range, code frozen at the 27 C calibration",
+                       "temperature (C)", "gm(Mn1) * R_ext / 2 - 1 (%)")
+    for corner, (model_code, model, code, transistor) in curves.items():
+        axis.plot(temps, model, "-", color=CORNERS[corner], linewidth=1, label=f"{corner} model, code {model_code}")
+        axis.plot(temps, transistor, "o", color=CORNERS[corner], markersize=5, markerfacecolor="none",
+                  label=f"{corner} transistor points, code {code}")
+        rows += [(corner, temp, model_code, f"{m:.4f}", code, f"{t:.4f}") for temp, m, t in zip(temps, model, transistor)]
+    axis.axhline(0, color="0.5", linewidth=0.5)
+    save(fig, axis, ROOT / "docs" / "gmr_temp_hi.png")
+    write_csv(folder / "gmr_temp_hi.csv", ["corner", "temp_c", "model_code", "model_gmr_hi_err_pct", "code",
+                                           "gmr_hi_err_pct"], rows)
+
+
+def high_error_pct(gm1, code, r_ext):
+    """gm(Mn1) R_ext / 2 - 1 in % at code, from Mn1's gm at every code in the high range."""
+    if len(gm1) != annex_gm.CODES or not 0 <= code < annex_gm.CODES:
+        raise annex_gm.ParameterError(f"no gm of Mn1 at code {code} in {len(gm1)} codes")
+    return (gm1[code] * r_ext / 2 - 1) * 100
 
 
 def gmr_supply(folder, found):
@@ -188,6 +254,7 @@ def main():
         sweeps = {sweep: runs(folder, sweep) for sweep in SWEEPS}
         gmr_rext(folder, sweeps["rext"])
         gmr_temp(folder, sweeps["temp"])
+        gmr_temp_hi(folder, sweeps["temp"])
         gmr_supply(folder, sweeps["supply"])
         noise(folder, sweeps["rext"])
         summary(folder, sweeps)

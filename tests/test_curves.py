@@ -274,3 +274,155 @@ def test_last_rise_known_answer():
 def test_last_rise_of_a_trace_that_never_rises_or_ends_low_fails(values):
     with pytest.raises(curves.CurveError):
         curves.last_rise([0, 1, 2], values, 0.6)
+
+
+# ---- the range bench's run ----
+
+RANGE_NAMES = curves.RANGE_FIGURES
+
+
+def test_figures_known_answer():
+    found = curves.read_figures(CASES / "range_command.log", RANGE_NAMES)
+    assert found["done_us"] == 27.5 and found["code"] == 16
+    assert found["iout1_high_ua"] == 32.5 and found["iout2_low_ua"] == 10.01
+    assert found["settle_iout1_rise_us"] == 3.25 and found["settle_iout2_rise_us"] == math.inf
+
+
+@pytest.mark.parametrize("change, message", [
+    (("iout1_high_ua = 32.5\n", ""), "prints no iout1_high_ua"),
+    (("done_us = 27.5", "done_us = 27,5"), "no number"),
+    (("done_us = 27.5", "done_us = nan"), "not a number"),
+    (("code = 16", "code: 16"), "prints no code"),
+])
+def test_garbled_figures_fail(tmp_path, change, message):
+    path = tmp_path / "command.log"
+    path.write_text((CASES / "range_command.log").read_text().replace(*change[:2]))
+    with pytest.raises(curves.CurveError, match=message):
+        curves.read_figures(path, RANGE_NAMES)
+
+
+def test_missing_figures_fail(tmp_path):
+    with pytest.raises(curves.CurveError):
+        curves.read_figures(tmp_path / "command.log", RANGE_NAMES)
+
+
+TIMES = [0, 5e-6, 10e-6, 50e-6]
+FIRST = [0, 4e-6, 10e-6, 32e-6]
+
+
+def test_same_outputs_known_answer_in_both_orders():
+    # 5 % apart on the ramp, before start, and 0.05 % and 0.03 % after it
+    second = [1e-12, 4.2e-6, 10.005e-6, 32.0096e-6]
+    assert curves.same_outputs(TIMES, FIRST, second, 10e-6) == pytest.approx(5e-4, rel=1e-3)
+    assert curves.same_outputs(TIMES, second, FIRST, 10e-6) == pytest.approx(5e-4, rel=2e-3)
+
+
+@pytest.mark.parametrize("second, message", [
+    ([0, 4e-6, 10.02e-6, 32e-6], "differ by 0.200 %"),
+    ([0, 4e-6, 9.98e-6, 32e-6], "differ by 0.200 %"),
+    ([0, 4e-6, -10e-6, -32e-6], "no current"),
+    ([0, 4e-6, 10e-6, math.nan], "not finite"),
+    ([0, 4e-6, 10e-6], "times for"),
+])
+def test_outputs_that_differ_or_are_garbled_fail(second, message):
+    with pytest.raises(curves.CurveError, match=message):
+        curves.same_outputs(TIMES, FIRST, second, 10e-6)
+
+
+def test_outputs_that_carry_no_current_fail_with_either_sign():
+    negative = [-value for value in FIRST]
+    with pytest.raises(curves.CurveError, match="no current"):
+        curves.same_outputs(TIMES, negative, negative, 10e-6)
+
+
+def test_same_outputs_with_nothing_after_start_fails():
+    with pytest.raises(curves.CurveError, match="no sample"):
+        curves.same_outputs(TIMES, FIRST, FIRST, 60e-6)
+
+
+def range_run(tmp_path, corners=("tt", "ss_cold"), core="* core, extracted by Magic\n"):
+    """A run folder as 'signoff sim ... range --out' leaves it, from the typed cases, with its keys."""
+    for corner in corners:
+        folder = tmp_path / "spec" / "range" / corner
+        folder.mkdir(parents=True)
+        for out in (1, 2):
+            (folder / f"range_iout{out}.txt").write_text((CASES / f"range_iout{out}_wrdata.txt").read_text())
+        (folder / "command.log").write_text((CASES / "range_command.log").read_text())
+        (folder / "cells.spice").write_text(f"* The cells\n{core}.subckt core vdd\n")
+    meta = {"corners": ",".join(sorted(corners)), "core": "extracted", "commit": "abc1234", "command": curves.RANGE}
+    curves.write_keys(tmp_path / "range.run", meta, curves.RANGE_KEYS)
+    return tmp_path
+
+
+def test_range_run_known_answer(tmp_path):
+    meta, found = curves.read_range(range_run(tmp_path))
+    assert meta["commit"] == "abc1234" and meta["core"] == "extracted"
+    assert list(found) == ["ss_cold", "tt"]
+    time, first, second, figures = found["tt"]
+    assert time[-1] == pytest.approx(90e-6)
+    assert first[3] == pytest.approx(32.5e-6) and second[-1] == pytest.approx(32.51e-6)
+    assert figures["settle_iout1_fall_us"] == 2.5
+
+
+def test_range_keys_written_from_the_run(tmp_path, monkeypatch):
+    run = range_run(tmp_path)
+    (run / "range.run").unlink()
+    monkeypatch.setattr(curves.iout_supply, "commit", lambda: "def5678")
+    curves.range_run(run)
+    meta = curves.read_keys(run / "range.run", curves.RANGE_KEYS)
+    assert meta == {"corners": "ss_cold,tt", "core": "extracted", "commit": "def5678", "command": curves.RANGE}
+
+
+def test_range_keys_of_corners_with_two_core_views_fail(tmp_path, monkeypatch):
+    run = range_run(tmp_path)
+    (run / "spec" / "range" / "tt" / "cells.spice").write_text("* The cells\n* core\n.subckt core vdd\n")
+    monkeypatch.setattr(curves.iout_supply, "commit", lambda: "def5678")
+    with pytest.raises(curves.CurveError, match="differ in the core's view"):
+        curves.range_run(run)
+
+
+def test_range_run_without_runs_fails(tmp_path):
+    with pytest.raises(curves.CurveError, match="no spec/range"):
+        curves.range_run(tmp_path)
+
+
+def garble(run, corner, name, text):
+    (run / "spec" / "range" / corner / name).write_text(text)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda run: garble(run, "tt", "range_iout2.txt",
+                        (CASES / "range_iout1_wrdata.txt").read_text().replace("3.2500000000e-05 \n 6", "3.3000000000e-05 \n 6")),
+     "differ by"),
+    (lambda run: (run / "spec" / "range" / "tt" / "range_iout2.txt").unlink(), "range_iout2.txt is missing"),
+    (lambda run: garble(run, "tt", "range_iout1.txt", "0 x\n"), "not two columns"),
+    (lambda run: garble(run, "ss_cold", "range_iout2.txt",
+                        (CASES / "range_iout2_wrdata.txt").read_text().replace("4.0000000000e-05", "4.1000000000e-05")),
+     "different time points"),
+    (lambda run: [garble(run, "tt", f"range_iout{out}.txt",
+                         "".join((CASES / f"range_iout{out}_wrdata.txt").read_text().splitlines(True)[:-1]))
+                  for out in (1, 2)], "ends at"),
+    (lambda run: garble(run, "tt", "cells.spice", "* core\n"), "core is not extracted"),
+    (lambda run: garble(run, "tt", "command.log", "done_us = 27.5\n"), "prints no"),
+    (lambda run: (run / "range.run").write_text("# corners = tt\n"), "no core"),
+    (lambda run: (run / "range.run").unlink(), "range.run"),
+])
+def test_garbled_range_run_fails(tmp_path, change, message):
+    run = range_run(tmp_path)
+    change(run)
+    with pytest.raises(curves.CurveError, match=message):
+        curves.read_range(run)
+
+
+def test_range_keys_naming_other_corners_fail(tmp_path):
+    run = range_run(tmp_path)
+    meta = curves.read_keys(run / "range.run", curves.RANGE_KEYS) | {"corners": "tt,ss_cold,ff_hot"}
+    curves.write_keys(run / "range.run", meta, curves.RANGE_KEYS)
+    with pytest.raises(curves.CurveError, match="its keys name"):
+        curves.read_range(run)
+
+
+@pytest.mark.parametrize("argv", [[], ["range"], ["range-run"], ["range-run", "a", "b"], ["ranges", "a", "b"]])
+def test_steps_with_the_wrong_arguments_stop(argv):
+    with pytest.raises(SystemExit):
+        curves.main(argv)
