@@ -345,10 +345,13 @@ def plot_calibration(raw_path, png):
     axes[0].set_ylabel("V")
     axes[0].set_ylim(-0.15, 1.45)
     axes[0].legend(loc="lower right", ncol=3, frameon=False)
-    for moment, words in ((release, "release"), (done, "done")):
+    # hi rises once the low range's figures are read, and the high range's are read after it
+    high = (calibrate.T_STOP + whole.HIGH_AFTER) * 1e6
+    for moment, words, side in ((release, "release", 1), (done, "done", 1), (high, "hi rises", -1)):
         for axis in axes:
             axis.axvline(moment, color="0.5", linestyle=":", linewidth=0.8)
-        axes[0].text(moment + 0.4, 1.3, f"{words} {moment:.1f} us", fontsize=6, va="center")
+        axes[0].text(moment + side * 0.4, 1.3, f"{words} {moment:.1f} us", fontsize=6, va="center",
+                     ha="left" if side > 0 else "right")
     digital = [("legs on", "v(xdut.flegson)"), ("cmp clock", "v(xdut.cmp_clk)"), ("cmp out", "v(xdut.cmpo)"),
                ("done", "v(done)")]
     for level, (label, name) in enumerate(digital):
@@ -369,7 +372,7 @@ def plot_calibration(raw_path, png):
         axes[3].plot(time, [value * 1e6 for value in vector(raw, f"i(viout{out})")], linestyle=style,
                      label=f"iout{out}")
     axes[3].set_ylabel("uA")
-    axes[3].set_xlabel("time (us), supply ramp 0 to 1.2 V in 10 us, en tied high, clk 1 MHz")
+    axes[3].set_xlabel("time (us), supply ramp 0 to 1.2 V in 10 us, en tied high, clk 1 MHz, hi low until its rise")
     axes[3].legend(loc="lower right", ncol=2, frameon=False)
     for axis in axes:
         axis.grid(True, linewidth=0.3)
