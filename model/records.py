@@ -8,7 +8,8 @@ Reads the runs under FOLDER/rext, FOLDER/temp and FOLDER/supply (each run's mode
 writes FOLDER/summary.csv, gmr_rext.csv, gmr_temp.csv, gmr_temp_hi.csv, gmr_supply.csv and
 noise.csv, and the plots docs/gmr_rext.png, docs/gmr_temp.png, docs/gmr_temp_hi.png,
 docs/gmr_supply.png and docs/noise.png. Model curves are lines; transistor points, from the same
-runs' search and op points, are markers. A run missing from a sweep stops the script.
+runs' search and op points, are markers. A run missing from a sweep (a bench that stopped) is
+left out of every figure, each figure names what it lacks, and the script then exits 1.
 
 The high range's transistor points at a frozen code read Mn1's gm at that code from the bench's
 op of the high range at every code (check_hi in model_params.json), which the model's own
@@ -33,7 +34,8 @@ COMMAND = "make model-records"
 
 
 def runs(folder, sweep):
-    """{(corner, value): (params, raw)} of one sweep; every corner at every value, or the script stops."""
+    """{(corner, value): (params, raw)} of one sweep and the (corner, value) pairs it lacks; a sweep without
+    any run stops the script."""
     key, values = SWEEPS[sweep]
     found = {}
     for path in sorted((folder / sweep).glob("spec/model/*/model_params.json")):
@@ -43,10 +45,19 @@ def runs(folder, sweep):
         if sweep == "temp":
             params["gm1_hi"] = high_gm1(path)
         found[(params["corner"], round(params[key], 6))] = (params, params)
+    if not found:
+        raise SystemExit(f"records: the {sweep} sweep holds no run; run make model-records")
     missing = [(corner, value) for corner in CORNERS for value in values if (corner, round(value, 6)) not in found]
-    if missing:
-        raise SystemExit(f"records: the {sweep} sweep lacks {missing}; run make model-records")
-    return found
+    return found, missing
+
+
+UNITS = {"rext": (1e-3, "kOhm"), "temp": (1, "C"), "supply": (1, "V")}
+
+
+def gaps(sweep, missing):
+    """What a sweep's figure lacks, in words; empty when it lacks nothing."""
+    scale, unit = UNITS[sweep]
+    return "; ".join(f"no run at {corner}, {value * scale:g} {unit}" for corner, value in missing)
 
 
 def high_gm1(path):
@@ -67,13 +78,15 @@ def high_gm1(path):
     return [float(value) for value in gm1]
 
 
-def footer(figure):
+def footer(figure, note=""):
     try:
         commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True,
                                 check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise SystemExit(f"records: no commit to name: {error}")
     figure.text(0.01, 0.01, f"{COMMAND}, commit {commit}, {datetime.date.today()}", fontsize=6, color="0.4")
+    if note:
+        figure.text(0.99, 0.01, f"{note} (the bench stopped)", fontsize=6, color="tab:red", ha="right")
 
 
 def pyplot():
@@ -94,10 +107,10 @@ def figure(title, xlabel, ylabel):
     return fig, axis
 
 
-def save(fig, axis, path):
+def save(fig, axis, path, note=""):
     axis.legend(fontsize=6, loc="best")
     fig.tight_layout(rect=(0, 0.03, 1, 1))
-    footer(fig)
+    footer(fig, note)
     fig.savefig(path)
     pyplot().close(fig)
 
@@ -109,23 +122,25 @@ def write_csv(path, header, rows):
         writer.writerows(rows)
 
 
-def gmr_rext(folder, found):
+def gmr_rext(folder, found, missing=()):
     rows = []
     fig, axis = figure("gm*R_ext after calibration against R_ext", "R_ext (kOhm)", "gm(Mn1) * R_ext - 1 (%)")
     for corner, color in CORNERS.items():
-        params, _ = found[(corner, 20000.0)]
-        core = annex_gm.fit_core(params["op"][params["fit_code"]], params["k"], params["temp_c"])
-        sweep = [16000 + 25 * step for step in range(321)]
-        model = [annex_gm.calibration(params, r_ext, core) for r_ext in sweep]
-        axis.plot([r / 1e3 for r in sweep], [point["gmr_err_pct"] for point in model], "-", color=color, linewidth=1,
-                  label=f"{corner} model")
-        rows += [(corner, r_ext, "model", point["code"], f"{point['gmr_err_pct']:.4f}") for r_ext, point in zip(sweep, model)]
+        if (corner, 20000.0) in found:
+            params, _ = found[(corner, 20000.0)]
+            core = annex_gm.fit_core(params["op"][params["fit_code"]], params["k"], params["temp_c"])
+            sweep = [16000 + 25 * step for step in range(321)]
+            model = [annex_gm.calibration(params, r_ext, core) for r_ext in sweep]
+            axis.plot([r / 1e3 for r in sweep], [point["gmr_err_pct"] for point in model], "-", color=color,
+                      linewidth=1, label=f"{corner} model")
+            rows += [(corner, r_ext, "model", point["code"], f"{point['gmr_err_pct']:.4f}")
+                     for r_ext, point in zip(sweep, model)]
         points = sorted((value, raw["transistor"]) for (name, value), (_, raw) in found.items() if name == corner)
         axis.plot([value / 1e3 for value, _ in points], [(t["gmr"] - 1) * 100 for _, t in points], "o", color=color,
                   markersize=5, markerfacecolor="none", label=f"{corner} transistor points")
         rows += [(corner, value, "transistor", t["code"], f"{(t['gmr'] - 1) * 100:.4f}") for value, t in points]
     axis.axhline(0, color="0.5", linewidth=0.5)
-    save(fig, axis, ROOT / "docs" / "gmr_rext.png")
+    save(fig, axis, ROOT / "docs" / "gmr_rext.png", gaps("rext", missing))
     write_csv(folder / "gmr_rext.csv", ["corner", "r_ext_ohm", "kind", "code", "gmr_err_pct"], rows)
 
 
@@ -136,12 +151,14 @@ def frozen(params, code):
     return (core.operating_point(r)["gmr"] * params["r_ext"] / r - 1) * 100
 
 
-def gmr_temp(folder, found):
+def gmr_temp(folder, found, missing=()):
     rows = []
     fig, axis = figure("gm*R_ext against temperature, code frozen at the 27 C calibration", "temperature (C)",
                        "gm(Mn1) * R_ext - 1 (%)")
-    temps = SWEEPS["temp"][1]
     for corner, color in CORNERS.items():
+        if (corner, 27.0) not in found:
+            continue
+        temps = [temp for temp in SWEEPS["temp"][1] if (corner, temp) in found]
         base, base_raw = found[(corner, 27.0)]
         model_code = annex_gm.calibration(base)["code"]
         code = base_raw["transistor"]["code"]
@@ -153,16 +170,18 @@ def gmr_temp(folder, found):
                   label=f"{corner} transistor points, code {code}")
         rows += [(corner, temp, model_code, f"{m:.4f}", code, f"{t:.4f}") for temp, m, t in zip(temps, model, transistor)]
     axis.axhline(0, color="0.5", linewidth=0.5)
-    save(fig, axis, ROOT / "docs" / "gmr_temp.png")
+    save(fig, axis, ROOT / "docs" / "gmr_temp.png", gaps("temp", missing))
     write_csv(folder / "gmr_temp.csv", ["corner", "temp_c", "model_code", "model_gmr_err_pct", "code", "gmr_err_pct"], rows)
 
 
-def gmr_temp_hi(folder, found):
+def gmr_temp_hi(folder, found, missing=()):
     """gm R_ext / 2 - 1 in the high range at each temperature, the code frozen at the 27 C calibration (made
     in the low range); the model fitted on the high range's op at each run's temperature."""
-    temps = SWEEPS["temp"][1]
     curves = {}
     for corner in CORNERS:
+        if (corner, 27.0) not in found:
+            continue
+        temps = [temp for temp in SWEEPS["temp"][1] if (corner, temp) in found]
         base = found[(corner, 27.0)][0]
         if "high" not in base:
             raise annex_gm.ParameterError(f"the {corner} run at 27 C holds no high range")
@@ -173,17 +192,17 @@ def gmr_temp_hi(folder, found):
             params = found[(corner, temp)][0]
             model.append(annex_gm.high_range(params["high"], params["temp_c"], model_code, params["r_ext"])["gmr_hi_err_pct"])
             transistor.append(high_error_pct(params["gm1_hi"], code, params["r_ext"]))
-        curves[corner] = (model_code, model, code, transistor)
+        curves[corner] = (temps, model_code, model, code, transistor)
     rows = []
-    fig, axis = figure("gm*R_ext / 2 against temperature in the high range, code frozen at the 27 C calibration",
+    fig, axis = figure("gm*R_ext / 2 in the high range against temperature, code frozen at 27 C",
                        "temperature (C)", "gm(Mn1) * R_ext / 2 - 1 (%)")
-    for corner, (model_code, model, code, transistor) in curves.items():
+    for corner, (temps, model_code, model, code, transistor) in curves.items():
         axis.plot(temps, model, "-", color=CORNERS[corner], linewidth=1, label=f"{corner} model, code {model_code}")
         axis.plot(temps, transistor, "o", color=CORNERS[corner], markersize=5, markerfacecolor="none",
                   label=f"{corner} transistor points, code {code}")
         rows += [(corner, temp, model_code, f"{m:.4f}", code, f"{t:.4f}") for temp, m, t in zip(temps, model, transistor)]
     axis.axhline(0, color="0.5", linewidth=0.5)
-    save(fig, axis, ROOT / "docs" / "gmr_temp_hi.png")
+    save(fig, axis, ROOT / "docs" / "gmr_temp_hi.png", gaps("temp", missing))
     write_csv(folder / "gmr_temp_hi.csv", ["corner", "temp_c", "model_code", "model_gmr_hi_err_pct", "code",
                                            "gmr_hi_err_pct"], rows)
 
@@ -195,11 +214,11 @@ def high_error_pct(gm1, code, r_ext):
     return (gm1[code] * r_ext / 2 - 1) * 100
 
 
-def gmr_supply(folder, found):
+def gmr_supply(folder, found, missing=()):
     rows = []
     fig, axis = figure("gm*R_ext after calibration against supply", "vdd (V)", "gm(Mn1) * R_ext - 1 (%)")
-    supplies = SWEEPS["supply"][1]
     for corner, color in CORNERS.items():
+        supplies = [vdd for vdd in SWEEPS["supply"][1] if (corner, vdd) in found]
         model = [annex_gm.calibration(found[(corner, vdd)][0]) for vdd in supplies]
         transistor = [found[(corner, vdd)][1]["transistor"] for vdd in supplies]
         axis.plot(supplies, [point["gmr_err_pct"] for point in model], "-", color=color, linewidth=1, label=f"{corner} model")
@@ -208,15 +227,17 @@ def gmr_supply(folder, found):
         rows += [(corner, vdd, m["code"], f"{m['gmr_err_pct']:.4f}", t["code"], f"{(t['gmr'] - 1) * 100:.4f}")
                  for vdd, m, t in zip(supplies, model, transistor)]
     axis.axhline(0, color="0.5", linewidth=0.5)
-    save(fig, axis, ROOT / "docs" / "gmr_supply.png")
+    save(fig, axis, ROOT / "docs" / "gmr_supply.png", gaps("supply", missing))
     write_csv(folder / "gmr_supply.csv", ["corner", "vdd_v", "model_code", "model_gmr_err_pct", "code", "gmr_err_pct"], rows)
 
 
-def noise(folder, found):
+def noise(folder, found, missing=()):
     rows = []
     fig, axis = figure("iout1 current noise density (estimate from .noise; clocked parts off)", "frequency (Hz)",
                        "A / sqrt(Hz)")
     for corner, color in CORNERS.items():
+        if (corner, 20000.0) not in found:
+            continue
         params, raw = found[(corner, 20000.0)]
         spectrum = raw["noise_sim"]["spectrum"]
         if len(spectrum) < 10 or not all(math.isfinite(f) and math.isfinite(s) and s > 0 for f, s in spectrum):
@@ -227,7 +248,7 @@ def noise(folder, found):
                     label=f"{corner} .noise, transistors, code {raw['transistor']['code']}")
         axis.loglog(frequencies, model, "--", color=color, linewidth=1, label=f"{corner} model (hand equation)")
         rows += [(corner, f"{f:.6g}", f"{s:.6g}", f"{m:.6g}") for (f, s), m in zip(spectrum, model)]
-    save(fig, axis, ROOT / "docs" / "noise.png")
+    save(fig, axis, ROOT / "docs" / "noise.png", gaps("rext", [pair for pair in missing if pair[1] == 20000.0]))
     write_csv(folder / "noise.csv", ["corner", "frequency_hz", "noise_sim_a_rthz", "noise_model_a_rthz"], rows)
 
 
@@ -251,15 +272,19 @@ def main():
         raise SystemExit("usage: records.py FOLDER (make model-records)")
     folder = Path(sys.argv[1])
     try:
-        sweeps = {sweep: runs(folder, sweep) for sweep in SWEEPS}
-        gmr_rext(folder, sweeps["rext"])
-        gmr_temp(folder, sweeps["temp"])
-        gmr_temp_hi(folder, sweeps["temp"])
-        gmr_supply(folder, sweeps["supply"])
-        noise(folder, sweeps["rext"])
+        read = {sweep: runs(folder, sweep) for sweep in SWEEPS}
+        sweeps = {sweep: found for sweep, (found, _) in read.items()}
+        missing = {sweep: lacking for sweep, (_, lacking) in read.items()}
+        gmr_rext(folder, sweeps["rext"], missing["rext"])
+        gmr_temp(folder, sweeps["temp"], missing["temp"])
+        gmr_temp_hi(folder, sweeps["temp"], missing["temp"])
+        gmr_supply(folder, sweeps["supply"], missing["supply"])
+        noise(folder, sweeps["rext"], missing["rext"])
         summary(folder, sweeps)
     except (annex_gm.ParameterError, annex_gm.ModelError) as error:
         raise SystemExit(f"records: {error}")
+    if lacking := "; ".join(gaps(sweep, pairs) for sweep, pairs in missing.items() if pairs):
+        raise SystemExit(f"records: the figures leave out what the sweeps lack: {lacking}")
 
 
 if __name__ == "__main__":

@@ -120,3 +120,45 @@ class Dummy:
 
     def __getattr__(self, name):
         return lambda *args, **kwargs: None
+
+
+# ---- sweeps with a run missing ----
+
+def test_sweep_without_a_run_is_named(tmp_path, monkeypatch):
+    for name, corner, vdd in (("a", "tt", 1.2), ("b", "ss_cold", 1.08), ("c", "ff_hot", 1.32)):
+        (tmp_path / "supply" / "spec" / "model" / name).mkdir(parents=True)
+        (tmp_path / "supply" / "spec" / "model" / name / "model_params.json").write_text(
+            json.dumps({"corner": corner, "vdd": vdd}))
+    monkeypatch.setattr(records.annex_gm, "load", lambda path: json.loads(open(path).read())
+                        | {"transistor": {}, "noise_sim": {}})
+    found, missing = records.runs(tmp_path, "supply")
+    assert sorted(found) == [("ff_hot", 1.32), ("ss_cold", 1.08), ("tt", 1.2)]
+    assert len(missing) == 6 and ("tt", 1.08) in missing and ("tt", 1.2) not in missing
+    assert records.gaps("supply", [("tt", 1.08)]) == "no run at tt, 1.08 V"
+    assert records.gaps("rext", [("ss_cold", 16000.0), ("tt", 24000.0)]) == \
+        "no run at ss_cold, 16 kOhm; no run at tt, 24 kOhm"
+    assert records.gaps("temp", []) == ""
+
+
+def test_sweep_without_any_run_stops(tmp_path):
+    with pytest.raises(SystemExit, match="holds no run"):
+        records.runs(tmp_path, "temp")
+
+
+def test_temperature_curve_leaves_out_a_missing_run_and_a_corner_without_27c(tmp_path, monkeypatch):
+    def run(temp):
+        return ({"high": {"k": 5.0}, "temp_c": temp, "r_ext": 20e3, "transistor": {"code": 12},
+                 "gm1_hi": [(90 + code) * 1e-6 for code in range(32)]}, None)
+
+    found = {("tt", -40.0): run(-40.0), ("tt", 27.0): run(27.0), ("ss_cold", -40.0): run(-40.0),
+             ("ss_cold", 85.0): run(85.0), ("ff_hot", 27.0): run(27.0), ("ff_hot", 85.0): run(85.0)}
+    monkeypatch.setattr(records.annex_gm, "calibration", lambda params: {"code": 14})
+    monkeypatch.setattr(records.annex_gm, "high_range", lambda high, temp_c, code, r_ext: {"gmr_hi_err_pct": 1.0})
+    monkeypatch.setattr(records, "figure", lambda *words: (Dummy(), Dummy()))
+    notes = []
+    monkeypatch.setattr(records, "save", lambda fig, axis, path, note="": notes.append(note))
+    records.gmr_temp_hi(tmp_path, found, [("tt", 85.0), ("ss_cold", 27.0), ("ff_hot", -40.0)])
+    with open(tmp_path / "gmr_temp_hi.csv") as handle:
+        rows = [(row["corner"], row["temp_c"]) for row in csv.DictReader(handle)]
+    assert rows == [("tt", "-40.0"), ("tt", "27.0"), ("ff_hot", "27.0"), ("ff_hot", "85.0")]
+    assert notes == ["no run at tt, 85 C; no run at ss_cold, 27 C; no run at ff_hot, -40 C"]
