@@ -317,6 +317,12 @@ def test_same_outputs_known_answer_in_both_orders():
     assert curves.same_outputs(TIMES, second, FIRST, 10e-6) == pytest.approx(5e-4, rel=2e-3)
 
 
+def test_same_outputs_takes_the_worst_point_wherever_it_lies():
+    # 0.05 % then 0.08 %, and 0.08 % then 0.05 %
+    assert curves.same_outputs(TIMES, FIRST, [0, 0, 10.005e-6, 32.0256e-6], 10e-6) == pytest.approx(8e-4, rel=1e-3)
+    assert curves.same_outputs(TIMES, FIRST, [0, 0, 10.008e-6, 32.016e-6], 10e-6) == pytest.approx(8e-4, rel=1e-3)
+
+
 @pytest.mark.parametrize("second, message", [
     ([0, 4e-6, 10.02e-6, 32e-6], "differ by 0.200 %"),
     ([0, 4e-6, 9.98e-6, 32e-6], "differ by 0.200 %"),
