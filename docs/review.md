@@ -121,7 +121,7 @@ misses there stays listed in signoff/pending under records:spec:ROW, with its fi
   (design notes, sections 4 and 6).
 - trim_half at ff: 0.430 % at ff_hot_low, 0.284 % at ff_cold_high and 0.238 % at ff_passive_wcs
   (limit 0.2 %, 0.189 % at ff_hot); gm*R_ext / 2 there reads within 2.53 % of one.
-- calibrate_cpu (stretch): 210 to 245 s, against 180 s.
+- calibrate_cpu (stretch): 210 to 245 s, against 180 s, before the joined extraction (design notes, section 7).
 
 The run before the high range (2026-12-25, commits 9aaf278, 380bda1 and dd551e5, in this
 file's history) read the same codes; its supply change was 2.1 to 4.8 %, now 0.27 to 0.99 %
