@@ -251,13 +251,14 @@ The rows of the logic follow. The logic has no analog corner.
 | gates_reset | outputs unknown after reset on the routed netlist | 0 | 0 | flow | CI 1429d6a |
 | calibrate_cpu (stretch) | CPU time of one whole-circuit calibration run | 133 to 135 | <= 180 s | extracted | CI 1429d6a |
 
-The routed logic holds 171 cells, 28 of them flip-flops, and one latch of the clock gate, in
-2783 um2. Its least slack is hold at the fast corner. Setup slack is about 499 ns at both corners
-with the 1 MHz clock. en, por_n and vok are asynchronous inputs, untimed. The gate-level runs have
+The routed logic holds 206 cells, 32 of them flip-flops, and one latch of the clock gate, in
+3246 um2. Its least slack is hold at the fast corner. Setup slack is about 499 ns at both corners
+with the 1 MHz clock. en, hi, por_n and vok are asynchronous inputs, untimed. The gate-level runs have
 zero delay, since Icarus reads no timing from the kit's cell models.
 
-Figure 6.1 is the routed logic, 124.9 um square with its power rings, plotted by `make
-flow-plot` (flow/plot.py) from `make flow` at commit 5a73879.
+Figure 6.1 is the routed logic, 133.6 um square with its power rings, plotted by `make
+flow-plot` (flow/plot.py) from `make flow` at commit e9ecb7f on 2026-12-26 (206 cells, 3246 um2,
+hold slack +0.1064 ns at the fast corner, no routing violation).
 
 ![Figure 6.1](fsm_layout.png)
 
@@ -323,53 +324,76 @@ noise is about 0.1 % of the output current.
 ## 7. Typical curves
 
 Figure 7.1 shows one calibration at tt from a 10 us supply ramp with en tied high. The resets
-release the logic at 10.7 us, the trial code walks 10000, 11000, 10100, 10010, 10001 and back to
-10000, and done rises at 37.5 us. Both outputs stay between 9.79 and 10.11 uA from 12 to 40 us
-and end at 9.99 uA. The figure comes from the calibrate bench's deck (`signoff sim
-signoff/annex_gm.toml calibrate --corner tt --samples 0`) rerun with its waveforms saved, curves
-d998933, core extracted.
+release the logic at 12.4 us, the trial code walks 10000, 11000, 10100, 10010, 10001 and back to
+10000, and done rises at 38.5 us (28.5 us after the ramp). Both outputs stay between 9.76 and
+10.09 uA from 12 to 40 us and read 9.99 uA at 64 us; hi then rises at 65 us, as the calibrate
+bench reads the high range, and the outputs end at 32.8 uA. The figure comes from the calibrate
+bench's deck (`signoff sim signoff/annex_gm.toml calibrate --corner tt --samples 0`) rerun with
+its waveforms saved: `make curves` at commit fc9fe52 on 2026-12-26 ("curves fc9fe52"), core
+extracted.
 
 ![Figure 7.1](calibration.png)
 
 Figure 7.2 shows both outputs over the supply at each corner's calibrated code, from `signoff sim
-benches/records.toml iout_supply --corner tt,ss_cold,ff_hot --samples 0`, curves d998933, core
-extracted.
+benches/records.toml iout_supply --corner tt,ss_cold,ff_hot --samples 0`, curves fc9fe52, core
+extracted. From 1.08 to 1.32 V they move 0.74 % at tt (code 16, 9.943 to 10.016 uA), 0.90 % at
+ss_cold (code 10, 6.879 to 6.940 uA) and 0.27 % at ff_hot (code 23, 13.404 to 13.436 uA).
 
 ![Figure 7.2](iout_supply.png)
 
-Figure 7.3 is the drawn core, plotted by `make layout` (layout/finish.py). From the bottom it holds
-the trim switches, the trim array's base section (left) and LSB section (right), the NMOS row of
-Mn1 and Mn2 units with the start-up leg and the cascodes, and the PMOS mirror. The plot was last
-changed at commit a1e877d, and `make layout` at commit 06fcfb0 gave the same file.
+Figure 7.3 shows iout1 through the range bench's changes of hi at tt, ss_cold and ff_hot (`signoff
+sim signoff/annex_gm.toml range --corner tt,ss_cold,ff_hot --samples 0`, curves fc9fe52, core
+extracted): hi tied high from t = 0, so the search runs in the low range and the high range
+begins at done; hi falls at 50 us and rises at 70 us. iout2 equals iout1 at every point.
 
-![Figure 7.3](core_layout.png)
+| corner | code | low range | high range | settled after hi falls | settled after hi rises | done after the ramp |
+|--------|------|-----------|------------|------------------------|------------------------|---------------------|
+| tt | 16 | 9.987 uA | 32.78 uA | 2.56 us | 3.27 us | 28.5 us |
+| ss_cold | 10 | 6.879 uA | 22.49 uA | 2.61 us | 3.33 us | 32.5 us |
+| ff_hot | 23 | 13.44 uA | 44.60 uA | 2.54 us | 3.27 us | 26.5 us |
 
-Figures 7.4 to 7.7 come from the model (records ff95d36). The lines are the model's, whose
+The outputs move about 1.5 us after hi changes, once the logic has synchronized it. At that clock
+edge each output spikes for about 15 ns, by +8 % when hi falls and -8 % when it rises. The code
+and done did not change, and the code with hi tied high equals the code with hi low.
+
+![Figure 7.3](range_change.png)
+
+Figure 7.4 is the drawn core, 142.4 x 92.2 um, plotted by `make layout` (layout/finish.py) at commit
+ab80e18 on 2026-12-26. From the bottom it holds the trim switches of the main, copy and replica
+strings in three groups, the trim array's base section (left, with the range switches and their
+always-on twins in a row above it) and its LSB section (right), the three strings' units
+interleaved with dummies at the ends, the NMOS row of Mn1, Mn2 and the K_hi units with the
+start-up leg, the followers of Mn2's cascode bias, and at the top the mirror's two PMOS rows with
+the cascode units in their well on the left.
+
+![Figure 7.4](core_layout.png)
+
+Figures 7.5 to 7.7 come from the model (records ff95d36). The lines are the model's, whose
 parameters the model bench simulates at each point, and the circles are the transistor search
 of the same bench (core extracted, legs, comparator and output mirror as schematics, no FSM).
 
-Figure 7.4 gives gm(Mn1) x R_ext after calibration against R_ext from 16 to 24 kOhm. Inside the
+Figure 7.5 gives gm(Mn1) x R_ext after calibration against R_ext from 16 to 24 kOhm. Inside the
 trim range the error is a sawtooth of one LSB (about 1.4 %) about zero. Outside it the code stays
 at a rail and the error grows with R_ext, which happens below about 17 kOhm at ss_cold and above
 about 22 kOhm at ff_hot.
 
-![Figure 7.4](gmr_rext.png)
+![Figure 7.5](gmr_rext.png)
 
-Figure 7.5 gives gm(Mn1) x R_ext against temperature with the code frozen at the calibration at
+Figure 7.6 gives gm(Mn1) x R_ext against temperature with the code frozen at the calibration at
 27 C. At the transistor points it falls by 4.6, 3.9 and 5.0 % from -40 to 85 C at the process
 and passives of tt, ss_cold and ff_hot.
 
-![Figure 7.5](gmr_temp.png)
+![Figure 7.6](gmr_temp.png)
 
-Figure 7.6 gives gm(Mn1) x R_ext after calibration against supply. At the transistor points it
+Figure 7.7 gives gm(Mn1) x R_ext after calibration against supply. At the transistor points it
 rises by 1.7, 2.6 and 1.2 % from 1.08 to 1.32 V at tt, ss_cold and ff_hot.
 
-![Figure 7.6](gmr_supply.png)
+![Figure 7.7](gmr_supply.png)
 
-Figure 7.7 gives the current noise density of iout1 into its radio load, from .noise and from
+Figure 7.8 gives the current noise density of iout1 into its radio load, from .noise and from
 the model's hand equation (section 6.7).
 
-![Figure 7.7](noise.png)
+![Figure 7.8](noise.png)
 
 ## 8. Application notes
 
@@ -396,6 +420,14 @@ been simulated into the radio's diode-connected inputs only.
 **Output compliance.** Keep each output at most vdd - 0.29 V. iout1 stays within 1 % of its
 current into the radio load up to 0.240 V below vdd at tt, 0.190 V at ss_cold and 0.285 V at
 ff_hot (section 6.6). Only iout1 was lifted in that run.
+
+**Changing the range.** Drive hi as a level and keep clk running: hs follows hi within three
+clock edges after done, with en high or low, and a range change runs no search. With hi tied
+high the part calibrates in the low range at power-up and enters the high range at done. A new
+search (en low, then high) runs in the low range and returns to the high range at its done if hi
+is still high; so does the calibration after a dip of vdd to 0 V. The outputs rise about 3.3
+times in the high range (section 6.8): the radio's inputs and the headroom above them must take
+that current.
 
 **Codes and done.** The code pins carry the last completed code, which the outputs use. After done
 a droop of vdd to 0.95 V changes neither code nor done (logic bench cases of a droop after done,
