@@ -7,37 +7,47 @@ trims that resistor against one external 20 kOhm resistor, so gm(Mn1) = 1/R_ext 
 corner. Two cascoded 10 uA currents go to the radio, together with the 5-bit trim code and a
 done flag. It runs from 1.08 to 1.32 V and a 1 MHz clock, from -40 to 85 C.
 
+A second range, selected by the pin hi for the radio's higher-rate receive mode, holds
+gm(Mn1) = 2/R_ext from the same calibration: a copy of the main trim string on the same code
+joins it in parallel, two gate-switched Mn2 units re-centre the core, and both outputs rise
+about 3.3 times (about 33 uA each at tt).
+
 ## 1. Block diagram
 
 ```
         vdd ─────────┬──────────────┬────────────────┬──────────────┐
-                     │ pg, g1       │ g1             │ pg, g1       │
+                     │ pg, g1, pc   │ g1             │ pg, pc       │
   ┌──────────────────┴───┐   ┌──────┴──────┐   ┌─────┴───────┐      │
   │ core (drawn in Magic,│   │ legs        │   │ omirror     │ iout1 ──► LNA
-  │ simulated extracted) │   │ own ref pgl │   │ self-casc.  │ iout2 ──► mixer
-  │  bmult  Mp1 Mp2      │   │ (Mn1 unit,  │   │ bias → pc   │
-  │    Mn1: 3 units (g1) │   │ steered),   │   └─────────────┘
-  │    Mn2: 14 units,    │   │ 2 x 2 I_core│
-  │    cascoded          │   │ orep   oext ├──────────────────── rext pin ── R_ext 20k
-  │  startup leg         │   └──┬──────┬───┘
-  │  trim_array: main    ├─rrep─┘      │         ┌──────────────┐
-  │   (rtop, cbm) and    │             └── inn ─►│ cmp: sampled │
-  │   replica (rrep, cbr)│   rrep ─────── inp ──►│ input nets + │── cmpo
-  └──────────▲───────────┘                       │ StrongARM    │
-             │ cbm = NOT code, cbr = NOT trial   └──────▲───────┘
-  ┌──────────┴──────────────────────────────┐ cmp_clk   │
-  │ dio: kit standard cells re-drive every  │───────────┘
-  │ logic signal with real edges on vdd     │◄── okb  (core alive)  ┐ bias_ok
-  └──────────▲──────────────────▲───────────┘◄── vokb (vdd in range)┘ (pg, g1)
+  │ simulated extracted) │   │ own ref pgl │   │ cascoded,   │ iout2 ──► mixer
+  │  bmult  Mp1 Mp2,     │   │ (Mn1 unit,  │   │ bias → pc,  │
+  │    cascodes on pc    │   │ steered),   │   │ widened by  │◄── hs, hsb
+  │    Mn1: 3 units (g1) │   │ 2 x 2 I_core│   └─────────────┘
+  │    Mn2: 14 units + 2 │   │ orep   oext ├──────────────────── rext pin ── R_ext 20k
+  │    gated by hs       │   └──┬──────┬───┘
+  │  startup leg         │      │      │         ┌──────────────┐
+  │  trim_array: main    ├─rrep─┘      └── inn ─►│ cmp: sampled │
+  │   (rtop, cbm); copy  │   rrep ─────── inp ──►│ input nets + │── cmpo
+  │   (cbm) through the  │                       │ StrongARM    │
+  │   range switch (hs); │                       └──────▲───────┘
+  │   replica (rrep, cbr)│                              │ cmp_clk
+  └──────────▲───────────┘                              │
+             │ cbm = NOT code, cbr = NOT trial, hs, hsb │
+  ┌──────────┴──────────────────────────────────────────┴──┐
+  │ dio: kit standard cells re-drive every logic signal    │◄── okb  (core alive)  ┐ bias_ok
+  │ with real edges on vdd                                 │◄── vokb (vdd in range)┘ (pg, g1)
+  └──────────▲──────────────────▲──────────────────────────┘
              │ bridges           │
        ┌─────┴──────────────────┴───────┐
-       │ annex_fsm (SystemVerilog SAR,  │◄── clk (1 MHz), en, por_n, vok, cmpo
-       │ d_cosim through Verilator)     │──► done, code[4:0] pins, trial[4:0]
+       │ annex_fsm (SystemVerilog SAR,  │◄── clk (1 MHz), en, hi, por_n, vok, cmpo
+       │ d_cosim through Verilator)     │──► done, code[4:0] pins, trial[4:0], hs
        └────────────────────────────────┘
 ```
 
 The core (bmult, startup and trim_array) is drawn by `layout/core.tcl` in Magic and simulated
-from its extracted netlist with capacitance; the other blocks are hand-written schematics that
+from its extracted netlist with capacitance, each transistor's fingers joined into one device
+(`make pex`, layout/merge_fingers.py; signoff/core.toml signs off Magic's own extraction); the
+other blocks are hand-written schematics that
 carry estimated wire loads (capacitors named cw_*, with route length and metal), at the top
 level on every net between blocks and inside a block on its long nets.
 
@@ -47,14 +57,14 @@ The status of each block is given below. "Extracted" is the netlist that the ben
 
 | block | schematic | drawn | DRC | LVS | simulated as | benches (rows) | model |
 |-------|-----------|-------|-----|-----|--------------|----------------|-------|
-| core (bmult, startup, trim_array) | cells/core.sp, bmult.sp, startup.sp, trim_array.sp | layout/core.tcl (Magic), 123.7 x 66.8 um | clean (KLayout), rule script 0 | clean (netgen) | extracted, capacitance | core_current, trim, startup, loopgain, supply, headroom, calibrate, drift, model | gm·R with body effect, R(code) |
+| core (bmult, startup, trim_array) | cells/core.sp, bmult.sp, startup.sp, trim_array.sp (typed out by trim_array.py) | layout/core.tcl (Magic), 142.4 x 92.2 um | clean (KLayout), rule script 0 | clean (netgen) | extracted, capacitance, fingers joined | core_current, trim, startup, loopgain, supply, headroom, calibrate, range, drift, model | gm·R with body effect, R(code), both ranges |
 | legs | cells/legs.sp | no | | | schematic, wire loads | disturb, headroom, cmp, calibrate, model | legs' ratio |
 | cmp | cells/cmp.sp | no | | | schematic, wire loads | cmp, cmp_offset, calibrate, model | trip point |
-| omirror | cells/omirror.sp | no | | | schematic, wire loads | headroom, disturb, calibrate, model | output noise |
+| omirror | cells/omirror.sp | no | | | schematic, wire loads | headroom, disturb, calibrate, range, model | output noise |
 | bias_ok | cells/bias_ok.sp | no | | | schematic, wire loads | bias_ok, vok_threshold, calibrate | none |
-| dio | cells/dio.sp (kit standard cells) | no | | | kit cells' netlists | calibrate, drift, supply, headroom | none |
-| annex_fsm | rtl/annex_fsm.sv | flow/run.sh (OpenROAD), 171 cells, 2783 um2 | router: 0 violations | not run (the flow's LVS fails as installed) | Verilator under d_cosim; Icarus on RTL and on the routed netlist | rtl, flow, gates | SAR search |
-| annex_gm (top) | top/annex_gm.sp, wire loads | no | | | | calibrate, drift | gm·R_ext after calibration |
+| dio | cells/dio.sp (kit standard cells) | no | | | kit cells' netlists | calibrate, range, drift, supply, headroom | none |
+| annex_fsm | rtl/annex_fsm.sv | flow/run.sh (OpenROAD), 206 cells, 3246 um2 | router: 0 violations | not run (the flow's LVS fails as installed) | Verilator under d_cosim; Icarus on RTL and on the routed netlist | rtl, flow, gates | SAR search |
+| annex_gm (top) | top/annex_gm.sp, wire loads | no | | | | calibrate, range, drift | gm·R_ext after calibration, both ranges |
 
 ## 2. Results
 
@@ -174,6 +184,13 @@ code holds; the next high en starts a new search. en must stay high until done, 
 search cut short returns to the last completed code with done low. With R_ext open or
 shorted the code runs to 11111 or 00000 and done still rises.
 
+hi is a level too. Every search runs in the low range; once a search has completed, the logic's
+output hs follows hi on the free-running clock, with en high (the sequencer's clock gated) or
+low: the high range begins on the third clock edge after hi rises and ends on the second after
+it falls, so clk must keep running. hi tied high calibrates in the low range at power-up and
+enters the high range at done. A new search drops to the low range until its done, and okb low
+returns to the low range until the next done. A range change runs no search and keeps the code.
+
 The main job, a whole-circuit calibration at the typical corner, prints the code, gm·R_ext,
 both currents and the done time:
 
@@ -185,18 +202,22 @@ model's figures and those of a transistor search beside them (about a minute):
 
     make model CORNER=tt VDD=1.2 TEMP_C=27 R_EXT=20000
 
+and `RANGE=hi` prints the high range's figures (gm·R_ext / 2) from the same run.
+
 The tests, as CI runs them (build from source, the drawn core, pytest, both sign-offs, the
 open items and the time of each bench):
 
     make test
 
-Recorded runs outside CI: `make crossings` (every block's short benches at the range's
-crossings), `make vwork` (searches at fixed low supplies), `make breakdown` (the mismatch
-spread by block), `make sweeps` (odd boards) and `make sweep-ramp` (a 1 ms supply ramp with en
-tied high). Their results are in `docs/review.md`. `make model-records` (the model over R_ext,
-temperature and supply at the three corners, with transistor points) and `make curves` (one
-calibration's waveforms, the outputs over the supply) make the datasheet's curves; `make flow`
-runs the logic through the kit's OpenROAD flow into build/flow.
+Recorded runs outside CI: `make char` (the core's characterization in both ranges), `make
+crossings` (every block's short benches at the range's crossings, both ranges), `make vwork`
+(searches at fixed low supplies), `make breakdown` (the mismatch spread by block), `make sweeps`
+(odd boards: R_ext, R_ext open or shorted, pin loads, en dropped) and `make sweep-ramp` (a 1 ms
+supply ramp with en tied high). Their results are in `docs/review.md`. `make model-records` (the
+model over R_ext, temperature and supply at the three corners, with transistor points, both
+ranges) and `make curves` (one calibration's waveforms, the outputs over the supply, the outputs
+through the range changes) make the datasheet's curves; `make flow` runs the logic through the
+kit's OpenROAD flow into build/flow.
 
 ## 4. Tools
 
@@ -218,7 +239,7 @@ OPEN means that every failing item is on the pending list.
 | benches/ | command benches and ngspice decks with their Python library; records.toml for the recorded runs |
 | model/ | the model of gm·R_ext after calibration and of the output noise (annex_gm.py), and its records and plots (records.py) |
 | flow/ | the logic through the kit's stock OpenROAD flow: run.sh, config.mk, constraint.sdc, the timing script and its figures |
-| layout/ | the core's drawing script (Magic), its finishing step and the rule script (KLayout) |
-| signoff/ | both configurations (annex_gm, core), the locked limits' copy and the pending list |
+| layout/ | the core's drawing script (Magic), its finishing step, the rule script (KLayout) and merge_fingers.py, which joins the extraction's fingers |
+| signoff/ | both configurations (annex_gm, core), the locked limits' copy and the pending list; benches/cells.toml and benches/board_*.toml hold the leaf cells and the odd boards |
 | tests/ | pytest tests of the benches' measurements, the rule script and the cosim, cases, and planted faults |
-| docs/ | the datasheet, design notes, review findings, characterization table and plot, the curves and their script (curves.py), the layout plots |
+| docs/ | the datasheet, design notes, review findings, characterization tables and plots, the curves and their script (curves.py), the layout plots, attempts/ (the three recorded attempts of a row out of reach) |
