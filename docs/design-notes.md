@@ -575,6 +575,18 @@ signoff/core.toml signs off Magic's own. The same calibrate deck at tt ran in 22
 334.9 s side by side on a loaded machine, with the same code and done time and iout1 at
 9.98652 against 9.98655 uA (32.7246 against 32.7232 uA in the high range), 2026-12-26.
 
+**The model bench on the drawn core.** Symptom: every model bench run on the extracted core stopped
+with "20 base units in the core, not 3 strings' worth" (the CI run of commit 1e94c21, 2026-12-26),
+and with the fingers joined, "Mn1 and Mn2 are not built from one unit". Cause: the drawn array's
+two base-size dummies, both ends on vss, counted as string units; and the bench counted a
+device's units by its instances, which the joined extraction writes once with ng fingers. Fix:
+a unit with both ends on one net counts in no string, and the benches count units by fingers
+(benchlib/netfind.py, units), so K, the radio's load (six Mn1 units of 1.2 um) and the model's
+unit fixtures read the same from the schematic, Magic's extraction and the joined one. Left
+open: the model bench's transistor search stopped on 'timestep too small' in bias_ok's PNP at
+tt with a 1.08 V supply (`make model-records`, the supply sweep, 2026-12-26), 4 ns after a
+comparator clock edge; the sign-off's corners do not meet it, and its cause was not traced.
+
 **The model in the high range.** Symptom: with I_spec and theta fitted on the low range's op, the
 model's gm*R_ext / 2 lay 2.7 pp from the transistors at tt and 10.5 % from one at ss_cold (model
 bench). Cause: theta stands for mobility reduction and velocity saturation, which the low range's
