@@ -70,95 +70,125 @@ The status of each block is given below. "Extracted" is the netlist that the ben
 
 The table below gives every row of the specification's locked limits, with the worst value
 over the corners it is judged at: tt (27 C, 1.2 V), ss_cold (-40 C, 1.08 V, passives wcs) and
-ff_hot (85 C, 1.32 V, passives bcs). The figures come from the clean-clone CI run (`.ci/run`,
-which runs `make test`) of commit 1429d6a on 2026-12-25: `signoff run signoff/annex_gm.toml`
-and `signoff run signoff/core.toml` both ended SIGNOFF PASS, with the three planted faults of
-annex_gm and the layout fault of the core caught, in 19 min 4 s on 8 cores. "Extracted" means the whole circuit with the core from its layout (parasitic
-capacitance) and the other blocks as schematics with wire loads; "schematic" means a bench of
-blocks without the core's layout.
+ff_hot (85 C, 1.32 V, passives bcs). The figures come from the clean-clone CI run (`.ci/run`
+with an empty HOME, which runs `make test`) of commit e9ecb7f on 2026-12-26: `signoff run
+signoff/annex_gm.toml` ended SIGNOFF OPEN, with headroom_hi (below) its only open row and the
+four planted faults of annex_gm caught, and `signoff run signoff/core.toml` SIGNOFF PASS, with
+its planted layout fault caught, in 25 min 53 s on 8 cores (with `make model-records` and `make
+sweep-ramp` running beside it). "Extracted" means the whole circuit with the core from its layout (parasitic
+capacitance, each transistor's fingers joined) and the other blocks as schematics with wire
+loads; "extracted core" a bench of blocks with the core from its layout.
 
 | row | limit | worst value | at | status | from |
 |-----|-------|-------------|----|--------|------|
-| gmr: \|gm·R_ext − 1\| after calibration | <= 8 % | 1.26 % | ss_cold | met | extracted |
-| gmr_mismatch: mean +- 3 sigma, 30 samples | +-12 % | -4.33 to +5.77 % | tt | met | extracted |
-| trim_residual: \|R_trim/R_ext − 1\| | <= 3 % | 0.21 % | ff_hot | met | extracted |
-| done_time after the 10 us ramp's end | <= 50 us | 29.5 us | ss_cold | met | extracted |
-| supply_sensitivity: core current, 1.08 to 1.32 V | <= 6 % | 4.23 % | ss_cold | met | extracted |
-| loop_gain: t_dc | <= 0.8 | 0.588 | ff_hot | met | extracted |
-| supply_current after calibration, less the outputs | <= 30 uA | 15.8 uA | tt | met | extracted |
-| drift of gm·R_ext, -40 to 85 C, code frozen (stretch) | <= 10 % | 2.39 % | tt | met | extracted |
+| gmr: \|gm·R_ext − 1\| after calibration | <= 8 % | 3.60 % | ss_cold | met | extracted |
+| gmr_mismatch: mean +- 3 sigma, 30 samples | +-12 % | -5.50 to +5.08 % | tt | met | extracted |
+| trim_residual: \|R_trim/R_ext − 1\| | <= 3 % | 0.28 % | tt | met | extracted |
+| done_time after the 10 us ramp's end | <= 50 us | 32.5 us | ss_cold | met | extracted |
+| supply_sensitivity: core current, 1.08 to 1.32 V | <= 6 % | 0.90 % | ss_cold | met | extracted core |
+| loop_gain: t_dc | <= 0.8 | 0.596 | ff_hot | met | extracted core |
+| supply_current after calibration, less the outputs | <= 30 uA | 16.3 uA | tt | met | extracted |
+| drift of gm·R_ext, -40 to 85 C, code frozen (stretch) | <= 10 % | 0.85 % | tt | met | extracted |
 | function_tt: worse output against 10 uA | <= 10 % | 0.13 % | tt | met | extracted |
-| function: worse output against 10 uA | <= 50 % | 31.6 % | ff_hot | met | extracted |
-| stability: largest \|T\| from 1 Hz to 10 GHz | <= 0.9 | 0.588 | ff_hot | met | extracted |
-| startup: core within 2 % from the ramp's start | <= 15 us | 9.43 us | ss_cold | met | extracted |
-| model_agreement: \|model − transistors\| of gm·R_ext | <= 2 pp | 0.03 pp | tt | met | model |
+| function: worse output against 10 uA | <= 50 % | 34.4 % | ff_hot | met | extracted |
+| stability: largest \|T\| from 1 Hz to 10 GHz | <= 0.9 | 0.596 | ff_hot | met | extracted core |
+| startup: core within 2 % from the ramp's start | <= 15 us | 7.85 us | ss_cold | met | extracted core |
+| model_agreement: \|model − transistors\| of gm·R_ext | <= 2 pp | 0.00 pp | tt | met | model |
 | rtl_bench: failures | 0 | 0 | no corner | met | logic |
 | rtl_reset: unknown outputs | 0 | 0 | no corner | met | logic |
-| flow_slack: routed logic, slow and fast, 5 % derate | >= 0 ns | +0.107 ns (hold) | fast | met | flow |
+| flow_slack: routed logic, slow and fast, 5 % derate | >= 0 ns | +0.106 ns (hold) | fast | met | flow |
 | flow_violations: routing DRC and unrouted nets | 0 | 0 | no corner | met | flow |
 
-After calibration at tt the code is 10000, gm·R_ext is 1.0017, both outputs carry 9.99 uA
-and done rises 27.5 us after the ramp ends; at ss_cold the code is 01010 (gm·R_ext 0.9874),
-at ff_hot 10111 (1.0051). One whole-circuit calibration took 133 to 135 s of CPU in that run,
-with every bench running at once, so the stretch row calibrate_cpu (180 s) is met. The model
-and the transistor search of its bench agree within 0.43 pp at the three corners, on the same
-codes.
+After calibration at tt the code is 10000, gm·R_ext is 0.9949, both outputs carry 9.99 uA
+and done rises 28.5 us after the ramp ends; at ss_cold the code is 01010 (gm·R_ext 0.9640,
+6.88 uA), at ff_hot 10111 (1.0101, 13.44 uA). One whole-circuit calibration took 152 to 157 s of
+CPU in that run (103 s alone on the machine), so the stretch row calibrate_cpu (180 s) is met.
 
-The design's own rows follow, from the same runs.
+The high range's rows are the project's own (signoff/annex_gm.toml), from the same run.
 
 | row | limit | worst value | at | status | from |
 |-----|-------|-------------|----|--------|------|
-| trim_span_low, R(code 0) against 20 kOhm | <= -20 % | -21.6 % | tt | met | extracted core |
-| trim_span_high, R(code 31) against 20 kOhm | >= +20 % | +20.3 % | tt | met | extracted core |
-| trim_reach, 20 kOhm inside the range | >= 5 % | 9.67 % | ff_hot | met | extracted core |
+| gmr_hi: \|gm·R_ext / 2 − 1\| after calibration | <= 8 % | 3.27 % | ss_cold | met | extracted |
+| gmr_hi_mismatch: mean +- 3 sigma, 30 samples | +-12 % | -6.47 to +2.89 % | tt | met | extracted |
+| client_gmr_hi: the radio's device, \|gm·R_ext / 4 − 1\| | <= 8 % | 3.27 % | ss_cold | met | extracted |
+| mirror_ratio_hi: \|iout1 / (2 I(Mn1)) − 1\| | <= 0.5 % | 0.19 % | ss_cold | met | extracted |
+| supply_current_hi, less the outputs | <= 60 uA | 49.1 uA | tt | met | extracted |
+| range_settle: both outputs within 2 % after hi falls and rises | <= 20 us | 3.28 us | ss_cold | met | extracted |
+| range_hold: code and done changes through both | 0 | 0 | every corner | met | extracted |
+| startup_hi: done after the ramp, hi tied high | <= 50 us | 32.5 us | ss_cold | met | extracted |
+| startup_hi_code: code against hi low | 0 | 0 | every corner | met | extracted |
+| headroom_hi: least Vds − Vds,sat, codes 0 and 31 | >= 50 mV | 13.6 mV | ff_hot | **unmet, out of reach** (three recorded attempts) | extracted core |
+| supply_hi: core current, 1.08 to 1.32 V | <= 6 % | 1.18 % | ff_hot | met | extracted core |
+| loop_gain_hi: t_dc | <= 0.8 | 0.632 | ff_hot | met | extracted core |
+| stability_hi: largest \|T\| | <= 0.9 | 0.632 | ff_hot | met | extracted core |
+| drift_hi (stretch): gm·R_ext / 2, -40 to 85 C | <= 10 % | 1.61 % | tt | met | extracted |
+| model_agreement_hi | <= 2 pp | 0.0003 pp | tt | met | model |
+| model_gmr_hi, the model's prediction | <= 8 % | 4.23 % | ss_cold | met | model |
+| search_gmr_hi, the model bench's transistor search | <= 8 % | 3.25 % | ss_cold | met | extracted core |
+| trim_half: the high range's resistor against half the low's | <= 0.2 % | 0.187 % | ff_hot | met | extracted core |
+
+In the high range both outputs carry 32.7 uA at tt, 22.4 uA at ss_cold and 44.5 uA at ff_hot.
+headroom_hi misses at code 0, where the core runs 26 to 44 uA: Mn2's cascode keeps 13.6 mV above
+Vds,sat at ff_hot (33.3 mV at tt, 30.4 mV at ss_cold). Mn2 and its cascode share about 0.43 V of
+pg − rtop there against 0.33 V of their two Vds,sat; three designs of the cascode's bias are
+recorded in docs/attempts/ and docs/design-notes.md, section 7. Calibrated parts ran at codes 9
+to 24 in every run.
+
+The design's own rows of the low range follow, from the same run.
+
+| row | limit | worst value | at | status | from |
+|-----|-------|-------------|----|--------|------|
+| client_gmr: the radio's device (six Mn1 units on iout1), \|gm·R_ext / 2 − 1\| | <= 8 % | 3.60 % | ss_cold | met | extracted |
+| mirror_ratio: \|iout1 / (2 I(Mn1)) − 1\| | <= 0.5 % | 0.11 % | ff_hot | met | extracted |
+| trim_span_low, R(code 0) against 20 kOhm | <= -20 % | -21.5 % | tt | met | extracted core |
+| trim_span_high, R(code 31) against 20 kOhm | >= +20 % | +20.5 % | tt | met | extracted core |
+| trim_reach, 20 kOhm inside the range | >= 5 % | 9.79 % | ff_hot | met | extracted core |
 | trim steps, in LSB | 0.5 to 1.5 | 0.951 to 1.183 | ff_hot, ss_cold | met | extracted core |
-| cmp_trip through the real input networks | <= 0.25 LSB | 0.05 LSB | ss_cold | met | extracted core |
-| cmp_offset, mean +- 3 sigma, 30 samples | +-10 mV | -9.33 to +9.21 mV | tt | met | schematic |
-| cmp_decision, clock edge to outp at 1 mV | <= 400 ns | 4.86 ns | ss_cold | met | schematic |
+| cmp_trip through the real input networks | <= 0.25 LSB | 0.055 LSB | ss_cold | met | extracted core |
+| cmp_offset, mean +- 3 sigma, 30 samples | +-10 mV | -9.32 to +9.19 mV | tt | met | schematic |
+| cmp_decision, clock edge to outp at 1 mV | <= 400 ns | 4.87 ns | ss_cold | met | schematic |
 | cmp_idle, clock stopped | <= 100 nA | 65 nA | ff_hot | met | schematic |
 | startup_injection after start-up | <= 0.3 % | 0.092 % | ff_hot | met | extracted core |
-| headroom, least Vds − Vds,sat of the bias devices | >= 50 mV | 60.6 mV | ss_cold | met | extracted core |
-| disturb_edge, outputs while the legs switch | <= 2 % | 0.72 % | ff_hot | met | extracted core |
-| disturb_shift, settled outputs, legs on and off | <= 0.1 % | 0.0004 % | ss_cold | met | extracted core |
-| release_time of the logic's resets, 10 us ramp | <= 30 us | 13.2 us | ss_cold | met | extracted core |
+| headroom, least Vds − Vds,sat of the bias devices | >= 50 mV | 76.3 mV | tt | met | extracted core |
+| disturb_edge, outputs while the legs switch | <= 2 % | 0.57 % | ff_hot | met | extracted core |
+| disturb_shift, settled outputs, legs on and off | <= 0.1 % | 0.0056 % | ss_cold | met | extracted core |
+| release_time of the logic's resets, 10 us ramp | <= 30 us | 16.1 us | ss_cold | met | extracted core |
 | release_vdd, supply at that moment, 10 us ramp | >= 1.07 V | 1.080 V | ss_cold | met | extracted |
-| vok_rise, release in a 1 ms ramp | <= 1.05 V | 1.022 V | ss_cold | met | extracted core |
-| vok_fall, vokb in a droop to 0.95 V | >= 0.955 V | 0.965 V | ff_hot | met | extracted core |
-| release_low, over 10 us, 100 us, 1 ms ramps and a dip | >= 0.95 V | 0.978 V | ff_hot | met | extracted core |
-| dip_okb, okb falls on a dip to 0 V | >= 90 % | 96.7 % | ss_cold | met | extracted core |
-| droop_okb, okb stays through a droop to 0.95 V | >= 0.9 V | 0.95 V | ff_hot | met | extracted core |
-| droop_vokb and droop_back, vokb falls and returns | >= 90 % | 100 % | ff_hot | met | extracted core |
-| vok_rise_mismatch, mean + 3 sigma, 30 samples | <= 1.05 V | 1.029 V | tt | met | extracted core |
-| vok_fall_mismatch, mean − 3 sigma, 30 samples | >= 0.95 V | 0.968 V | tt | met | extracted core |
-| model_gmr, \|gm·R_ext − 1\| the model predicts | <= 8 % | 0.83 % | ss_cold | met | model |
-| search_gmr, the model bench's transistor search | <= 8 % | 1.26 % | ss_cold | met | extracted core |
+| vok_rise, release in a 1 ms ramp | <= 1.05 V | 1.025 V | ss_cold | met | extracted core |
+| vok_fall, vokb in a droop to 0.95 V | >= 0.955 V | 0.966 V | ff_hot | met | extracted core |
+| release_low, over 10 us, 100 us, 1 ms ramps and a dip | >= 0.95 V | 0.980 V | ff_hot | met | extracted core |
+| dip_okb, okb falls on a dip to 0 V | >= 90 % | 97.9 % | ss_cold | met | extracted core |
+| droop_okb, okb stays through a droop to 0.95 V | >= 0.9 V | 0.95 V | every corner | met | extracted core |
+| droop_vokb and droop_back, vokb falls and returns | >= 90 % | 100 % | every corner | met | extracted core |
+| vok_rise_mismatch, mean + 3 sigma, 30 samples | <= 1.05 V | 1.022 V | tt | met | extracted core |
+| vok_fall_mismatch, mean − 3 sigma, 30 samples | >= 0.95 V | 0.971 V | tt | met | extracted core |
+| model_gmr, \|gm·R_ext − 1\| the model predicts | <= 8 % | 4.45 % | ss_cold | met | model |
+| search_gmr, the model bench's transistor search | <= 8 % | 3.60 % | ss_cold | met | extracted core |
 | gates_bench, logic bench on the routed netlist | 0 | 0 | no corner | met | flow |
 | gates_reset, unknown outputs after reset there | 0 | 0 | no corner | met | flow |
-| calibrate_cpu (stretch) | <= 180 s | 135.3 s | tt | met | extracted |
+| calibrate_cpu (stretch) | <= 180 s | 156.8 s | tt | met | extracted |
 
-The drawn core is signed off on its own by `signoff run signoff/core.toml`: DRC (KLayout),
-LVS (netgen), extraction, area, the core's current at code 16 with its real loads, and the
-project's rule script `layout/rules.py` (LU.b and the wide-metal spacing rules). On
-2026-12-25 in the CI run named above it ended SIGNOFF PASS: the core is 123.7 x 66.8 um (8267 um2),
-DRC and LVS are clean, Mn1's current at code 16 reads 5.051, 3.146 and 7.669 uA at tt,
-ss_cold and ff_hot (within 2 % of the schematic's), the rule script counts no violation, and
-the planted layout fault (tests/faults/switch_last_contact.patch) is caught.
+The drawn core is signed off on its own by `signoff run signoff/core.toml` on Magic's own
+extraction: DRC (KLayout), LVS (netgen), extraction, area, the core's current at code 16 with its
+real loads in each range, and the project's rule script `layout/rules.py` (LU.b and the
+wide-metal spacing rules). In the CI run named above it ended SIGNOFF PASS: the core is 142.5 x
+92.2 um (13139 um2), DRC and LVS are clean, Mn1's current at code 16 reads 4.993, 3.006 and 7.754
+uA in the low range and 16.39, 9.696 and 26.24 uA in the high range at tt, ss_cold and ff_hot
+(within 2 % of the schematic's), the rule script counts no violation, and the planted layout
+fault (tests/faults/switch_last_contact.patch) is caught.
 
 Outside the specification's three corners, at the crossings recorded by `make crossings`
-(docs/review.md, section 5), every corner calibrates (gm·R_ext within 4.24 % of one, ss, 85 C,
-1.08 V too), and two things miss. The supply detector's falling threshold reads 0.950 V at ff,
-85 C, 1.32 V with high-end passives, against 0.955 V. With the main string at code 0 the output
-mirror's cascode bias sink lacks headroom at 85 C and 1.08 V (-68 mV ff, -57 mV ss), and a core
-device keeps 17 mV at ss, -40 C with low-end passives. Both stand in `signoff/pending` with
-their causes.
+(docs/review.md, section 5, both ranges, 2026-12-26), every corner calibrates (gm·R_ext within
+3.60 % of one, gm·R_ext / 2 within 4.38 %), and four things miss: the supply detector's falling
+threshold reads 0.950 V at ff, 85 C, 1.32 V with high-end passives, against 0.955 V; at code 0
+Mn2's cascode lacks headroom at 85 C and 1.08 V in both ranges (-75 to -82 mV low, -137 to -147
+mV high) and headroom_hi misses at every crossing; and the high range's resistor lies up to 0.43 %
+off half the low range's at ff (trim_half, 0.2 %). They stand in `signoff/pending` with their
+causes.
 
-The release bars were run on a clean clone of commit 869782d (the same circuits, benches and
-configurations as the CI run above, with calibrate_cpu off the pending list) on 2026-12-25:
-`signoff run signoff/annex_gm.toml --release` ended SIGNOFF PASS (44 of 44 rows, 3 of 3
-planted faults caught) and `signoff run signoff/core.toml --release` SIGNOFF PASS, both with
-exit 0, in 18 min 33 s together with the build of the drawn core. In that clone, as in CI, there
-is no copy of the locked limits beside the project, so the lock check was not applicable there;
-`signoff lock` in the working checkout found the project's copy equal to the lock.
+The release bars (`signoff run --release`) were last run before the high range, on commit
+869782d on 2026-12-25, when both configurations ended SIGNOFF PASS; with headroom_hi open they
+have not been run since.
 
 What is open is listed in `signoff/pending`, and `docs/review.md` tracks each finding of the
 design reviews with the run that covers it.
