@@ -2,7 +2,9 @@
 
 The plan was reviewed before any circuit was drawn (findings R1 to R14), a second review added
 S1 to S4, the review of the first cut found F1 to F8, and the review of the revised plan P1 to
-P5. Each finding is covered by the test or run named in its row.
+P5. The review of the built specification found G1 to G8 and the review of part two's plan
+H1 to H4 (section 7). Each finding is covered by the test or run named in its row; section 8
+gives the earlier findings' rows on the present design.
 
 Unless a row names another command, its result comes from `signoff run
 signoff/annex_gm.toml` in the clean-clone CI run (`.ci/run`) of commit 1429d6a on 2026-12-25,
@@ -48,7 +50,7 @@ range. sweep-fault, sweep-pin and sweep-ramp were run again on 2026-12-26 at com
 high range built; `make sweep-fault`, `make sweep-pin JOBS=2`, `make sweep-ramp`). sweep-fault
 and sweep-ramp now run configurations of their own (benches/board_fault.toml,
 benches/board_ramp.toml, each with the rows that apply to that board, G8), so they exit 0 when
-their runs complete and the board meets its rows: `make sweep-fault` exited 0.
+their runs complete and the board meets its rows: `make sweep-fault` and `make sweep-ramp` exited 0.
 
 | target | board | code | result |
 |--------|-------|------|--------|
@@ -57,7 +59,7 @@ their runs complete and the board meets its rows: `make sweep-fault` exited 0.
 | `make sweep-pin` (R1, G5) | pin load 0, 10, 30, 50, 70, 100 and 150 pF | 16, 16, 16, 16, 16, 15, 15 | up to 70 pF the code, gm*R_ext (0.9949) and trim residual (0.28 %) are those of 10 pF; at 100 pF (tau 2 us with 20 kOhm) and 150 pF the code is one LSB lower, gm*R_ext 1.0100 and trim residual 1.30 % (limit 3 %). The largest pin load run at which the code equals the 10 pF code is 70 pF; 70 to 100 pF was not run |
 | `make sweep-en` (R3, S1) | en low for 5 us from 49.5 us (after done), then high | 16, then 16 | done falls at once (0.12 uV while en is low), a second search ends on the same code with done high |
 | `make vwork` (F2) | one search at a fixed supply of 0.55 to 1.08 V, resets from the bench (`signoff sim benches/records.toml search`), tt, ss_cold, ff_hot; at commit 9aaf278, the deck's level change of 380bda1 coming in during the run, which reads the same at a fixed supply | tt 15 from 0.55 to 0.7 V, 16 from 0.75 V; ss_cold 24 at 0.55, 8 at 0.6, 9 at 0.65 and 0.7, 10 from 0.75 V; ff_hot 23 at every supply | V_work, the lowest supply at which the search ends within 1 LSB of its code at 1.08 V: 0.65 V at ss_cold, at most 0.55 V at tt and ff_hot. The falling threshold (0.978 V least then, with the second detector, 0.968 V at mean - 3 sigma) lay 0.3 V above it; with the third detector it reads 0.965 V least, 0.968 V at mean - 3 sigma |
-| `make sweep-ramp` (F2), CORNER=tt and ss_cold | a 1 ms supply ramp with en tied high, at commit 9aaf278 | 16, 10 | the same codes as after the 10 us ramp; the logic left reset at 0.9997 and 1.0102 V; gm*R_ext - 1 +0.17 and -1.26 %. Its done time was not read: that run's deck still compared done with half the ramping supply, which read as high at the ramp's start (fixed in 380bda1) |
+| `make sweep-ramp` (F2, G8), CORNER=tt | a 1 ms supply ramp with en tied high, on the circuits of b7d968e (Magic's extraction), 2026-12-26 | 16 | the same code as after the 10 us ramp; the logic left reset at 1.001 V and done rose 139.5 us before the ramp's end (the row ramp_done takes done_us as printed); gm*R_ext - 1 -0.51 %, gm*R_ext / 2 - 1 -2.21 % in the high range; rows ramp_gmr, ramp_trim, ramp_done and ramp_gmr_hi met, exit 0. The earlier run at ss_cold (commit 9aaf278, code 10) was not repeated |
 
 ## 4. Review of the first cut (F1 to F8) and of the revised plan (P1 to P5)
 
@@ -153,3 +155,49 @@ both configurations.
 | planted layout fault switch_last_contact | [[fault]] of core, `make layout`, fails lvs | caught in the CI run of 1429d6a (faults of core: 1 of 1 caught) |
 | planted circuit fault fault_circuit_model | the R_ext leg's second mirror unit wired to the replica leg (tests/faults/fault_circuit_model.patch): the legs' ratio, a parameter of the model, moves to 3 | fails spec:model_gmr: the model predicts 13.9 to 36.4 % (limit 8 %) at the three corners (model bench on a patched copy) |
 | planted circuit fault fault_circuit | the output mirror's cascode-bias top device at l=0.4u in place of 4u (tests/faults/cascode_bias_length.patch) | fails spec:headroom: -73.6 mV at ss_cold and -137 mV at ff_hot, below 50 mV at all three corners (headroom bench on a patched copy) |
+
+## 7. Review of the built specification (G1 to G8) and of part two's plan (H1 to H4)
+
+Figures of this section come from the clean-clone CI run of commit e9ecb7f on 2026-12-26 (`.ci/run`
+with an empty HOME; exit 0 in 25 min 53 s on 8 cores, with two recorded runs beside it), the high range built, unless a row names another run.
+
+| id | failing case | covered by | result now |
+|----|--------------|------------|------------|
+| G1 | `make calibrate` on a fresh clone found no drawn core | every target that simulates the core depends on it: calibrate, crossings, breakdown, sweeps, sweep-ramp, vwork, curves, model and model-records on `pex` (the drawn core and its joined extraction), `test` on `layout pex`; the README's two commands on a fresh clone with an empty HOME | `make calibrate` on a fresh clone of commit ff32856 with an empty HOME built the cosim library and the drawn core and printed its figures (code 16, gm*R_ext 0.9949, done 28.5 us after the ramp), exit 0, in 4 min 13 s, 2026-12-26; `.ci/run` as above |
+| G2 | a wall-clock time-out stopped the cmp bench in CI | benchlib's ngspice.run has no wall clock (the sign-off's bench minutes bound a run); the cmp bench finds the trip point by bisection, eight transients a pin load | cmp: 122 s of CPU at tt against 231 s with the climb (`signoff sim signoff/annex_gm.toml cmp --corner tt`, commit 1282d05's circuits); trip points 0.039, 0.055, 0.055 LSB |
+| G3 | the radio's device read up to 1.7 pp worse than Mn1 | own rows client_gmr and client_gmr_hi (six Mn1 units, diode-connected, on iout1, read in the calibrate deck), mirror_ratio and mirror_ratio_hi (iout / (2 I(Mn1)) - 1 within 0.5 %); the fix: Mp1 under the outputs' cascode unit on pc (the core's mirror cascoded alike), design notes section 7 | client_gmr 0.51, 3.60, 1.07 % and client_gmr_hi 2.21, 3.27, 2.08 % (limit 8 %); the radio's device reads Mn1's figure within 0.07 pp; mirror_ratio 0.004, 0.0003, 0.11 % and mirror_ratio_hi 0.15, 0.19, 0.09 % (limit 0.5 %) |
+| G4 | the comparison's LSB shrinks at the slow corner (1.65 mV against 2.8 mV at tt) while the offset does not | open, for a later step; mismatch runs at tt only | open: the legs' ratio and the comparator are unchanged; the review's figures stand (code sigma 1.48 LSB in a mismatch run at ss_cold, gm*R_ext - 1 -7.4 to +5.7 % at 3 sigma there); at tt now gmr_mismatch -5.50 to +5.08 % at mean +- 3 sigma, codes 14 to 18 (sigma 0.99 LSB) |
+| G5 | 100 pF on the rext pin moved the code one LSB | `make sweep-pin` with 0, 10, 30, 50, 70, 100 and 150 pF (section 3); docs/datasheet.md, section 8 | the code equals the 10 pF code up to 70 pF, one LSB lower at 100 and 150 pF (trim residual 1.30 %, limit 3 %) |
+| G6 | the crossings' headroom at code 0 | `make crossings`, both ranges (section 5) | open: the old misses (the output mirror's sink, a core device at ss_passive_bcs) are gone; Mn2's cascode at code 0 misses at 85 C, 1.08 V in both ranges (-74.7 and -81.6 mV low, -146.8 and -137.2 mV high); listed in signoff/pending with H1's three attempts |
+| G7 | the supply current grew to 15.8 uA at tt | open, for a later step: row supply_current (limit 30 uA) and supply_current_hi (own, 60 uA) | open: supply_current 16.3 uA at tt (limit 30 uA); 49.1 uA in the high range (supply_current_hi, limit 60 uA) |
+| G8 | make sweep-fault and sweep-ramp exit non-zero on runs that completed | benches/board_fault.toml and benches/board_ramp.toml judge only the rows of their board; done before the end of a slow ramp is printed as it is (as_printed) | `make sweep-fault` exited 0 (section 3); `make sweep-ramp` exited 0 at tt (section 3) |
+| H1 | no headroom in the high range at ss_cold | Mn2's cascode biased by a follower from rtop, widened by hs; the mirror cascoded on pc; `make char` in both ranges (design notes, section 7); rows headroom and headroom_hi | headroom 76.3, 84.9, 83.3 mV; headroom_hi 33.3, 30.4, 13.6 mV at code 0 (limit 50): out of reach after three recorded attempts (docs/attempts/headroom_hi_1.md to _3.md), listed in signoff/pending |
+| H2 | hs frozen by the FSM's clock gate | hi synchronized on the free-running clk; hs a flop on clk, hs = hi_s2 AND completed AND no search running; rtl bench cases (hi high from power-up, hi rising and falling after done with en high and low, hi toggled mid-search, okb dip and vok droop with hi high); planted fault hs_gated_clock; rows range_settle, range_hold, startup_hi, startup_hi_code | rtl failures 0; the planted fault is caught by the rtl bench (faults of annex_gm: 4 of 4 caught); range_settle 3.27, 3.28, 3.27 us (limit 20), range_hold 0 changes, startup_hi 28.5, 32.5, 26.5 us after the ramp, the same code as with hi low at every corner |
+| H3 | the output mirror's cascode bias fails at ff_hot in the high range | omirror: four mirror and four wide cascode units an output, a self-cascode bias with a minimum-length replica, a top that hs widens, a sink at a quarter of Mn1's density (design notes, section 7); headroom rows | the output mirror's least device keeps 57.3, 75.5 and 50.2 mV in the high range and 76.3 mV or more in the low (headroom bench, CI e9ecb7f's logs); the misses of headroom_hi are Mn2 and its cascode in the core (H1) |
+| H4 | CI over 30 minutes | the calibrate deck reads the high range 5 us after the low; the range changes in a deck of their own (benches/range.py); the drawn core simulated from its extraction with each transistor's fingers joined (layout/merge_fingers.py, design notes section 7); the two sign-offs side by side; `make test` prints each bench's time | calibrate_cpu 152 to 157 (103 s alone at tt; 276 to 286 s in the CI run of 1e94c21, before the fingers were joined) s (stretch row 180 s); CI exit 0 in 25 min 53 s on 8 cores, with two recorded runs beside it |
+
+## 8. The earlier findings' rows on the present design
+
+Sections 1, 2, 4 and 6 give each finding's result as run before the high range (CI 1429d6a). The
+rows that cover them read as follows in the CI run of e9ecb7f, with the high range built and the
+core redrawn (tt, ss_cold, ff_hot).
+
+| finding | row | CI 1429d6a | CI e9ecb7f |
+|---------|-----|------------|------------|
+| R1 | cmp_trip, LSB; calibrated codes | 0.03, 0.05, 0.05; 16, 10, 23 | 0.039, 0.055, 0.055; 16, 10, 23 |
+| R4 | startup, us; startup_injection, % | 8.70, 9.43, 8.33; 0.0032, 0.00001, 0.092 | 7.36, 7.85, 6.93; 0.0033, 0.00001, 0.092 |
+| R5, P3 | gmr, gm*R_ext - 1, %; trim_residual, % | +0.17, -1.26, +0.51; 0.13, 0.03, 0.21 | -0.51, -3.60, +1.01; 0.28, 0.15, 0.12 |
+| R6, F1 | headroom, mV (low range) | 98.4, 60.6, 68.5 | 76.3, 84.9, 83.3 |
+| R8, F3 | gmr_mismatch, mean +- 3 sigma, %; code spread | -4.33 to +5.77; 14 to 18 | -5.50 to +5.08; 14 to 18 |
+| R9 | supply_sensitivity, % | 2.84, 4.23, 2.32 | 0.74, 0.90, 0.43 |
+| R10 | loop_gain | 0.576, 0.565, 0.588 | 0.588, 0.589, 0.596 |
+| R12 | signoff/core.toml | PASS, 123.7 x 66.8 um | PASS, 142.5 x 92.2 um, both ranges' core current |
+| R14, F7, H4 | calibrate_cpu, s; CI time | 133 to 135; 19 min 4 s | 152 to 157; 25 min 53 s |
+| F2, P1 | vok_rise, vok_fall, V | 0.999, 1.022, 0.978; 0.986, 1.011, 0.965 | 1.001, 1.025, 0.980; 0.986, 1.010, 0.966 |
+| F6 | disturb_edge, %; disturb_shift, % | 0.56, 0.45, 0.72; 0.0004 | 0.42, 0.34, 0.57; 0.0056 |
+| S3 | release_vdd, V | 1.200, 1.080, 1.154 | 1.200, 1.080, 1.306 |
+| S4 | iout1 noise at 1 kHz, pA/sqrt(Hz) | 35.3, 29.4, 41.0 | 33.2, 28.3, 38.2 |
+
+gm*R_ext - 1 at ss_cold moved from -1.26 to -3.60 % with Mp2 a plain diode (design notes, section
+7), within the 8 % limit; the calibration still sets the trim resistor to R_ext there (residual
+0.15 %).
