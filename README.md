@@ -79,6 +79,12 @@ sweep-ramp` running beside it). "Extracted" means the whole circuit with the cor
 capacitance, each transistor's fingers joined) and the other blocks as schematics with wire
 loads; "extracted core" a bench of blocks with the core from its layout.
 
+The commit 3c7c863 (documents only after e9ecb7f) passed `.ci/run` on a clean clone with an empty
+HOME alone on the machine on 2026-12-26: exit 0 in 18 min 18 s, every figure the same, one
+calibration 126 to 131 s of CPU. `make calibrate` on a fresh clone of it with an empty HOME built
+the cosim library, the drawn core and its extraction and printed its figures (code 16,
+gm·R_ext 0.9949, done 28.5 us after the ramp), exit 0 in 1 min 46 s.
+
 | row | limit | worst value | at | status | from |
 |-----|-------|-------------|----|--------|------|
 | gmr: \|gm·R_ext − 1\| after calibration | <= 8 % | 3.60 % | ss_cold | met | extracted |

@@ -163,7 +163,7 @@ with an empty HOME; exit 0 in 25 min 53 s on 8 cores, with two recorded runs bes
 
 | id | failing case | covered by | result now |
 |----|--------------|------------|------------|
-| G1 | `make calibrate` on a fresh clone found no drawn core | every target that simulates the core depends on it: calibrate, crossings, breakdown, sweeps, sweep-ramp, vwork, curves, model and model-records on `pex` (the drawn core and its joined extraction), `test` on `layout pex`; the README's two commands on a fresh clone with an empty HOME | `make calibrate` on a fresh clone of commit ff32856 with an empty HOME built the cosim library and the drawn core and printed its figures (code 16, gm*R_ext 0.9949, done 28.5 us after the ramp), exit 0, in 4 min 13 s, 2026-12-26; `.ci/run` as above |
+| G1 | `make calibrate` on a fresh clone found no drawn core | every target that simulates the core depends on it: calibrate, crossings, breakdown, sweeps, sweep-ramp, vwork, curves, model and model-records on `pex` (the drawn core and its joined extraction), `test` on `layout pex`; the README's two commands on a fresh clone with an empty HOME | `make calibrate` on a fresh clone with an empty HOME built the cosim library and the drawn core and printed its figures (code 16, gm*R_ext 0.9949, done 28.5 us after the ramp), exit 0: at commit ff32856 in 4 min 13 s, and at commit 3c7c863 (with the joined extraction) in 1 min 46 s, 2026-12-26; `.ci/run` as above |
 | G2 | a wall-clock time-out stopped the cmp bench in CI | benchlib's ngspice.run has no wall clock (the sign-off's bench minutes bound a run); the cmp bench finds the trip point by bisection, eight transients a pin load | cmp: 122 s of CPU at tt against 231 s with the climb (`signoff sim signoff/annex_gm.toml cmp --corner tt`, commit 1282d05's circuits); trip points 0.039, 0.055, 0.055 LSB |
 | G3 | the radio's device read up to 1.7 pp worse than Mn1 | own rows client_gmr and client_gmr_hi (six Mn1 units, diode-connected, on iout1, read in the calibrate deck), mirror_ratio and mirror_ratio_hi (iout / (2 I(Mn1)) - 1 within 0.5 %); the fix: Mp1 under the outputs' cascode unit on pc (the core's mirror cascoded alike), design notes section 7 | client_gmr 0.51, 3.60, 1.07 % and client_gmr_hi 2.21, 3.27, 2.08 % (limit 8 %); the radio's device reads Mn1's figure within 0.07 pp; mirror_ratio 0.004, 0.0003, 0.11 % and mirror_ratio_hi 0.15, 0.19, 0.09 % (limit 0.5 %) |
 | G4 | the comparison's LSB shrinks at the slow corner (1.65 mV against 2.8 mV at tt) while the offset does not | open, for a later step; mismatch runs at tt only | open: the legs' ratio and the comparator are unchanged; the review's figures stand (code sigma 1.48 LSB in a mismatch run at ss_cold, gm*R_ext - 1 -7.4 to +5.7 % at 3 sigma there); at tt now gmr_mismatch -5.50 to +5.08 % at mean +- 3 sigma, codes 14 to 18 (sigma 0.99 LSB) |
@@ -174,7 +174,7 @@ with an empty HOME; exit 0 in 25 min 53 s on 8 cores, with two recorded runs bes
 | H1 | no headroom in the high range at ss_cold | Mn2's cascode biased by a follower from rtop, widened by hs; the mirror cascoded on pc; `make char` in both ranges (design notes, section 7); rows headroom and headroom_hi | headroom 76.3, 84.9, 83.3 mV; headroom_hi 33.3, 30.4, 13.6 mV at code 0 (limit 50): out of reach after three recorded attempts (docs/attempts/headroom_hi_1.md to _3.md), listed in signoff/pending |
 | H2 | hs frozen by the FSM's clock gate | hi synchronized on the free-running clk; hs a flop on clk, hs = hi_s2 AND completed AND no search running; rtl bench cases (hi high from power-up, hi rising and falling after done with en high and low, hi toggled mid-search, okb dip and vok droop with hi high); planted fault hs_gated_clock; rows range_settle, range_hold, startup_hi, startup_hi_code | rtl failures 0; the planted fault is caught by the rtl bench (faults of annex_gm: 4 of 4 caught); range_settle 3.27, 3.28, 3.27 us (limit 20), range_hold 0 changes, startup_hi 28.5, 32.5, 26.5 us after the ramp, the same code as with hi low at every corner |
 | H3 | the output mirror's cascode bias fails at ff_hot in the high range | omirror: four mirror and four wide cascode units an output, a self-cascode bias with a minimum-length replica, a top that hs widens, a sink at a quarter of Mn1's density (design notes, section 7); headroom rows | the output mirror's least device keeps 57.3, 75.5 and 50.2 mV in the high range and 76.3 mV or more in the low (headroom bench, CI e9ecb7f's logs); the misses of headroom_hi are Mn2 and its cascode in the core (H1) |
-| H4 | CI over 30 minutes | the calibrate deck reads the high range 5 us after the low; the range changes in a deck of their own (benches/range.py); the drawn core simulated from its extraction with each transistor's fingers joined (layout/merge_fingers.py, design notes section 7); the two sign-offs side by side; `make test` prints each bench's time | calibrate_cpu 152 to 157 (103 s alone at tt; 276 to 286 s in the CI run of 1e94c21, before the fingers were joined) s (stretch row 180 s); CI exit 0 in 25 min 53 s on 8 cores, with two recorded runs beside it |
+| H4 | CI over 30 minutes | the calibrate deck reads the high range 5 us after the low; the range changes in a deck of their own (benches/range.py); the drawn core simulated from its extraction with each transistor's fingers joined (layout/merge_fingers.py, design notes section 7); the two sign-offs side by side; `make test` prints each bench's time | calibrate_cpu 152 to 157 s (103 s alone at tt; 276 to 286 s in the CI run of 1e94c21, before the fingers were joined; stretch row 180 s); CI exit 0 in 25 min 53 s on 8 cores with two recorded runs beside it, and in 18 min 18 s alone for commit 3c7c863 (calibrate_cpu 126 to 131 s) |
 
 ## 8. The earlier findings' rows on the present design
 
