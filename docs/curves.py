@@ -383,17 +383,24 @@ def plot_calibration(raw_path, png):
                         f"{capital(view_words(meta['core']))}. Plot: {GENERATOR}.")
 
 
+COLOURS = {"tt": "k", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
+
+
+def corner_order(runs):
+    """The sign-off's corners first, in their usual order, then any other corner of the runs."""
+    return [name for name in COLOURS if name in runs] + [name for name in runs if name not in COLOURS]
+
+
 def plot_iout_supply(folder, png):
     runs = read_iout_supply(folder)
     run = one_run(meta for meta, _ in runs.values())
     plt, (fig, axes) = figure(1)
     axis = axes[0, 0]
-    colours = {"tt": "k", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
     words = {"tt": "tt, 27 C", "ss_cold": "ss, -40 C, passives wcs", "ff_hot": "ff, 85 C, passives bcs"}
-    order = [name for name in colours if name in runs] + [name for name in runs if name not in colours]
+    order = corner_order(runs)
     for corner in order:
         meta, columns = runs[corner]
-        colour = colours.get(corner, "0.5")
+        colour = COLOURS.get(corner, "0.5")
         axis.plot(columns["vdd_v"], columns["iout1_ua"], color=colour,
                   label=f"{words.get(corner, corner)}, code {meta['code']}")
         axis.plot(columns["vdd_v"], columns["iout2_ua"], color=colour, linestyle="none", marker="o", markersize=2)
@@ -414,12 +421,11 @@ def plot_range(run, png):
     meta, runs = read_range(run)
     plt, (fig, axes) = figure(1)
     axis = axes[0, 0]
-    colours = {"tt": "k", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
     words = {"tt": "tt (27 C, 1.2 V)", "ss_cold": "ss_cold (-40 C, 1.08 V)", "ff_hot": "ff_hot (85 C, 1.32 V)"}
-    order = [name for name in colours if name in runs] + [name for name in runs if name not in colours]
+    order = corner_order(runs)
     for corner in order:
         time, first, _, found = runs[corner]
-        colour = colours.get(corner, "0.5")
+        colour = COLOURS.get(corner, "0.5")
         settle = max(found["settle_iout1_fall_us"], found["settle_iout2_fall_us"]), \
             max(found["settle_iout1_rise_us"], found["settle_iout2_rise_us"])
         axis.plot([moment * 1e6 for moment in time], [value * 1e6 for value in first], color=colour,

@@ -197,10 +197,6 @@ class Core:
         self.ut = thermal_voltage(temp_c)
         self.a = 2 * theta * self.ut
 
-    def with_k(self, k, m=None):
-        """The same devices with K units of Mn2 (the high range's), and the mirror's ratio there."""
-        return Core(self.ispec1, self.theta, self.n1, self.n2, k, self.temp_c, self.law, self.m if m is None else m)
-
     def x_at(self, current, ispec):
         x = self.law.x_at(current / ispec, self.a)
         if not (x > 0 and 1 + self.a * x > 0):

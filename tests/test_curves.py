@@ -1,23 +1,15 @@
 # ------------------------------------------------------------------
 # test_curves.py  the supply-curve bench's measures and the plot's readers
 # ------------------------------------------------------------------
-import importlib.util
 import math
 from pathlib import Path
 
 import pytest
 
 from benchlib import measures
-from conftest import ROOT
+from conftest import ROOT, load_module as load
 
 CASES = ROOT / "tests" / "cases"
-
-
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 iout_supply = load("iout_supply", ROOT / "benches" / "iout_supply.py")

@@ -1,14 +1,10 @@
-import importlib.util
-from pathlib import Path
 
 import pytest
 
 from benchlib import netfind
+from conftest import ROOT, load_module
 
-ROOT = Path(__file__).resolve().parents[1]
-SPEC = importlib.util.spec_from_file_location("headroom", ROOT / "benches" / "headroom.py")
-headroom = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(headroom)
+headroom = load_module("headroom", ROOT / "benches" / "headroom.py")
 
 
 def nets(d, g, s, b="vdd"):

@@ -1,15 +1,11 @@
 # ------------------------------------------------------------------
 # test_merge_fingers.py  joining the drawn core's transistor fingers
 # ------------------------------------------------------------------
-import importlib.util
-
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, load_module
 
-spec = importlib.util.spec_from_file_location("merge_fingers", ROOT / "layout" / "merge_fingers.py")
-merge_fingers = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(merge_fingers)
+merge_fingers = load_module("merge_fingers", ROOT / "layout" / "merge_fingers.py")
 
 CASE = ROOT / "tests" / "cases" / "merge_fingers.spice"
 

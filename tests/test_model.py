@@ -1,4 +1,3 @@
-import importlib.util
 import json
 import math
 import sys
@@ -11,16 +10,14 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import annex_gm as model  # noqa: E402
 from benchlib import netfind, noise  # noqa: E402
+from conftest import load_module  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 LAWS = (model.EKV95_LAW, model.CHARGE_LAW)
 
 
 def bench():
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_module("model_bench", ROOT / "benches" / "model.py")
 
 
 # ---- the core's equation: known answers ----

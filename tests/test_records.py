@@ -2,19 +2,11 @@
 # test_records.py  the model records' high-range readers and frozen code
 # ------------------------------------------------------------------
 import csv
-import importlib.util
 import json
 
 import pytest
 
-from conftest import ROOT
-
-
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from conftest import ROOT, load_module as load
 
 
 records = load("records", ROOT / "model" / "records.py")
