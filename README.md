@@ -204,7 +204,7 @@ design reviews with the run that covers it.
 bias_ok gives the logic two resets. okb (core alive) rises once the core carries current and
 falls on any collapse of vdd; while it is low every register is cleared (code 10000, done 0).
 vokb (supply in range) compares a sum of two substrate PNPs' base-emitter voltages with the
-supply; it rises at 0.98 to 1.02 V and falls 11 to 28 mV lower; while it is low a
+supply; it rises at 0.98 to 1.03 V and falls 14 to 15 mV lower (CI e9ecb7f); while it is low a
 running search is abandoned (the last completed code restored, done low) and the next waits.
 After done, vokb changes nothing, so a droop never wipes a good code. Both good start a short
 delay (about 2 us at tt), so the logic leaves reset below 1.05 V on any supply ramp, at the

@@ -116,7 +116,7 @@ rounds to the nearest code, with gm(Mn1) x R_ext within 0.97 % of one. Other val
 Two resets from bias_ok hold the logic. okb (core alive) rises once the core carries current and
 falls on any collapse of vdd, and while it is low every register is cleared (code 10000, done 0).
 vokb (supply in range) compares a sum of two substrate PNPs' base-emitter voltages with the
-supply. It rises at 0.98 to 1.02 V and falls 11 to 28 mV lower. While vokb is low a
+supply. It rises at 0.98 to 1.03 V and falls 14 to 15 mV lower (CI e9ecb7f). While vokb is low a
 running search is abandoned and the next one waits. After done, vokb changes nothing. Both resets
 good start a short delay (about 2 us at tt), and the logic leaves reset.
 

@@ -587,6 +587,12 @@ open: the model bench's transistor search stopped on 'timestep too small' in bia
 tt with a 1.08 V supply (`make model-records`, the supply sweep, 2026-12-26), 4 ns after a
 comparator clock edge; the sign-off's corners do not meet it, and its cause was not traced.
 
+**The 1 ms ramp's done time read as unmeasured.** Symptom: `make sweep-ramp` judged ramp_done 'not
+measured' and exited 2 after a run that calibrated (code 16, 2026-12-26). Cause: on a 1 ms ramp the
+logic leaves reset near 1.0 V, and done rose 139.5 us before the ramp's end, so done_us is negative
+and the sign-off takes a negative figure under a lone max as a missing unit. Fix: the odd boards'
+calibrate bench prints done_us as it is (as_printed in benches/board_base.toml); the rerun exited 0.
+
 **The model in the high range.** Symptom: with I_spec and theta fitted on the low range's op, the
 model's gm*R_ext / 2 lay 2.7 pp from the transistors at tt and 10.5 % from one at ss_cold (model
 bench). Cause: theta stands for mobility reduction and velocity saturation, which the low range's
