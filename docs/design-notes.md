@@ -588,7 +588,7 @@ tt with a 1.08 V supply (`make model-records`, the supply sweep, 2026-12-26), 4 
 comparator clock edge; the sign-off's corners do not meet it, and its cause was not traced.
 
 **The 1 ms ramp's done time read as unmeasured.** Symptom: `make sweep-ramp` judged ramp_done 'not
-measured' and exited 2 after a run that calibrated (code 16, 2026-12-26). Cause: on a 1 ms ramp the
+measured' and exited 1 after a run that calibrated (code 16, 2026-12-26). Cause: on a 1 ms ramp the
 logic leaves reset near 1.0 V, and done rose 139.5 us before the ramp's end, so done_us is negative
 and the sign-off takes a negative figure under a lone max as a missing unit. Fix: the odd boards'
 calibrate bench prints done_us as it is (as_printed in benches/board_base.toml); the rerun exited 0.
