@@ -6,7 +6,9 @@
 * ---- core alive (okb) ----
 * A PMOS copy against an NMOS copy of half its current: det rises once
 * the core carries current at all and falls with it. Nothing here stores
-* charge, so okb falls on any collapse of vdd; the supply detector below
+* charge, so okb falls when vdd collapses to 0 V. Once the core stops, det
+* has no pull-down (xdn's gate g1 falls too), and in a dip to 0.3 V the
+* inverters follow the supply: okb stayed high. The supply detector below
 * holds the search off until vdd is in range. Below about 0.6 V, where
 * the kit's cells work in weak inversion, okb and vokb can read high for
 * a moment as vdd comes back after a dip (0.55 V at ss, -40 C).

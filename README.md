@@ -202,7 +202,10 @@ design reviews with the run that covers it.
 ## 3. Use
 
 bias_ok gives the logic two resets. okb (core alive) rises once the core carries current and
-falls on any collapse of vdd; while it is low every register is cleared (code 10000, done 0).
+falls when vdd collapses to 0 V; while it is low every register is cleared (code 10000, done 0).
+In a dip of vdd to 0.3 V okb failed to fall and, at tt and ss_cold, vokb read in range, so a
+completed code and done are then kept only as far as the logic's registers hold at that supply,
+which is not simulated.
 vokb (supply in range) compares a sum of two substrate PNPs' base-emitter voltages with the
 supply; it rises at 0.98 to 1.03 V and falls 14 to 15 mV lower (CI e9ecb7f); while it is low a
 running search is abandoned (the last completed code restored, done low) and the next waits.

@@ -85,7 +85,7 @@ board puts on it (benches/benchlib/whole.py).
 | en | input | CMOS, 0 to vdd, a level | tied to vdd through 1 kOhm with 1 pF, or from a kit buffer through 200 Ohm |
 | hi | input | CMOS, 0 to vdd, a level: high asks for the high range | tied to vss or vdd through 1 kOhm with 1 pF, or from a kit buffer through 200 Ohm |
 | rext | analog | 2 x I_core x R_ext during a search | R_ext 20 kOhm to vss with 10 pF of pin load (0 to 150 pF also run, section 8) |
-| iout1 | output, sources current | 10 uA at tt, 32.7 uA in the high range; up to vdd - 0.21 V | diode-connected NMOS of six units of 1.2 um / 4 um, twice Mn1's units, the radio's bias input |
+| iout1 | output, sources current | 10 uA at tt, 32.7 uA in the high range; up to vdd - 0.21 V in the low range | diode-connected NMOS of six units of 1.2 um / 4 um, twice Mn1's units, the radio's bias input |
 | iout2 | output, sources current | as iout1 | as iout1 |
 | done | output | CMOS, kit buffer sg13g2_buf_4 | 2 pF |
 | code4 to code0 | output | CMOS, kit buffer sg13g2_buf_4, MSB first | 2 pF each |
@@ -114,7 +114,10 @@ rounds to the nearest code, with gm(Mn1) x R_ext within 0.97 % of one. Other val
 ## 5. Calibration sequence
 
 Two resets from bias_ok hold the logic. okb (core alive) rises once the core carries current and
-falls on any collapse of vdd, and while it is low every register is cleared (code 10000, done 0).
+falls when vdd collapses to 0 V, and while it is low every register is cleared (code 10000, done 0).
+In a dip of vdd to 0.3 V okb failed to fall and, at tt and ss_cold, vokb read in range, so a
+completed code and done are then kept only as far as the logic's registers hold at that supply,
+which is not simulated.
 vokb (supply in range) compares a sum of two substrate PNPs' base-emitter voltages with the
 supply. It rises at 0.98 to 1.03 V and falls 14 to 15 mV lower (CI e9ecb7f). While vokb is low a
 running search is abandoned and the next one waits. After done, vokb changes nothing. Both resets
@@ -155,7 +158,7 @@ done and cleared only by okb low. So:
 | after done, hi rises | high from the third clk edge after hi rises, with en high (clock gated) or low |
 | after done, hi falls | low from the second clk edge after hi falls |
 | a new search (en low, then high) | low from the edge that turns the compare legs on until its done |
-| okb low (a supply collapse) | low until the next done |
+| okb low (vdd to 0 V; a dip to 0.3 V leaves it high) | low until the next done |
 
 clk must keep running for hs to follow hi. A range change runs no search and keeps the code: the
 copy of the main string, on the same code gates, joins the main string in parallel, so the core's
@@ -488,10 +491,11 @@ gm(Mn1) x R_ext 0.9949 at tt); at 100 and 150 pF it is one LSB lower (code 15, t
 (`make sweep-pin` at tt with 0, 10, 30, 50, 70, 100 and 150 pF, on the circuits of commit b7d968e,
 2026-12-26). Loads between 70 and 100 pF have not been run: keep the pin's load at 70 pF or less.
 
-**Output compliance.** Keep each output at most vdd - 0.21 V. iout1 stays within 1 % of its
-current into the radio load up to 0.172 V below vdd at tt, 0.148 V at ss_cold and 0.202 V at
-ff_hot, in the low range (section 6.6). Only iout1 was lifted in that run, and the high range's
-compliance has not been read.
+**Output compliance.** In the low range keep each output at most vdd - 0.21 V. iout1 stays within
+1 % of its current into the radio load up to 0.172 V below vdd at tt, 0.148 V at ss_cold and
+0.202 V at ff_hot (section 6.6); only iout1 was lifted in that run. In the high range, held at
+vdd - 0.21 V with iout2 into its radio load, iout1 falls more than 1 % short of its current into
+the radio load at tt and ff_hot (at ss_cold it holds), so that limit holds in the low range only.
 
 **Changing the range.** Drive hi as a level and keep clk running: hs follows hi within three
 clock edges after done, with en high or low, and a range change runs no search. With hi tied
@@ -504,7 +508,9 @@ that current.
 **Codes and done.** The code pins carry the last completed code, which the outputs use. After done
 a droop of vdd to 0.95 V changes neither code nor done (logic bench cases of a droop after done,
 bias_ok bench droop rows). A dip of vdd to 0 V clears the code to 10000 and done to 0, and with en
-high the logic calibrates again once the resets release.
+high the logic calibrates again once the resets release. A dip to 0.3 V left okb high (and vokb in
+range at tt and ss_cold): code and done then hold only as far as the registers do at 0.3 V, which
+is not simulated.
 
 ## 9. What is not verified
 
@@ -540,7 +546,8 @@ high the logic calibrates again once the resets release.
   transistor search at tt with a 1.08 V supply (in bias_ok's PNP, 4 ns after a comparator clock
   edge) and its trip-point deck at ff_hot with a 1.2 V supply (in the comparator). The causes were
   not traced; the sign-off's corners do not meet them.
-- The high range's outputs were not swept over the supply, and its compliance was not read.
+- The high range's outputs were not swept over the supply, and its compliance voltage was not
+  read; section 8 says where vdd - 0.21 V falls short.
 - A fall of en inside the aperture of the search's last clock edge can leave done's register
   metastable for one cycle. The next edge clears it.
 - Output compliance was read on iout1 only, and the outputs have not been run into loads other

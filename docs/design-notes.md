@@ -238,9 +238,9 @@ where they pull the same way are recorded in docs/review.md, section 5.
 
 **okb kept a charge.** The first cut's second release at 0.62 V after a dip came from a delay
 capacitor that kept its charge. okb now comes from a PMOS copy of the core current against an
-NMOS copy of half of it, through two inverters, with nothing that stores charge: it falls on any
-collapse of vdd and rises only once the core runs. The delay after both resets are good is a
-core copy charging 0.5 pF, emptied at once by either reset going bad.
+NMOS copy of half of it, through two inverters, with nothing that stores charge: it falls when
+vdd collapses to 0 V (not in a dip to 0.3 V) and rises only once the core runs. The delay after
+both resets are good is a core copy charging 0.5 pF, emptied at once by either reset going bad.
 
 **Hysteresis that snapped in picoseconds.** Steered by the detector's own output, and later by
 vokb, the hysteresis loop closed through logic gates alone, and the simulator stopped ('timestep

@@ -201,3 +201,9 @@ core redrawn (tt, ss_cold, ff_hot).
 gm*R_ext - 1 at ss_cold moved from -1.26 to -3.60 % with Mp2 a plain diode (design notes, section
 7), within the 8 % limit; the calibration still sets the trim resistor to R_ext there (residual
 0.15 %).
+
+## 9. Corrections to the documents
+
+| id | statement | now |
+|----|-----------|-----|
+| C1 | compliance vdd - 0.21 V in both ranges; okb falls on any vdd collapse | compliance stated for the low range only; okb falls at 0 V, not in a 0.3 V dip (datasheet 3, 5, 8, 9; README 3) |
